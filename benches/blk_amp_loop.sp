@@ -1,0 +1,131 @@
+* Golwen block bench: amp_loop (crossbar, amplitude loop, VTQ mux) on a behavioural resonator.
+* The resonator is a bench model (allowed in a bench only): two ideal integrators G = 151 nS with
+* 24 pF a side on BP and LP at VCM = VDD - 0.5 V, node loss gl a side on each node, and GQ' as a
+* B-source i = GQ0 (I_tail / 20 nA), tanh-limited, where I_tail comes from three real tail units
+* (pfet_01v8 W=1 L=8, gate VTQ, drain held at 1.5 V) so that VTQ is exercised for real.
+* Sequence: settled normal mode; at 1 ms TEST rises (1 kohm, 1 us edge) with a 5 mV differential
+* step on BP; 40 ms of test mode.
+* Prints: settle_ms, amp_mv, ripple_pct, overshoot_pct, idd_normal_na, itq_lock_na.
+.param vcm = {vdd-0.5}
+.param gint = 151n
+.param cnode = 24p
+.param gl = 1.5n
+.param gq0 = 75n
+.param vlin = 0.4
+.param iu = {6.71n*ptat}
+.param tton = 1m
+
+* supplies: the cell has its own VDD source so that its current is measured alone
+vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
+vcmsrc vcmn 0 {vcm}
+
+* TEST: 0/VDD source through 1 kohm, 1 us edge
+vtest testsrc 0 pwl(0 0 {tton} 0 {tton+1u} {vdd})
+rtest testsrc test 1k
+
+* bias mimic: VBPT from a tail-unit diode carrying I_U; VBPR = VBPT in test mode, VDD otherwise;
+* IAMP = 5 nA x ptat sourced into the pin in test mode
+xmb vbpt vbpt vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+ibt vbpt 0 {iu}
+bvbpr vbpr 0 v = v(test) > {vdd/2} ? v(vbpt) : {vdd}
+iamp vdd iamp pwl(0 0 {tton} 0 {tton+1u} {5n*ptat})
+
+* the cell
+xdut vddc 0 test dqp dqn bpp bpn vbpt vbpr iamp vtq amp_loop
+
+* GQ': three tail units on VTQ, drain held at 1.5 V; the pair current follows their sum
+xmt dtail vtq vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=3
+vtd dtail 0 1.5
+* gm_damp: OUTP sources more current when FBP falls; straight crossbar gives damping GQ
+bqp 0 dqp i = -{gq0/20n*vlin/2}*i(vtd)*tanh((v(bpp)-v(bpn))/{vlin})
+bqn 0 dqn i =  {gq0/20n*vlin/2}*i(vtd)*tanh((v(bpp)-v(bpn))/{vlin})
+* the DQ nodes see a little capacitance (gm_damp's output)
+cdqp dqp 0 20f
+cdqn dqn 0 20f
+
+* resonator: G1 LP -> BP inverting, G2 BP -> LP; nodes at VCM through the loss gl
+bg1p 0 bpp i = -{gint/2}*(v(lpp)-v(lpn))
+bg1n 0 bpn i =  {gint/2}*(v(lpp)-v(lpn))
+bg2p 0 lpp i =  {gint/2}*(v(bpp)-v(bpn))
+bg2n 0 lpn i = -{gint/2}*(v(bpp)-v(bpn))
+cbpp bpp 0 {cnode}
+cbpn bpn 0 {cnode}
+clpp lpp 0 {cnode}
+clpn lpn 0 {cnode}
+rbpp bpp vcmn {1/gl}
+rbpn bpn vcmn {1/gl}
+rlpp lpp vcmn {1/gl}
+rlpn lpn vcmn {1/gl}
+* 5 mV differential step with TEST rising: 60 fC a side in 1 us
+ikp 0 bpp pwl(0 0 {tton} 0 {tton+0.1u} 60n {tton+1.1u} 60n {tton+1.2u} 0)
+ikn bpn 0 pwl(0 0 {tton} 0 {tton+0.1u} 60n {tton+1.1u} 60n {tton+1.2u} 0)
+
+.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16
+.save v(bpp) v(bpn) i(vtd) i(vddc) v(vtq) v(xdut.va) v(xdut.p)
+.tran 2u 41m 0 4u
+
+.control
+run
+let tton = 1m
+let vd = v(bpp) - v(bpn)
+let itail = i(vtd)
+let iddc = -i(vddc)
+meas tran idd_n avg iddc from=0.2m to=0.9m
+* period near the end: ten rising zero crossings
+let tend = 41m
+meas tran tz1 when vd=0 rise=1 from=29m
+meas tran tz11 when vd=0 rise=11 from=29m
+let per = (tz11 - tz1)/10
+* cycle amplitudes, (max - min)/2 per period, from TEST rising to the end
+let ncyc = floor((tend - tton) / per)
+let amps = vector(ncyc)
+let tcyc = vector(ncyc)
+let k = 0
+let ok = 1
+while k < ncyc
+  let ta = tton + 5u + k*per
+  let tb = ta + per
+  let vmx = 0
+  let vmn = 0
+  meas tran vmx max vd from=$&ta to=$&tb
+  meas tran vmn min vd from=$&ta to=$&tb
+  let amps[k] = (vmx - vmn)/2
+  let tcyc[k] = tb
+  let k = k + 1
+end
+* final amplitude: mean of the last ten cycles; ripple: their spread over the mean
+let last = amps[ncyc-10,ncyc-1]
+let afin = mean(last)
+let ripple = (maximum(last) - minimum(last))/afin*100
+let ovs = (maximum(amps)/afin - 1)*100
+if ovs < 0
+  let ovs = 0
+end
+* settle: end of the last cycle outside +-2 % of the final amplitude, from TEST rising
+let ts = 0
+let k = 0
+while k < ncyc
+  if abs(amps[k]/afin - 1) > 0.02
+    let ts = tcyc[k] - tton
+  end
+  let k = k + 1
+end
+let tq1 = tcyc[ncyc-11]
+let tq2 = tcyc[ncyc-1]
+meas tran itq avg itail from=$&tq1 to=$&tq2
+let settle_ms = ts*1e3
+let amp_mv = afin*1e3
+let ripple_pct = ripple
+let overshoot_pct = ovs
+let idd_normal_na = idd_n*1e9
+let itq_lock_na = itq/3*1e9
+echo "settle_ms = $&settle_ms"
+echo "amp_mv = $&amp_mv"
+echo "ripple_pct = $&ripple_pct"
+echo "overshoot_pct = $&overshoot_pct"
+echo "idd_normal_na = $&idd_normal_na"
+echo "itq_lock_na = $&itq_lock_na"
+echo "period_us = $&per"
+.endc
+.end

@@ -1,0 +1,258 @@
+* blk_gm_damp: one gm_damp alone at trim code 4 (VTQ = VBPT, normal mode), its outputs held at VCM
+* by bench sources and loaded by their next stage (the input wells of a gm_int, as G2 reads BP), its
+* FB inputs held at VCM by their own sources. Prints GQ from the IN inputs (and from FB), linear
+* range, saturated current, node and input conductances, input-referred noise, supply current and
+* the devices' margins.
+*
+* Bias: the real `bias` cell at code 4; VCM reaches the bench only through a unity buffer.
+* The DUT's loads mirror its own tail replica; iout_cm_na is the mean of its two output currents
+* (the CM error the BP node's CMFB must trim). The load gm_int's VCMFB comes from a bench servo
+* with a 1 Gohm / 1 F filter that freezes it for AC and noise (pole at 0.16 nHz).
+
+Vpt pt 0 {ptat}
+VDDB vddb 0 {vdd}
+VDDD vddd 0 {vdd}
+
+* ---- bias: the real bias cell, IREF = 10 nA x ptat from the rail, code 4 (TRIM2 high), TEST low,
+* pins driven from 0 / VDD through 1 kohm ----
+iref vddb iref {10n*ptat}
+vt0 t0s 0 0
+vt1 t1s 0 0
+vt2 t2s 0 {vdd}
+vts tss 0 0
+rt0 t0s trim0 1k
+rt1 t1s trim1 1k
+rt2 t2s trim2 1k
+rts tss test 1k
+xbias vddb 0 iref trim0 trim1 trim2 test vcm vbpt vbpc vbnc vbg vbpr iamp bias
+
+* ---- bench buffer of VCM: the pin drives only wells and gates, so the bench draws nothing from it
+Evcm vcmb 0 vcm 0 1
+
+* ---- input drive: differential vd on the bulks, common mode at VCM (+ vci) ----
+Vdm vd 0 dc 0 ac 0
+Vci vci 0 dc 0 ac 0
+Bip inps 0 v = v(vcmb) + v(vd)/2 + v(vci)
+Bin inns 0 v = v(vcmb) - v(vd)/2 + v(vci)
+VIP inps inp 0
+VIN inns inn 0
+
+* FB inputs (BP in the channel) held at VCM, with their own differential drive for gq_fb
+Vfd vfd 0 dc 0 ac 0
+Bfp fbps 0 v = v(vcmb) + v(vfd)/2
+Bfn fbns 0 v = v(vcmb) - v(vfd)/2
+VFP fbps fbp 0
+VFN fbns fbn 0
+
+* ---- device under test, on its own supply; VTQ = VBPT (normal mode) ----
+XDUT vddd 0 inp inn fbp fbn doutp doutn vbpt vbpc vbg vbnc gm_damp
+VSP doutp outp 0
+VSN doutn outn 0
+* outputs held at VCM (AC excitation for the node conductance)
+VOP outp vcmb dc 0 ac 0
+VON outn vcmb dc 0 ac 0
+* next stage: the input wells of a second gm_int (G2 reads this node straight)
+XLD vddb 0 outp outn lop lon vbpt vbpc vbg vbnc vcmfb gm_int
+VLOP lop vcmb 0
+VLON lon vcmb 0
+
+* ---- VCMFB servo of the load gm_int: its mean output current to zero (the DUT's loads follow
+* its own tail replica; its mean output current is printed as iout_cm_na) ----
+Bcm vcmft 0 v = 0.5 + 1e9*(i(VLOP)+i(VLON))
+Rcm vcmft vcmfb 1G
+Ccm vcmfb 0 1
+
+* differential output current as a voltage for .noise (1 V per uA), noiseless
+Bno nout 0 v = 1e6*(i(VSP)-i(VSN))
+
+.control
+set num_threads=1
+op
+let ut = 8.617333e-5*300.15*v(pt)
+let vddv = v(vddd)
+let idd = -i(VDDD)
+let vsd_in = min(v(xdut.cs1), v(xdut.cs2)) - max(v(outp), v(outn))
+let vt = vector(6)
+let vt[0] = v(xdut.t11)
+let vt[1] = v(xdut.t12)
+let vt[2] = v(xdut.t13)
+let vt[3] = v(xdut.t21)
+let vt[4] = v(xdut.t22)
+let vt[5] = v(xdut.t23)
+let vsd_tail = vddv - maximum(vt)
+let vl = vector(6)
+let vl[0] = v(xdut.lp1)
+let vl[1] = v(xdut.lp2)
+let vl[2] = v(xdut.lp3)
+let vl[3] = v(xdut.ln1)
+let vl[4] = v(xdut.ln2)
+let vl[5] = v(xdut.ln3)
+let vds_load = minimum(vl)
+let vsd_casc = minimum(vt) - max(v(xdut.cs1), v(xdut.cs2))
+let vds_lcasc = v(outp) - maximum(vl)
+let iout_cm = i(VSP)+i(VSN)
+set ioutcm_s = "$&iout_cm"
+echo "op: vdd $&vddv vcm $&v(vcm) vbg $&v(vbg) vbpt $&v(vbpt) vbpc $&v(vbpc) vbnc $&v(vbnc) vcmfb $&v(vcmfb)"
+echo "op: cs1 $&v(xdut.cs1) cs2 $&v(xdut.cs2) t11 $&v(xdut.t11) lp1 $&v(xdut.lp1) idd $&idd iout_cm $&iout_cm iin $&i(VIP) ifb $&i(VFP)"
+echo "op: vsd_casc $&vsd_casc vds_lcasc $&vds_lcasc"
+let ib = @m.xdut.xmi1f.msky130_fd_pr__pfet_01v8[id]
+let ibt = @m.xdut.xmt11.msky130_fd_pr__pfet_01v8[id]
+let ibl = @m.xdut.xmlp1.msky130_fd_pr__nfet_01v8[id]
+echo "op: id input unit $&ib tail unit $&ibt load unit $&ibl"
+let gmi = @m.xdut.xmi1f.msky130_fd_pr__pfet_01v8[gm]
+let gmbi = @m.xdut.xmi1f.msky130_fd_pr__pfet_01v8[gmbs]
+let gdsi = @m.xdut.xmi1f.msky130_fd_pr__pfet_01v8[gds]
+let gdslc = @m.xdut.xmlcp1.msky130_fd_pr__nfet_01v8[gds]
+let gdsl = @m.xdut.xmlp1.msky130_fd_pr__nfet_01v8[gds]
+let gmlc = @m.xdut.xmlcp1.msky130_fd_pr__nfet_01v8[gm]
+echo "op: input unit gm $&gmi gmbs $&gmbi gds $&gdsi; load gds $&gdsl, cascode gm $&gmlc gds $&gdslc"
+set idd_s = "$&idd"
+set vsd_in_s = "$&vsd_in"
+set vsd_tail_s = "$&vsd_tail"
+set vds_load_s = "$&vds_load"
+set vsd_casc_s = "$&vsd_casc"
+set ut_s = "$&ut"
+
+* ---- large signal: differential sweep on the bulks ----
+dc Vdm -0.301 0.301 0.002
+let vdv = v(vd)
+let idf = i(VSP)-i(VSN)
+let n = length(vdv)
+let h = (n-1)/2
+let g = (idf[h] - idf[h-1])/(vdv[h] - vdv[h-1])
+let isat = (idf[n-1] - idf[0])/2
+* departure from linear on the positive side: |i/(G v) - 1| reaches 1%
+let dev = abs(idf/(g*vdv) - 1)
+let lin = -1
+let k = h
+while k < n
+  if dev[k] >= 0.01
+    let lin = vdv[k]
+    break
+  end
+  let k = k + 1
+end
+* one pair's fit i = I tanh(v / V_L), G = I / V_L, through the origin slope and the sweep ends
+let i1 = isat
+let v1 = vdv[n-1]
+let itf = i1
+let k = 0
+while k < 30
+  let itf = i1/tanh(v1*g/itf)
+  let k = k + 1
+end
+let vl_fit = itf/g
+set i300_s = "$&i1"
+let isat = itf
+set g_s = "$&g"
+set isat_s = "$&isat"
+set lin_s = "$&lin"
+set vl_s = "$&vl_fit"
+
+* ---- small signal: node and input conductances at 10 Hz (VCMFB frozen) ----
+alter VOP acmag=0.5
+alter VON acmag=-0.5
+ac lin 1 10 10
+let gnd = real(i(VSP))/0.5
+let gnd = -gnd
+set gnd_s = "$&gnd"
+alter VOP acmag=1
+alter VON acmag=1
+ac lin 1 10 10
+let gnc = -real(i(VSP))
+set gnc_s = "$&gnc"
+alter VOP acmag=0
+alter VON acmag=0
+alter Vdm acmag=1
+ac lin 1 10 10
+let gac = real(i(VSP)-i(VSN))
+let gin_d = real(i(VIP))/0.5
+set gac_s = "$&gac"
+set gind_s = "$&gin_d"
+alter Vdm acmag=0
+alter Vci acmag=1
+ac lin 1 10 10
+let gin_c = real(i(VIP))
+set ginc_s = "$&gin_c"
+alter Vci acmag=0
+alter Vfd acmag=1
+ac lin 1 10 10
+let gfb = -real(i(VSP)-i(VSN))
+let gfb_in = real(i(VFP))/0.5
+set gfb_s = "$&gfb"
+set gfbin_s = "$&gfb_in"
+alter Vfd acmag=0
+
+* ---- noise, input-referred to the differential bulk drive ----
+noise v(nout) Vdm dec 10 10 10k
+setplot previous
+let fr = real(frequency)
+let vn1k = -1
+let vn100 = -1
+let vn10k = -1
+let k = 0
+while k < length(fr)
+  if abs(fr[k]/1000 - 1) < 0.01
+    let vn1k = inoise_spectrum[k]
+  end
+  if abs(fr[k]/100 - 1) < 0.01
+    let vn100 = inoise_spectrum[k]
+  end
+  if abs(fr[k]/10000 - 1) < 0.01
+    let vn10k = inoise_spectrum[k]
+  end
+  let k = k + 1
+end
+
+let gq_ns = $g_s*1e9
+let lin_mv = $lin_s*1e3
+let i_sat_na = $isat_s*1e9
+let v_l_mv = $vl_s*1e3
+let kb = $g_s*2*$ut_s/($idd_s/2)
+let g_node_ns = $gnd_s*1e9
+let g_node_cm_ns = $gnc_s*1e9
+let g_in_ns = $gfbin_s*1e9
+let g_in_in_ns = $gind_s*1e9
+let g_in_cm_ns = $ginc_s*1e9
+let gq_ac_ns = $gac_s*1e9
+let gq_fb_ns = $gfb_s*1e9
+let vn_nv_rthz = vn1k*1e9
+let vn100_nv_rthz = vn100*1e9
+* flicker corner (R10): density^2 = W + K/f through the 1 kHz and 10 kHz points, fc = K/W
+let kfl = (vn1k^2 - vn10k^2)/(1/1000 - 1/10000)
+let wfl = vn10k^2 - kfl/10000
+let fc_hz = 1e9
+if wfl > 0
+  let fc_hz = kfl/wfl
+end
+let idd_na = $idd_s*1e9
+let vsd_in_v = $vsd_in_s
+let vsd_tail_v = $vsd_tail_s
+let vds_load_v = $vds_load_s
+let vsd_tcasc_v = $vsd_casc_s
+echo "gq_ns = $&gq_ns"
+echo "gq_ac_ns = $&gq_ac_ns"
+echo "gq_fb_ns = $&gq_fb_ns"
+echo "kb = $&kb"
+echo "lin_mv = $&lin_mv"
+echo "v_l_mv = $&v_l_mv"
+echo "i_sat_na = $&i_sat_na"
+let i300_na = $i300_s*1e9
+echo "i300_na = $&i300_na"
+echo "g_node_ns = $&g_node_ns"
+echo "g_node_cm_ns = $&g_node_cm_ns"
+echo "g_in_ns = $&g_in_ns"
+echo "g_in_in_ns = $&g_in_in_ns"
+echo "g_in_cm_ns = $&g_in_cm_ns"
+echo "vn_nv_rthz = $&vn_nv_rthz"
+echo "vn100_nv_rthz = $&vn100_nv_rthz"
+echo "fc_hz = $&fc_hz"
+echo "idd_na = $&idd_na"
+let iout_cm_na = $ioutcm_s*1e9/2
+echo "iout_cm_na = $&iout_cm_na"
+echo "vsd_in_v = $&vsd_in_v"
+echo "vsd_tail_v = $&vsd_tail_v"
+echo "vds_load_v = $&vds_load_v"
+echo "vsd_tcasc_v = $&vsd_tcasc_v"
+.endc
+.end

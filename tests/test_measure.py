@@ -1,0 +1,197 @@
+"""Tests of Golwen's own waveform measurements (measure/): known answers, both orders where a
+worst is picked, and inputs that must fail."""
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure.wave import (MeasureError, read_wrdata, thd_pct, selectivity_db, oscillation,
+                          settle_time, tone_amplitude)
+from measure.__main__ import run
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def uneven_time(t_stop, n, seed=1):
+    """A time axis with uneven steps, as a transient gives."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.3, 1.7, n)
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    return t * t_stop / t[-1]
+
+
+def write_wrdata(path, names, cols):
+    with open(path, "w") as f:
+        f.write(" ".join(["time"] + names) + "\n")
+        for row in zip(*cols):
+            f.write(" ".join(f"{v:.9e}" for v in row) + "\n")
+
+
+# ---- THD ----
+@pytest.mark.parametrize("h2,h3,want", [(0.0, 0.01, 1.0), (0.0, 0.005, 0.5), (0.02, 0.01, 2.2360680)])
+def test_thd_known(h2, h3, want):
+    f0 = 1013.0
+    t = uneven_time(15e-3, 60000)
+    w = 2 * np.pi * f0 * t
+    x = 0.06 * (np.sin(w) + h2 * np.sin(2 * w + 0.3) + h3 * np.sin(3 * w - 1.1)) + 0.002
+    assert thd_pct(t, x, f0) == pytest.approx(want, rel=0.01)
+
+
+def test_thd_wrong_frequency_is_not_the_answer():
+    f0 = 1000.0
+    t = uneven_time(15e-3, 60000)
+    x = np.sin(2 * np.pi * f0 * t) + 0.01 * np.sin(6 * np.pi * f0 * t)
+    assert thd_pct(t, x, f0) == pytest.approx(1.0, rel=0.01)
+    assert abs(thd_pct(t, x, 2 * f0) - 1.0) > 0.5
+
+
+def test_thd_record_too_short_fails():
+    t = uneven_time(5e-3, 5000)
+    with pytest.raises(MeasureError):
+        thd_pct(t, np.sin(2 * np.pi * 1000 * t), 1000.0)
+
+
+# ---- two-tone selectivity ----
+def test_selectivity_sign_and_value():
+    t = uneven_time(20e-3, 80000)
+    vin = 0.02 * np.sin(2 * np.pi * 1e3 * t) + 0.02 * np.sin(2 * np.pi * 4e3 * t)
+    vout = 0.02 * np.sin(2 * np.pi * 1e3 * t + 0.2) + 0.002 * np.sin(2 * np.pi * 4e3 * t - 1.0)
+    assert selectivity_db(t, vin, vout, 1e3, 4e3, 10e-3, 20e-3) == pytest.approx(20.0, abs=0.05)
+    # swapped tones give the opposite sign
+    assert selectivity_db(t, vin, vout, 4e3, 1e3, 10e-3, 20e-3) == pytest.approx(-20.0, abs=0.05)
+
+
+def test_tone_window_not_whole_periods_fails():
+    t = uneven_time(20e-3, 20000)
+    with pytest.raises(MeasureError):
+        tone_amplitude(t, np.sin(2 * np.pi * 1e3 * t), 1e3, 10e-3, 19.5e-3)
+
+
+# ---- oscillation envelope ----
+def osc_record(f, a_final, tau, t_on, overshoot=0.0, ripple=0.0, t_stop=40e-3, offset=0.003):
+    t = uneven_time(t_stop, 400000)
+    te = np.clip(t - t_on, 0, None)
+    env = a_final * (1 - np.exp(-te / tau)) + 0.005 * np.exp(-te / tau)
+    env = env * (1 + overshoot * (te / (3 * tau)) * np.exp(1 - te / (3 * tau)))
+    env = env * (1 + ripple * np.sin(2 * np.pi * 95.0 * t))
+    return t, env * np.sin(2 * np.pi * f * t) + offset
+
+
+def test_oscillation_known():
+    t, x = osc_record(980.0, 0.040, 2e-3, 1e-3)
+    r = oscillation(t, x, 1e-3, 1000.0)
+    assert r["amp_mv"] == pytest.approx(40.0, rel=0.01)
+    assert r["fdev_pct"] == pytest.approx(2.0, abs=0.05)
+    assert r["overshoot_pct"] < 0.5
+    assert r["ripple_pct"] < 0.5
+    # within 5% once 0.035 exp(-t/2ms) < 0.002: about 5.7 ms after TEST, to the cycle
+    assert 5.0 < r["settle_ms"] < 7.0
+
+
+def test_oscillation_overshoot():
+    t, x = osc_record(1000.0, 0.040, 2e-3, 1e-3, overshoot=0.15)
+    r = oscillation(t, x, 1e-3, 1000.0)
+    assert 6.0 < r["overshoot_pct"] < 13.0
+    # slower settling than the clean record
+    t2, x2 = osc_record(1000.0, 0.040, 2e-3, 1e-3)
+    assert r["settle_ms"] > oscillation(t2, x2, 1e-3, 1000.0)["settle_ms"]
+
+
+def test_oscillation_ripple():
+    t, x = osc_record(1000.0, 0.040, 2e-3, 1e-3, ripple=0.01)
+    r = oscillation(t, x, 1e-3, 1000.0)
+    assert r["ripple_pct"] == pytest.approx(2.0, abs=0.2)
+    assert r["overshoot_pct"] < 1.5
+
+
+def test_no_oscillation_fails():
+    t = uneven_time(40e-3, 40000)
+    x = 0.005 * np.exp(-t / 2e-3) * np.sin(2 * np.pi * 1000 * t)
+    x[t > 10e-3] = 0.0
+    with pytest.raises(MeasureError):
+        oscillation(t, x, 1e-3, 1000.0)
+
+
+def test_still_growing_fails():
+    t, x = osc_record(1000.0, 0.040, 40e-3, 1e-3)
+    with pytest.raises(MeasureError):
+        oscillation(t, x, 1e-3, 1000.0)
+
+
+# ---- settling ----
+def test_settle_time_known_and_unsettled():
+    t = uneven_time(20e-3, 20000)
+    x = 1.2 - 0.5 * np.exp(-t / 1e-3)
+    # 0.5 exp(-t/1ms) = 0.01 at t = ln(50) ms
+    assert settle_time(t, x, 0.01, 1e-3) == pytest.approx(np.log(50) * 1e-3, rel=0.01)
+    with pytest.raises(MeasureError):
+        settle_time(t, 1.2 - 0.5 * np.exp(-t / 10e-3), 0.01, 1e-3)
+
+
+# ---- files and the command ----
+def startup_files(folder, slow_zero):
+    t = uneven_time(20e-3, 8000)
+    fast = 1.3 - 1.3 * np.exp(-t / 0.5e-3)
+    slow = 1.3 - 1.3 * np.exp(-t / 1.5e-3)
+    idd = 1e-7 * (1 - np.exp(-t / 0.2e-3))
+    for case in ("zero", "vdd"):
+        cm = slow if (case == "zero") == slow_zero else fast
+        write_wrdata(os.path.join(folder, f"startup_{case}.dat"), ["cm_bp", "cm_lp", "idd"],
+                     [t, cm, fast, idd])
+    open(os.path.join(folder, "params.txt"), "w").write("")
+
+
+@pytest.mark.parametrize("slow_zero", [True, False])
+def test_startup_picks_the_worse_case_in_either_order(tmp_path, slow_zero):
+    startup_files(str(tmp_path), slow_zero)
+    r = run("startup", str(tmp_path))
+    slow_ms = 1.5 * np.log(1.3 / 0.01)
+    assert r["settle_ms"] == pytest.approx(slow_ms, rel=0.02)
+    worse, better = ("settle_zero_ms", "settle_vdd_ms") if slow_zero else ("settle_vdd_ms", "settle_zero_ms")
+    assert r[worse] > 2 * r[better]
+
+
+def test_command_thd_end_to_end(tmp_path):
+    f0 = 990.0
+    t = uneven_time(14e-3, 50000)
+    x = np.sin(2 * np.pi * f0 * t) + 0.008 * np.sin(6 * np.pi * f0 * t)
+    write_wrdata(str(tmp_path / "thd.dat"), ["vd"], [t, x])
+    (tmp_path / "params.txt").write_text(f"f0 {f0}\n")
+    out = subprocess.run([sys.executable, "-m", "measure", "thd", str(tmp_path)], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert out.returncode == 0, out.stderr
+    name, eq, value = out.stdout.split()
+    assert (name, eq) == ("thd_pct", "=") and float(value) == pytest.approx(0.8, rel=0.01)
+
+
+@pytest.mark.parametrize("damage", ["missing", "header", "number", "params", "columns"])
+def test_garbled_input_fails(tmp_path, damage):
+    t = uneven_time(14e-3, 5000)
+    write_wrdata(str(tmp_path / "thd.dat"), ["vd"], [t, np.sin(2 * np.pi * 1e3 * t)])
+    (tmp_path / "params.txt").write_text("f0 1000\n")
+    p = tmp_path / "thd.dat"
+    lines = p.read_text().splitlines()
+    if damage == "missing":
+        p.unlink()
+    elif damage == "header":
+        p.write_text("\n".join(["time"] + lines[1:]) + "\n")
+    elif damage == "number":
+        lines[100] = lines[100].replace("e", "x", 1)
+        p.write_text("\n".join(lines) + "\n")
+    elif damage == "params":
+        (tmp_path / "params.txt").write_text("f0 one-kilohertz\n")
+    elif damage == "columns":
+        lines[50] = lines[50] + " 1.0"
+        p.write_text("\n".join(lines) + "\n")
+    out = subprocess.run([sys.executable, "-m", "measure", "thd", str(tmp_path)], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert out.returncode != 0
+    assert out.stdout.strip() == ""
+
+
+def test_missing_param_fails(tmp_path):
+    (tmp_path / "params.txt").write_text("f_pass 1000\n")
+    with pytest.raises(MeasureError):
+        run("tone", str(tmp_path))

@@ -1,0 +1,88 @@
+"""Write the README's table of results from the last whole `signoff run signoff/golwen.toml`.
+
+Reads build/signoff/golwen/spec/values.csv (every row's figure at each corner) and the rows'
+bounds from signoff/golwen.limits.toml and signoff/golwen.toml, and replaces the part of
+README.md between the results markers. Mismatch rows give their range over the samples.
+Usage: python3 tools/results_table.py [--check]   (--check: exit 1 if README.md would change)
+"""
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+
+def rows():
+    """The rows of the configuration in order, locked rows first."""
+    out = []
+    for name in ("signoff/golwen.limits.toml", "signoff/golwen.toml"):
+        out += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    return out
+
+
+def bound(r):
+    lo, hi, unit = r.get("min"), r.get("max"), r.get("unit", "")
+    if lo is not None and hi is not None:
+        return f"{lo:g} to {hi:g} {unit}".strip()
+    return (f">= {lo:g} {unit}" if lo is not None else f"<= {hi:g} {unit}").strip()
+
+
+def fmt(v):
+    return f"{v:.4g}"
+
+
+def table(values_csv):
+    vals = {}
+    with open(values_csv, newline="") as f:
+        for rec in csv.DictReader(f):
+            vals.setdefault(rec["row"], []).append((rec["where"], float(rec["value"]), rec["netlist"]))
+    lines = ["| row | figure | limit | tt | ss_cold | ff_hot | met | from |",
+             "|---|---|---|---|---|---|---|---|"]
+    for r in rows():
+        name = r["name"]
+        got = vals.get(name, [])
+        lo, hi = r.get("min"), r.get("max")
+
+        def ok(v):
+            return (lo is None or v >= lo) and (hi is None or v <= hi)
+        cells = []
+        for c in CORNERS:
+            at = [v for w, v, _ in got if w == c or w.startswith(c + " ")]
+            if not at:
+                cells.append("-")
+            elif len(at) == 1:
+                cells.append(fmt(at[0]))
+            else:
+                cells.append(f"{fmt(min(at))} .. {fmt(max(at))} ({len(at)} samples)")
+        if not got:
+            met = "not measured"
+        elif r.get("stretch"):
+            met = "stretch: " + ("met" if all(ok(v) for _, v, _ in got) else "missed")
+        else:
+            met = "met" if all(ok(v) for _, v, _ in got) else "missed"
+        src = sorted({n for _, _, n in got}) or ["-"]
+        lines.append(f"| {name} | {r['figure']} | {bound(r)} | " + " | ".join(cells)
+                     + f" | {met} | {', '.join(src)} |")
+    return "\n".join(lines)
+
+
+def main():
+    values = ROOT / "build/signoff/golwen/spec/values.csv"
+    if not values.is_file():
+        sys.exit(f"no {values}: run `signoff run signoff/golwen.toml` first")
+    readme = (ROOT / "README.md").read_text()
+    if BEGIN not in readme or END not in readme:
+        sys.exit("README.md has no results markers")
+    head, rest = readme.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    new = head + BEGIN + "\n" + table(values) + "\n" + END + tail
+    if "--check" in sys.argv[1:]:
+        sys.exit(0 if new == readme else 1)
+    (ROOT / "README.md").write_text(new)
+
+
+if __name__ == "__main__":
+    main()

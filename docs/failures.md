@@ -1,0 +1,114 @@
+# Golwen: design failures
+
+Each design failure met on the way: what failed, its cause, its fix, and the run that showed it.
+Figures are from the schematic (`signoff sim signoff/golwen.toml BENCH --corner C --schematic`)
+unless a line says otherwise.
+
+## Channel
+
+- C1. Output noise 160 uVrms input-referred at tt (limit 150), first channel `noise` run. Cause:
+  per-device contributions from `.noise` with a summary on every point: the nfet load units
+  (W=1 L=8) gave 40% of the output noise power as flicker and 36% as shot noise; the input units'
+  flicker 8%. Fix: load units W=2 L=16 (four times the area, same W/L) in gm_int, gm_damp and the
+  CMFB's diode and dummy: 135 uVrms at tt. The flicker corner of the block benches is still about
+  300 Hz (gm_int) and 270 Hz (gm_damp), over the 150 Hz of design review R10: open.
+- C2. `noise` bench gave no figure: "no data saved for Noise analysis". Cause: a `save` line
+  before `noise` leaves the noise analysis nothing to save; `meas` refused `mag(h)` as a vector.
+  Fix: `noise` runs first with no `save`; the magnitude is a `let` vector; the integrated figure
+  is kept as a string variable across the later AC plot.
+- C3. blk_cmfb common-mode error 47 mV after C1. Cause: the bench's stand-in load stacks were
+  still W=1 L=8 against the cell's W=2 L=16 diode. Fix: the stand-ins follow the cell (2.5 mV).
+  The bigger load gates lowered that bench's BP phase margin from 81 to 59 degrees at tt; the
+  channel's own `cmfb` bench gives 83 degrees.
+
+- C4. In test mode BP's common mode fell 120 mV below VCM (1.156 V against 1.276 V at tt), with
+  the CMFB's clamps near their onset. Cause: gm_damp's loads sat on the BP node's VCMFB while VTQ
+  cut gm_damp's tail to about 1 nA: the BP CMFB had to take six load units' current off G1's and
+  gm_damp's loads by itself. Fix: gm_damp's loads mirror a replica of its own tail unit on VTQ (a
+  tail unit and cascode into a load unit whose gate is its cascode's drain); the BP CMFB trims
+  only G1's loads. In test mode BP's common mode now stays within 2 mV of its normal-mode value;
+  osc fdev_pct at tt fell from 2.7% to 0.6%; the BP CM loop's UGF fell from 3.8 to 1.9 kHz
+  (phase margin 87 deg). The cmfb and blk_cmfb benches were rewired to match.
+
+## Amplitude loop
+
+- A1. osc at ff_hot: settle 30.9 ms (limit 30) and ripple 6.9% (limit 5), amplitude 28 mV.
+  Cause: the proportional path's clamp was a device in series with the output mirror's source, a
+  soft limit in weak inversion (1.7 nA at most, gain near lock 0.7), so growth took 7.5 ms and the
+  lock sat 15 mV low while the integrator crept up at its quarter rate. Fix: a hard clamp (the
+  clamp device under the diode as well as under the output), clamp 4.5 nA, proportional gain 5,
+  the filter capacitor C_F halved to 2.45 pF (gain 6 rang). Settle 4 to 6 ms at every corner.
+- A2. Test-mode amplitude over 10 mismatch samples at tt: 27 to 74 mV. Cause: the detector
+  subtracted I_R/2 from each half-wave and a class-A bias after an x8 mirror: small differences
+  of large currents, each mirror's mismatch amplified (hand estimate 12.6 mV sigma against 15.3
+  measured). Fix: a full-wave detector at one node, whose DC errors enter only in second order,
+  and no class-A bias; the block bench's spread fell to 38.6 to 42.2 mV. The channel still spreads
+  34.9 to 49.7 mV: with amp_loop's own mismatch off, the extreme samples stay apart, so the rest
+  comes from the other blocks.
+- A4. That remaining spread: probes in the ten sample decks show the integrator idle (I_A under
+  0.011 nA) and the lock held in pulses: the filtered detector current keeps a 0.84 nA ripple at
+  2f0 against a deficit of 0.05 to 0.2 nA, so the proportional current is a once-a-cycle pulse up
+  to its clamp; the amplitude follows the lock tail (-13 mV/nA) and IAMP from the bias cell
+  (+5 mV/nA). The pulses also kick BP's common mode (about 41 mV in 40 us at each pulse). Tried: a
+  larger C_F with a bias on the filter node and gain 3 to 4 (spread 32.6 to 42.5 mV, but 44%
+  overshoot in the block bench), and a working integrator (winds up during growth, 15%
+  overshoot). Not adopted; open. The fix in view is a detector without 2f0 ripple (BP with LP in
+  quadrature), which needs LP at amp_loop's ports.
+- A3. The detector's splitters at L = 80 gave a 61 mV amplitude (their 0.8 V dead zone); at L = 1
+  a path MPF, MRN, MRP, MNP conducted 0.67 nA all the time at ff_hot (amplitude 25 mV, normal-mode
+  current 2.1 nA). Fix: MRN's gate on its own 0.5 nA bias; normal-mode current 0.76 nA.
+
+## Bias, cint and CMFB
+
+- F1. pfet_01v8 W=0.42 L=20 aborts at ss ("Pclm is not positive", BSIM4 parameter check).
+  Cause: that bin of the ss model. Fix: no pfet narrower than 0.5 um at long L.
+- F2. pfet L=24: "could not find a valid modelname". Cause: the kit's pfet bins stop at
+  L = 20.2 um. Fix: series stacks of L <= 20.
+- F3. VBPC from one long pfet diode gave tail V_SD 0.07-0.15 V only (hvt alone 0.12 V, flat).
+  Cause: in weak inversion 0.2 V needs a density ratio of hundreds. Fix: the hvt/regular and
+  L=20/L=2 threshold steps in a three-device loop.
+- F4. First VBPC loop (two hvt diodes stacked down, follower up) collapsed: the sink saw 0.03 V.
+  Cause: two 0.9 V diodes and a sink do not fit under 1.8 V. Fix: diode down, follower up,
+  diode down.
+- F5. VBG from a low-density pfet diode (the brief's option 1) needs a density ratio of
+  exp(0.2/U_T) = 2300. Fix: split over two diodes (48 x 48) with a follower between.
+- F6. First bias netlist never started in the bench (VBPT stuck at VDD, tail current 0), though
+  `op` had found the right point. Cause: the DAC cascode's gate was VBNC, made by a source on
+  VBPT: a loop that rests at zero. Fix: a cascoded reference diode; the IREF pin is the DAC's
+  (and IAMP's) cascode gate.
+- F7. "device already exists": trim switch MNS1 and a sink MNS1 (ngspice names are
+  case-insensitive, X-prefixed the same). Fix: sinks renamed MNK1..MNK5.
+- F8. `meas ... par('...')` in a control block: no such vector. Fix: `let` the expression first.
+- F9. blk_cmfb AC ran around a dead circuit (UGF 2.7 Hz). Cause: `op` takes pwl sources at
+  t = 0 (VDD = 0). Fix: `dc {vdd}` on every pwl source.
+- F10. blk_cmfb transient: nodes ended at VDD. Cause: the 1 F injection caps pinned the sense
+  inputs at 0 V, so VCMFB stayed 0. Fix: `alter` the break to 1 nH / 1 aF for the transient.
+- F11. IAMP 6% high at tt, 10% at ff_hot. Cause: its nfet mirror drain at 0.9 V against the
+  reference's 0.37 V. Fix: cascode on the IREF pin (now 4.99 / 4.52 / 5.73 nA = 0.5 IREF).
+- F12. CM error -11 mV (tt), -18 mV (ss_cold). Cause: the half-load diode (two L=8 in series
+  under a W=1 L=2 cascode) mirrored 1:2.1, not 1:2. Fix: the diode's cascode replica W=1.5.
+- F13. cmfb node conductance 1.05 nS a side at ff_hot (R1 budget: all losses <= 3.75 nS).
+  Cause: the side-A units' source-well junction, forward by 0.14 V, on the node's well. Fix:
+  nf=2 with the shared middle diffusion as the source (half the source junction): 0.34 nS.
+
+## Transconductors
+
+1. **Noise figures missing.** `meas` refuses noise plots, and the spectrum plot was not `noise1`
+   (ngspice numbers plots across analyses). Fix: `setplot previous` after `noise`, then read the
+   density at 100 Hz and 1 kHz by index, with -1 as the guard value.
+2. **Figures lost between analyses.** Vectors stay in the plot of the analysis that made them. Fix:
+   each figure is kept as a string variable (`set x = "$&v"`) and combined at the end.
+3. **Input-well loss too high at ff_hot (R1).** With the kit's default finger (source on the outer
+   diffusion), each forward-biased source-well junction gave 2.46 nS at ff_hot (0.6% of the
+   branch): g_in 4.9 nS on each of G2's inputs, the BP node at 16% of GQ. Cause: field-edge
+   perimeter of the source. Fix: 2 fingers with the source in the middle; g_in 0.32 nS (0.37 nS with `bias`).
+4. **V_SD of the input units fell by 8 mV** after fix 3: the first benches' VBG replica was still the
+   1-finger unit, which sits 5 mV lower in V_GS. Fix: the replica was drawn as the cells' units.
+   The `bias` cell's VBG replica must be drawn the same way (2 fingers, source in the middle).
+5. **Tail W as the Q knob gave a 2.6% step for a 10% change in W** (narrow-width effect). Fix: the
+   tail unit's L sets the fine ratio (L=9: 0.889 at all corners).
+6. **The bench loaded VCM.** With `bias` in place, gm_damp's tails collapsed (V_SD of the tail
+   cascode 1 mV): VCM rose to 1.57 V. Cause: the sources that hold the outputs (and the load
+   gm_int's outputs) at VCM returned their currents into the VCM pin, a high-impedance reference.
+   The replica bias had hidden it (an ideal source). Fix: a unity bench buffer of VCM feeds every
+   holding and drive source; nothing in the bench draws from the pin.

@@ -1,0 +1,360 @@
+# amp_loop: design notes
+
+Schematic level, trim code 4. Channel figures come from `osc` (`signoff sim signoff/golwen.toml
+osc --corner C --schematic`, post script `python3 -m measure osc`); block figures from
+`blk_amp_loop`. Scratch runs are the `osc` run deck of each corner with `wrdata` of VA, VTQ, F, P
+and the currents of MTQ, MNQO, MA_1, MPP and MPF added; their figures come from the same
+`measure.wave.oscillation` on the same differential output.
+
+## The loop
+
+In test mode the crossbar (MXN/MXP) reverses gm_damp's output, so the BP node sees
+g - GQ'(I_TQ), where I_TQ is the current of the VTQ diode MTQ (a tail-unit replica; each gm_damp
+pair's tail is 3 units of L = 9 on VTQ). Two currents are pulled out of MTQ:
+
+- proportional: I_P = min(k I_def, I_cl), with I_def = (I_pref - mean I_det)+ the deficit taken
+  by the diode MPP, k = 5 (MPPO), I_cl = 4.5 nA (MNPCL and MNQCL);
+- integral: I_A from MA (L = 80) on C_A (node VA), driven by a 20 pA OTA (MI1/MI2) that compares
+  I_def with the dead band I_x (VX diode) and raises VA at a quarter of the rate it lowers it.
+
+The detector is the nfet pair MD1/MD2 on BPP/BPN (10 nA tail from IAMP); each side's current
+above I_R/2 (MNH) is the half-wave part, the two halves make the full-wave current, scaled by 1/10
+(L = 80) into the filter diode MPF with C_F, and back by 8 (MPFO) to P, where the reference share
+of IAMP (MNPR) and the filter's class-A bias (MNBP) are taken away.
+
+Normal mode: IAMP is held low (MNAoff), so the detector, filter and proportional path carry no
+current; VTQ = VBPT through MVN/MVP; C_A is reset to VAR, a diode (MAR, 10 x MA's W/L) fed 0.6 nA
+from VBPT (MRR), so I_A starts at about 0.06 nA. amp_loop draws 0.60 to 0.77 nA (`blk_amp_loop`
+idd_normal_na), within the 1 nA budget.
+
+## Hand estimates (weak inversion)
+
+Envelope. With GQ' proportional to its tail (bulk-driven pair in weak inversion,
+GQ' = kb I_tail / (2 n U_T) a side), the cycle amplitude obeys dA/dt = sigma A with
+
+    sigma = (GQ'(I_TQ) - GQ'(I_lock)) / (2 C) = c (I_TQ - I_lock),   c = (GQ0 / I_U) / (2 C)
+
+GQ0 = 66.7 nS at I_TQ = I_U = 6.7 nA and C = 25 pF give c = 200 /s per nA of I_TQ. The final
+runs give c = 188 (tt), 170 (ss_cold), 211 /s/nA (ff_hot), from the clamped growth below. The
+lock tail I_lock (GQ' = g) measured in the channel: 0.35 nA (tt), 0.27 nA (ss_cold), 0.78 nA
+(ff_hot) at code 4. ff_hot's node losses (drain g_ds at 70 C) are the larger share of GQ.
+
+Growth. A growth time of 1 to 2 ms from the proportional path alone needs
+I_cl - I_lock = 1 / (c tau) = 2.5 to 5 nA at every corner, so I_cl = 4.5 nA: tau = 1 / (200 x
+(4.5 - 0.35)) = 1.2 ms at tt. The clamp is MNPCL, W = 1 L = 9 on IAMP's diode (W = 1 L = 8):
+I_cl = 5 nA x 8/9 = 4.4 nA (x ptat). Measured I_TQ while clamped: 4.75 / 4.18 / 5.5 nA
+(tt / ss_cold / ff_hot), growth tau from 3 to 8 mV: 1.2 / 1.5 / 1.0 ms.
+
+Clamp law. The first cut had MNPCL in series with MNQO's source only. With V_S the common source
+node, MNQO gives I = I_Q exp(-V_S / U_T) and MNPCL I = I_cl (1 - exp(-V_S / U_T)), so
+
+    I = I_Q I_cl / (I_Q + I_cl),   dI/dI_Q = (I_cl / (I_Q + I_cl))^2
+
+a soft limit that also cuts the gain near lock. At ff_hot (I_Q = 2 x 1.28 nA, I_cl = 3.5 nA) it
+gave 1.5 nA (1.73 measured) instead of 3 nA, and a gain of 2 x 0.34 = 0.7 near lock. Now MNQCL,
+equal to MNPCL, sits under the MNQ diode: below the clamp both sources sit at the same voltage and
+MNQO copies MNQ 1:1; above it the diode branch stops at I_cl (MPPO leaves saturation) and so does
+MNQO. I_P = min(k I_def, I_cl).
+
+Lock error. Without the integral, I_def = (I_lock - I_A) / k at lock, and the amplitude is low by
+I_def / g_d, where g_d = d(mean I_det)/dA = 0.034 nA/mV (measured slope at tt and ss_cold; the
+pair's tanh is still near linear at 40 mV). With k = 2 at ff_hot: I_def = 0.5 nA, 15 mV low. With
+k = 5: I_def = 0.05 / 0.05 / 0.14 nA, 1.5 / 1.4 / 4.2 mV low.
+
+Loop bandwidth. Linearised about the lock, L(s) = w_i / (s (1 + s tau_F)(1 + s tau_P)) with
+w_i = c k A g_d = 200 x 5 x 1.4 nA = 1400 rad/s. The filter pole tau_F = C_F n U_T / I_F with
+I_F = 0.75 to 0.96 nA in MPF and C_F 2.45 pF + 0.4 pF of MPFO's gates: 0.12 ms (9 deg at w_i);
+with 5 pF it was 0.23 ms (18 deg). The P node pole tau_P = C_P n U_T / I_def, C_P about 0.3 pF,
+I_def = 0.05 nA: about 0.2 ms (16 deg). It slows as the lock tail falls (lower I_def), which is
+why k = 6 rings and why the block bench (lock 0.16 nA) shows more overshoot than the channel.
+
+Integral. I_A = I_A0 exp(dV_A / (n U_T)); V_A rises at most I_OTA / (4 C_A) = 1 mV/ms. The dead
+band I_x = 0.5 nA x (1/8)/(1/2) = 0.125 nA (MXS into MXD, referred to MPP's W/L), measured 0.16 to
+0.18 nA. With k = 5 every corner locks with I_def below I_x, so C_A only falls: I_A goes from its
+reset value (0.06 to 0.08 nA, below every lock tail) to zero, which moves the amplitude by
+I_A0 / (k g_d) = 0.4 mV over the 40 ms. V_A does not rise during growth (tt: 0.382 V at TEST
+rising, 0.377 V at the end of growth).
+
+## Why ff_hot missed (first cut)
+
+Scratch run of the `osc` deck at ff_hot, first cut: the proportional path gave 1.73 nA at most
+(the soft clamp above, with I_def 1.28 nA at zero amplitude), I_A 0.07 nA, against a lock tail
+near 1.1 nA. Growth therefore ran at tau = 7.5 ms: 1 mV at 2.5 ms, 10 mV at 15.6 ms, 27 mV at
+28.8 ms. The proportional path held I_def = 0.5 nA (15 mV low), and the integral could only add
+tail at the quarter rate: V_A 0.312 V to 0.394 V and I_A 0.07 to 0.34 nA over the 40 ms. The last
+ten cycles were still rising (28.3 to 30.4 mV): ripple 6.9%, settle 30.9 ms, amp 28.3 mV. At tt
+and ss_cold the same slow growth (tau 4.5 to 5 ms) cost 23 ms of settle but the lock tail was
+small enough for the proportional path to hold it.
+
+## Attempts
+
+All figures channel `osc`, code 4: settle_ms / ripple_pct / amp_mv / overshoot_pct (fdev_pct 1.8
+to 2.6% in every run). "signoff" rows are `signoff sim`; the others are scratch runs on the other
+cells' netlists of the first-cut run (the other cells changed a little before the final run: tt
+f0_normal 968.2 -> 965.7 Hz).
+
+| attempt | change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0 first cut (signoff) | k = 2, series-only clamp L = 13, C_F 5 pF, MNPR L = 2 x 13 | 23.1 / 1.19 / 38.1 / 0.53 | 23.9 / 1.47 / 41.1 / 0.37 | 30.9 / 6.88 / 28.3 / 3.27 |
+| 1a | hard clamp (MNQCL under MNQ), MNPCL = MNQCL L = 9, k = 4 | 5.0 / 0.11 / 42.4 / 2.96 | 5.9 / 0.17 / 45.2 / 3.30 | 4.0 / 0.03 / 38.8 / 1.34 |
+| 1b | 1a, MNPR L = 2 x 13.75 | 5.0 / 0.11 / 39.5 / 2.89 | 5.9 / 0.17 / 42.3 / 3.14 | 4.0 / 0.07 / 35.7 / 0.52 |
+| 2a | 1b, k = 6 | 6.0 / 0.07 / 40.3 / 9.80 | 7.2 / 0.10 / 43.1 / 11.0 | 4.8 / 0.08 / 37.6 / 6.57 |
+| 2b | 1b, k = 5 | 6.0 / 0.08 / 40.0 / 6.76 | 7.2 / 0.12 / 42.8 / 7.00 | 4.0 / 0.08 / 36.8 / 3.79 |
+| 2c | 2b, MPP and MPPO L = 4 (less gate on P) | 6.0 / 0.04 / 41.2 / 5.66 | 7.1 / 0.09 / 44.2 / 5.31 | 4.0 / 0.07 / 37.5 / 3.65 |
+| 3a | 2b, C_F 35 x 35 um (2.45 pF) | 5.0 / 0.05 / 41.8 / 1.41 | 5.9 / 0.09 / 44.9 / 1.49 | 4.0 / 0.02 / 38.2 / 1.50 |
+| 3b | 3a, k = 6 | 5.0 / 0.03 / 41.9 / 3.19 | 5.9 / 0.07 / 45.0 / 2.74 | 4.0 / 0.04 / 38.9 / 2.51 |
+| 3c | 3b, C_F 28 x 28 um | 5.0 / 0.04 / 43.9 / 1.29 | 5.9 / 0.09 / 47.5 / 1.12 | 4.0 / 0.02 / 40.3 / 1.10 |
+| final (signoff) | 3a, MNPR L = 2 x 14.1 | 4.95 / 0.045 / 40.0 / 1.44 | 5.91 / 0.10 / 43.4 / 1.44 | 4.00 / 0.048 / 36.7 / 1.48 |
+
+fdev_pct of the final: 2.22 / 2.34 / 1.99%.
+
+Attempt 1 alone meets every limit at every corner: the miss was the growth rate and the lock error
+of a too-weak proportional path, not the integrator. Attempt 2 raised k to cut ff_hot's lock error
+(amplitude 35.7 mV, under the 36 mV aim) and rang through the filter and P poles. Attempt 3 moved
+the filter pole out (C_F halved), which brings k = 5 back to 1.5% overshoot. A smaller C_F raises
+the amplitude, most at ss_cold (lower f0, less ripple rejection: the MPP diode rectifies the
+ripple left on P, so a given mean deficit needs a lower mean I_det), so C_F stays at 2.45 pF, and
+MNPR was lengthened to centre the amplitude.
+
+Checked and not kept, with the final sizes: k = 4 with C_F 2.45 pF (overshoot 1.1 to 1.3% in the
+channel, 1.9 / 3.1 / 1.3% in the block bench, but amplitude 35.5 mV at ff_hot); C_F 30 x 30 um
+(block bench overshoot 1.5 / 2.8 / 1.1%, channel amplitude 37.6 / 41.7 / 45.2 mV before
+recentring, 7.6 mV spread).
+
+## Sizes after the ff_hot fix (attempts 1 to 3)
+
+The proportional path as it stands; the detector and filter were replaced afterwards by attempt
+M1 (section "Amplitude under mismatch"), whose sizes are given there.
+
+| device | size | reason |
+|---|---|---|
+| MPPO | W = 1 L = 8, mult = 5 | k = 5: lock error 0.05 to 0.14 nA of deficit (1.4 to 4.2 mV); k = 6 rings |
+| MNQCL (new) | W = 1 L = 9 | equal to MNPCL under the MNQ diode: 1:1 copy below the clamp, hard min() above |
+| MNPCL | W = 1 L = 9 (was 13) | I_cl = IAMP x 8/9 = 4.5 nA: growth 1.2 to 1.6 ms at every corner |
+| CF | MIM 35 x 35 um, 2.45 pF (was 50 x 50) | filter pole 0.12 ms: 9 deg at the 1400 rad/s crossover |
+| MNPR_1/2 | W = 1 L = 14.1 each (was 13) | I_pref = IAMP x 8/28.2: centres the amplitude at 40 mV (36.7 to 43.4 over corners) |
+
+Unchanged: detector, filter mirrors, OTA (20 pA tail, 1:4 up/down), MA (L = 80), the reset replica
+(I_A0 0.06 to 0.08 nA, below every lock tail), C_A 5 pF, switches.
+
+## Figures after the ff_hot fix (before M1)
+
+Channel `osc` (signoff, schematic): tt settle 4.95 ms, ripple 0.045%, fdev 2.22%, amp 40.0 mV,
+overshoot 1.44%; ss_cold 5.91 ms, 0.10%, 2.34%, 43.4 mV, 1.44%; ff_hot 4.00 ms, 0.048%, 1.99%,
+36.7 mV, 1.48%. Lock tails (scratch runs): 0.35 / 0.27 / 0.78 nA.
+
+Block `blk_amp_loop` (signoff, schematic), first cut -> final:
+
+| corner | settle_ms | amp_mv | ripple_pct | overshoot_pct | idd_normal_na | itq_lock_na |
+|---|---|---|---|---|---|---|
+| tt | 13.0 -> 4.0 | 40.1 -> 39.7 | 0.30 -> 0.021 | 2.30 -> 4.57 | 0.666 -> 0.666 | 0.170 -> 0.159 |
+| ss_cold | 8.0 -> 5.0 | 42.7 -> 42.4 | 0.39 -> 0.050 | 1.73 -> 6.62 | 0.599 -> 0.597 | 0.177 -> 0.160 |
+| ff_hot | 13.0 -> 3.0 | 40.8 -> 42.6 | 0.13 -> 0.015 | 2.50 -> 1.42 | 0.775 -> 0.775 | 0.167 -> 0.160 |
+
+(ss_cold first-cut figures from a scratch run of the same deck.)
+
+## Open
+
+- The block bench's stand-in resonator (gl = 1.5 nS a node) locks at 0.16 nA, under the channel's
+  0.27 to 0.78 nA. There the deficit at lock is 0.02 nA and the P node pole is near 0.6 ms, so the
+  block bench overshoots 4.6% (tt) and 6.6% (ss_cold); with gl = 3 nS (lock 0.31 nA) it gives
+  3.3 / 4.0 / 1.3%. A channel with a lower lock tail (a lower code, or lower losses) will sit
+  nearer the bench's case: the P node pole sets the margin at low lock tails.
+- The integral part does nothing at code 4: every corner locks inside the dead band, and C_A only
+  unwinds. ff_hot's deficit at lock (0.14 nA) is 0.8 of I_x; a channel with more loss would start
+  the integral, at its quarter rate.
+- Amplitude under mismatch: two fixed-seed samples at tt gave 34.0 and 58.0 mV (settle 3.7 to
+  4.9 ms, ripple under 0.1%, overshoot 1.2%). The detector's I_R/2 subtraction (MPL1B against
+  MNH1) sets that spread; `make osc-mismatch` (10 samples) is still to run.
+- Amplitude over corners is 36.7 to 43.4 mV: ss_cold is the highest although the tanh argument
+  would make a fixed current ratio give a PTAT amplitude (lowest at ss_cold); the long-L mirror
+  ratios of the detector (L = 80 against L = 8) move with the corner.
+
+## Amplitude under mismatch (design review R9)
+
+Figures: `make osc-mismatch` (10 fixed seeds, tt), `blk_amp_loop` with the same seeds, and scratch
+runs of the signoff run decks with a new amp_loop netlist (tools in /tmp, not kept).
+
+### Where the old spread came from
+
+sky130 sigma(Vth) = 3.356 mV (nfet), 5.856 mV (pfet) over sqrt(W L mult); in weak inversion a
+current error of sigma(Vth) / (n U_T), n U_T about 34 mV: W = 1 L = 8 is 3.5 % (nfet), 6.1 %
+(pfet). The block bench (ideal resonator, no BP offset) gave the same spread as the channel:
+19.3 to 72.9 mV (sigma 15.8 mV), so the spread was amp_loop's own. Per-term estimate, as amplitude
+sigma (the old detector's slope: 0.045 nA/mV of half-wave sum):
+
+| term | size | amplitude sigma |
+|---|---|---|
+| MPF/MPFO x8 of (I_det + I_B): 6.5 % of 5.4 nA, where only 1.42 nA is signal | 0.35 nA at P | 9.8 mV |
+| MPL1/MPL1B, MPL2/MPL2B: each half's threshold I_R/2 = 5 nA off by 8.6 % | 0.30 nA | 6.7 mV |
+| MNH1/MNH2 against the tail | 0.12 nA | 2.7 mV |
+| MDT1/MDT2 (the D-node DC is half the tail) | 0.12 nA | 2.7 mV |
+| MNR1F, MNBF, MNBP, MNPR | | 0.4 to 1.2 mV each |
+
+Root sum 12.6 mV against 15.3 measured. Two halves with separate thresholds are first-order in
+each threshold error, and the class-A bias reached P through an x8 mirror.
+
+### Attempt M1: one full-wave node, no class-A bias, matched devices
+
+MD1/MD2 (tail 4 nA) with diode loads; MPL1B copies I1 into Y, MPL2B/MNL2/MNL2B take a copy of I2
+out of Y, so Y receives I1 - I2, a zero-mean current. Y is held by two splitters with a dead zone:
+MRP (pfet, gate VSS) passes the I1 > I2 half to the diode MNP once Y rises to V_SG (about 0.9 V),
+MRN (nfet, gate VB1 = two nfet diode drops from a 0.5 nA VPB copy) draws the I2 > I1 half from the
+filter diode MPF once Y falls to VB1 - V_GS (about 0.4 V); MNPF adds the MNP half to F 1:1. F
+carries |I1 - I2 + e|: a DC error e (mirror mismatch, pair offset, BP offset) enters only as
+e^2 / (2 a^2) (a = 2 nA peak at lock), so the mirrors before Y set only the gain (half their
+error). F has no class-A bias, MPFO copies F 1:1 to P, MNBP is gone. Charge for the dead zone:
+2 C_Y x 0.5 V a cycle, under 1 % of the cycle's charge. What is left is gain: tail 0.4 %, MNPR
+0.5 %, MPL pairs 1 to 1.5 %, MNP/MNPF 0.9 %, MPF/MPFO 1.5 %: about 2.5 % of gain, 1 mV.
+
+| step | change | figures |
+|---|---|---|
+| a | splitters L = 80, MRN gate at F (diode from F) | blk tt 61.0 mV: the splitter dead zone 0.8 V and their gate charge |
+| b | splitters L = 1, MNPR 8 x L 17.6 | blk tt 40.0 mV; blk mismatch 10 seeds 38.6 to 42.2 mV (sigma 1.1). osc tt 5.22 / 0.067 / 34.5 / 1.65, ss_cold 6.19 / 0.25 / 33.6 / 1.22, ff_hot 9.31 / 0.22 / 25.2 / 1.36; blk ff_hot idd_normal 2.13 nA |
+| c | MRN gate on VB1 (new bias MBS, MBN1, MBN2) | at ff_hot the path MPF-MRN-MRP-MNP had closed (four drops under 1.8 V: 0.67 nA standing, in normal mode too); now blk ff_hot idd_normal 0.758 nA, osc tt 34.8, ff_hot 35.9 mV |
+| d (signoff) | MNPR 8 x L 16.2: recentres the channel | below |
+
+Step d, `signoff sim ... osc --corner tt,ss_cold,ff_hot --schematic` (settle_ms / fdev_pct /
+ripple_pct / amp_mv / overshoot_pct):
+
+| corner | nominal | 10-seed amp_mv |
+|---|---|---|
+| tt | 5.17 / 2.71 / 0.039 / 38.55 / 1.50 | 34.5 to 46.4 (sigma 4.22) |
+| ss_cold | 6.12 / 3.03 / 0.18 / 36.90 / 1.16 | 32.1 to 45.0 (sigma 4.48) |
+| ff_hot | 4.20 / 2.16 / 0.015 / 39.36 / 2.14 | 37.7 to 46.9 (sigma 3.39) |
+
+Under mismatch at tt: settle 3.8 to 6.5 ms, ripple under 0.09 %, overshoot 0.7 to 2.5 %, fdev 2.3
+to 3.1 %. `blk_amp_loop` (schematic) tt / ss_cold / ff_hot: idd_normal_na 0.652 / 0.585 / 0.760,
+settle 5.0 / 4.0 / 7.0 ms, amp 46.2 / 39.9 / 62.7 mV, overshoot 1.0 / 1.2 / 0.5 %. The block
+bench holds BP at VDD - 0.5 = 1.3 V; the channel's BP sat at 1.156 V (tt) in test mode then, so the
+block amplitude no longer followed the channel's. (Since then gm_damp's loads follow its own tail
+and BP stays within 2 mV of VCM in test mode; see the failure log, item C4.)
+
+Split of the remaining spread (seeds 3 and 4, the extremes, 34.5 and 46.4 mV): with mismatch in
+amp_loop alone (`.param mismatch_factor=0` inside every other subcircuit) 38.46 and 39.14 mV; with
+amp_loop matched and the rest drawn, 33.13 and 42.59 mV. The detector now holds about +-1 mV; the
+spread comes from the other blocks. BP's DC offset over the 10 seeds is -10.3 to +8.3 mV and does
+not follow the amplitude (seed 3: +1.8 mV, 34.5 mV; seed 7: -10.3 mV, 39.1 mV). Still to find:
+what in the channel moves the amplitude the detector holds (candidates: a common-mode swing at f0
+on BP, nominally 98 mV p-p on BPP and 67 mV on BPN; the lock tail and so the deficit at lock
+I_def = (I_lock - I_A) / k; the waveform's harmonics).
+
+Normal mode: the detector, splitter bias (MBS from VPB, held high) and filter carry no current;
+VPB, unused before, now feeds MBS.
+
+## Amplitude spread under mismatch: what sets it (lock tail, IAMP and the F ripple)
+
+Runs: `signoff sim signoff/golwen.toml osc --corner tt --schematic --samples 10` (the row
+osc_amplitude_mismatch) and scratch copies of its run decks (same seeds, same cells, the
+project's .spiceinit; they reproduce the ten amplitudes to the last digit) with `wrdata` of
+BPP, BPN, VTQ, VA, VX, P, Q, F, Y and the currents of MTQ, MNQO, MA_1, MPP, MPF_1, MNPR_1, MDT_4
+and gm_damp's six tail units. Means over 36 to 41 ms. Starting point (design of the section
+above): 34.9 to 49.7 mV, sigma 4.59 mV.
+
+| sample | amp_mv | I_TQ nA | I_def (MPP) | mean F | I_pref | det. tail | V_A |
+|---|---|---|---|---|---|---|---|
+| 1 | 40.61 | 0.549 | 0.096 | 2.25 | 2.10 | 7.22 | 0.217 |
+| 2 | 34.93 | 0.581 | 0.103 | 1.63 | 1.69 | 5.81 | 0.259 |
+| 3 | 37.05 | 0.544 | 0.105 | 1.90 | 1.86 | 6.38 | 0.228 |
+| 4 | 49.67 | 0.351 | 0.067 | 3.02 | 2.32 | 7.99 | 0.136 |
+| 5 | 45.24 | 0.352 | 0.061 | 2.53 | 2.09 | 7.14 | 0.159 |
+| 6 | 35.20 | 1.073 | 0.210 | 1.94 | 1.83 | 6.32 | 0.248 |
+| 7 | 40.07 | 0.741 | 0.139 | 2.00 | 1.71 | 5.93 | 0.305 |
+| 8 | 42.43 | 0.332 | 0.059 | 2.16 | 1.91 | 6.54 | 0.184 |
+| 9 | 39.81 | 0.435 | 0.084 | 2.22 | 2.07 | 7.21 | 0.162 |
+| 10 | 37.65 | 0.505 | 0.097 | 2.09 | 1.98 | 6.77 | 0.218 |
+| nominal | 38.36 | 0.482 | 0.094 | 2.08 | 2.00 | 6.88 | 0.184 |
+
+I_A is 0.000 to 0.011 nA in every sample: the integrator has unwound to nothing and I_TQ is all
+proportional current. I_pref / detector tail is 0.288 to 0.293 in every sample (amp_loop's own
+ratios hold); the detector tail itself, a copy of IAMP, spreads 5.8 to 8.0 nA: IAMP comes from
+the bias block and carries its mismatch.
+
+What the runs show:
+
+- The lock is not a linear proportional lock. F carries a 2f0 ripple of 0.84 nA (and 0.25 nA at
+  f0) around 2.08 nA (nominal; C_F 2.45 pF gives a pole of 0.04 ms at 2 nA), against a deficit of
+  0.06 to 0.21 nA. MPP rectifies it: P sits near the rail (MPFO out of saturation) for about 75 %
+  of the cycle and dips once a cycle; I_TQ is a pulse train, 0.02 nA between pulses and up to the
+  4.4 nA clamp for about 0.1 ms a cycle. Its mean is the "lock tail". The amplitude is where the
+  ripple minimum of F dips far enough under I_pref to give that mean, so it follows the ripple
+  fraction, which follows the F pole n U_T I_F / C_F, i.e. the absolute IAMP.
+- IAMP, checked directly (nominal tt, 1.3 nA added to or drawn from IAMP, +-26 %): 44.07 / 38.36
+  / 33.99 mV. Over the ten samples amp follows the detector tail at +5.2 mV/nA (residual sigma
+  2.72 of 4.19 mV).
+- The lock tail (the hypothesis): amp follows I_TQ at -12.9 mV/nA (correlation -0.63; residual
+  3.26 mV). The hand estimate 1 / (k g_d) = 3.7 mV/nA holds only in a linear lock; the pulsed
+  lock is three times as steep. Both together leave 2.51 mV of sigma. So the lock tail is a real
+  term, but the larger one is IAMP through the F ripple, and both grow because the lock is pulsed.
+- The integral is inert: VX (MXD, L = 2) sits at 1.196 V, which is the MPP voltage at about
+  0.4 nA of deficit (L = 2 and L = 8 differ in V_T), and the 1:4 OTA needs P 47 mV under VX to
+  balance. P is under VX 24 % of the cycle, so C_A only falls.
+- BP's common-mode ripple in test mode comes with the I_TQ pulses: in each pulse (6 tail units of
+  gm_damp stepping from 0.02 to 4.4 nA) the BP common mode rises 41 mV in 40 us and the CMFB pulls
+  it back over the cycle; BPP swings wider than BPN because the kick falls on the positive peak
+  of BP. The common-mode p-p falls with the pulse height: 51.7 mV (pulses to 4.38 nA), 40.9
+  (C_F 5 pF, 3.21 nA), 26.8 mV (C_F 9.8 pF, 1.75 nA). In normal mode VTQ is DC. The path inside
+  gm_damp (its loads follow the tail through the VLQ replica, slow at 0.02 nA) was not probed.
+
+### Scratch sweeps (nominal tt, amp_mv / overshoot_pct, and amp_mv with IAMP +26 %)
+
+| change from the design above | amp / overshoot | amp at IAMP +26 % |
+|---|---|---|
+| none | 38.36 / 2.0 | 44.07 (+5.7) |
+| C_F 50 x 50 um (5 pF) | 35.00 / 9.0 | 38.59 (+3.6) |
+| C_F 60 x 60 um (7.2 pF) | 34.63 / 18.3 | 36.20 (+1.6) |
+| C_F 70 x 70 um (9.8 pF) | 34.48 / 44.2 | 35.43 (+0.9) |
+| C_F 5 pF, cap 1.25 pF on P | 33.88 / 18.7 (rings, settle 14 ms) | 34.61 (+0.7) |
+| C_F 5 pF, pre-bias I_B = IAMP/10 on F, taken back at P | 36.41 / 4.1 | 41.28 (+4.9) |
+| C_F 9.8 pF, same pre-bias | 34.80 / 7.6 | 36.37 (+1.6) |
+| C_F 9.8 pF, pre-bias, k = 4, MNPR L = 14.1 | 40.48 / 5.8 | |
+| same, clamp L = 12 | 40.47 / 5.3 | |
+| C_F 14.5 pF, pre-bias 3 x L 20, k = 4 | 40.18 / 14.0 | 41.90 (+1.7) |
+| C_F 12.2 pF, pre-bias 2 x L 20, k = 4 | 40.87 / 5.0 | |
+
+A bigger C_F makes the amplitude follow IAMP less, but its pole lags the clamped growth: F starts
+at zero current, where the log-domain pole is slowest, so the amplitude overshoots. A pre-bias
+I_B on F (MNFB, taken back out at P by the matched MNPB) starts F at its operating voltage and
+cuts most of that lag, but speeds the pole (more ripple). No point of this trade is linear: with
+C_F 12.2 pF the deficit still comes in pulses (I_TQ 0.03 to 2.8 nA within a cycle).
+
+### Attempts (figures: settle_ms / fdev_pct / ripple_pct / amp_mv / overshoot_pct)
+
+| attempt | change | tt | ss_cold | ff_hot | 10 seeds, tt |
+|---|---|---|---|---|---|
+| M2-1 (scratch) | C_F 70 x 70 um, pre-bias 3 x L 20 (about 1 nA), k = 4, MNPR 8 x L 14.1 | 5.21 / 1.03 / 0.041 / 40.71 / 4.47 | 6.20 / 0.85 / 0.14 / 39.26 / 3.50 | 4.23 / 1.32 / 0.036 / 46.14 / 3.41 | 36.26 to 47.35 (sigma 3.13), 3 outside |
+| M2-2 (scratch) | M2-1 and a working integral: OTA 1:1 (MIL2 x 1), tail x 4 (MIT x 4), MXD W 1 L 8 x 20 (VX at about 0.04 nA of deficit) | 9.42 / 1.04 / 0.027 / 40.69 / 14.9 | | | not run |
+| M2-3 (signoff) | C_F 78 x 78 um (12.2 pF), pre-bias 3 x L 20, k = 3, MNPR 8 x L 14.1 | 5.21 / 0.98 / 0.072 / 39.81 / 3.79 | 6.20 / 0.87 / 0.11 / 38.04 / 2.88 | 4.23 / 1.14 / 0.067 / 44.65 / 2.69 | 33.57 to 43.70 (sigma 3.05), 1 outside |
+| M2-3b (signoff, not adopted) | M2-3, MNPR 8 x L 14.4 | 5.21 / 0.96 / 0.062 / 38.85 / 3.90 | 6.21 / 0.86 / 0.11 / 37.11 / 2.97 | 4.23 / 1.11 / 0.064 / 43.55 / 2.67 | 32.55 to 42.45 (sigma 3.01), 2 outside |
+
+M2-1: IAMP +26 % still moves it +3.9 mV. M2-2: the integral now acts but winds up during the
+clamped growth (P is far under VX: V_A 0.380 to 0.458 V, I_A 0.34 nA at 7 ms), hence the 14.9 %
+overshoot; at lock the pulsed proportional current alone exceeds the lock tail, so P is under VX
+less than half the cycle and C_A unwinds to I_A = 0 by 30 ms: the amplitude ends where M2-1's
+does (IAMP +26 %: 44.52 mV). With k = 2 (to leave room for the integral) 38.5 mV, overshoot 19 %.
+An integral on P cannot settle the amplitude while the deficit it compares is a rectified pulse.
+
+M2-3b, the ten seeds: 42.09, 38.19, 38.45, 42.45, 41.20, 32.55, 35.41, 38.76, 39.09, 38.04 mV;
+settle 3.3 to 9.4 ms, ripple under 0.5 %, overshoot 1.4 to 9.0 % (seeds 5 and 9: 8.95 and 7.30
+%). The low ones are the high lock tails (seed 6: 0.88 nA, seed 7: 0.74 nA; amp against I_TQ
+-11.5 mV/nA, correlation -0.70). `blk_amp_loop` (schematic): idd_normal_na 0.655 / 0.587 / 0.764
+(tt / ss_cold / ff_hot), amp 41.4 / 38.2 / 52.2 mV, settle 11.0 / 11.0 / 10.0 ms, overshoot 43.9
+/ 47.2 / 20.7 % (1.0 / 1.2 / 0.5 % before): the block bench's lock tail of 0.16 nA meets the
+slower F pole much as M2-2 did.
+
+### Open
+
+- Still out: 2 of 10 seeds under 36 mV (sigma 3.0 mV against 4.6). The remaining terms: the lock
+  tail (-11.5 mV/nA, pulsed lock) and IAMP through the F ripple. Neither goes away while the
+  detector's ripple is several times the deficit it must resolve; a single pole cannot take a
+  0.84 nA 2f0 ripple under 0.05 nA and still follow a 1 ms growth.
+- What would: a detector without 2f0 ripple. LP is in quadrature with BP, so |BP| + |LP| ripples
+  about +-17 % at 4f0 and sqrt(BP^2 + LP^2) not at all; that needs LPP/LPN at amp_loop's ports (an
+  edit of channel.spice). Without new ports: an integral that takes I_pref/N - F/N on C_A
+  directly (charge balance, no rectifier, so its mean is exact and ratio-metric), a proportional
+  path with a dead band above the ripple, and the integrator's current drawn from a copy of F so
+  that it cannot charge while F is near zero.
+- The block bench's overshoot (43.9 / 47.2 / 20.7 %) and seeds 5 and 9 (9.0 and 7.3 %) break the
+  review's "approach from below" outside the nominal channel; M2-3b is no sign-off candidate
+  until that is solved. Not adopted: cells/amp_loop.sch stays at attempt M1 (nominal rows met at
+  the three corners, 4 of 10 seeds out of 36 to 44 mV), and M2's devices are not in it.
