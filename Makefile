@@ -1,6 +1,6 @@
-# Golwen channel: build and check.
-#   make sim   the channel at typical: f0, Q, gain, THD, noise, power
-#   make test  netlist every schematic, the project's own tests, then signoff run on each configuration
+# ----------------------------------------------------------------------------------------------
+# Makefile: Golwen channel netlists, layouts, benches and checks
+# ----------------------------------------------------------------------------------------------
 SHELL := /bin/bash
 CELLS := bias gm_int gm_damp cmfb amp_loop cint
 PDK_ROOT ?= /opt/pdk
@@ -8,8 +8,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+DRAWN := gm_int gm_damp cmfb
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all netlist sim test unit signoff clean cm-sweep osc-mismatch
+.PHONY: all netlist layout png sim test unit signoff clean cm-sweep osc-mismatch crossings
 
 all: netlist
 
@@ -24,16 +27,29 @@ build/spice/%.spice: cells/%.sch
 	sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-# The main job: the channel at typical. Every bench runs and prints its figures and rows; a bench
-# that misses a row does not stop the others (signoff sim exits 1 then), and the job says so.
-sim: netlist
-	@st=0; for b in ac thd noise power; do signoff sim signoff/golwen.toml $$b --corner tt --schematic --samples 0 || st=1; done; \
-	if [ $$st -ne 0 ]; then echo "make sim: a row was missed or a bench failed (see above; open rows are in signoff/pending)"; fi
+# Drawn cells: one Magic script each, run in batch from the project's root.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout; rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout of $* not written"; exit 1; }
+
+# Layout pictures for the datasheet (committed; regenerate after a layout change).
+png: layout
+	@for c in $(DRAWN); do $(PYTHON_EXE) layout/png.py $$c || exit 1; done
+
+# The main job: the channel at typical, drawn cells extracted. A missed row does not stop the
+# table (signoff sim exits 1 then), and the job says so.
+sim: netlist layout
+	@signoff sim signoff/golwen.toml ac trim thd noise power osc --corner tt --samples 0 --out build/sim \
+	  || echo "make sim: a row was missed or a bench failed (open rows are in signoff/pending)"
+	@cat build/sim/spec/table.md
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
 test: netlist unit signoff
@@ -41,12 +57,23 @@ test: netlist unit signoff
 
 # Longer sweeps, outside CI; their results are recorded in "Golwen: recorded sweeps", misses too.
 # Design review R7: Q with the input common mode at VCM - 30 mV, VCM and VCM + 30 mV.
-cm-sweep: netlist
-	@for c in tt ss_cold ff_hot; do signoff sim signoff/golwen.toml ac --corner $$c --schematic --samples 0 --at vicm=-0.03,0,0.03; done
+cm-sweep: netlist layout
+	@signoff sim signoff/golwen.toml ac --corner tt,ss_cold,ff_hot --samples 0 --at vicm=-0.03,0,0.03 --out build/cm-sweep \
+	  || echo "make cm-sweep: a row was missed (see the table)"
+	@cat build/cm-sweep/spec/table.md
+
+# Crossing corners: trim, AC, test mode, the CM loops, start-up and the bias cell at the eight
+# corners of signoff/sweeps/crossings.toml.
+CROSSINGS := x_ff_lv_hot,x_ss_hv_cold,x_ss_lv_hot,x_ff_hv_cold,x_tt_caps_high,x_tt_caps_low,x_sf,x_fs
+crossings: netlist layout
+	@signoff sim signoff/sweeps/crossings.toml trim ac osc cmfb startup blk_bias --corner $(CROSSINGS) --samples 0 --out build/crossings \
+	  || echo "make crossings: a row was missed at a crossing (see the table)"
+	@cat build/crossings/spec/table.md
 
 # Design review R9: the test-mode amplitude over a fixed-seed mismatch run (BP's offset).
-osc-mismatch: netlist
-	signoff sim signoff/golwen.toml osc --corner tt --schematic --samples 10
+osc-mismatch: netlist layout
+	@signoff sim signoff/golwen.toml osc --corner tt --samples 10 --out build/osc-mismatch \
+	  || echo "make osc-mismatch: a sample missed the amplitude row"
 
 clean:
 	rm -rf build spec

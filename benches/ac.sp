@@ -1,6 +1,7 @@
-* Golwen ac: small-signal bandpass at trim code 4, normal mode. Prints f0_hz, q, gain_db, loss_pct.
-* f0 is the geometric mean of the -3 dB edges (exact for a second-order bandpass), Q = f0 / BW.
-* The peak gain is GQ / (GQ + g), so the node losses as a share of GQ are g/GQ = 1/gain - 1 (R1).
+* ----------------------------------------------------------------------------------------------
+* ac.sp: small-signal bandpass at trim code 4
+* ----------------------------------------------------------------------------------------------
+* f0 is the geometric mean of the -3 dB edges; node losses over GQ are 1/gain - 1.
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
 xdut vdd 0 iref trim0 trim1 trim2 test inp inn bpp bpn vcm channel

@@ -1,11 +1,8 @@
-* Golwen block bench: amp_loop (crossbar, amplitude loop, VTQ mux) on a behavioural resonator.
-* The resonator is a bench model (allowed in a bench only): two ideal integrators G = 151 nS with
-* 24 pF a side on BP and LP at VCM = VDD - 0.5 V, node loss gl a side on each node, and GQ' as a
-* B-source i = GQ0 (I_tail / 20 nA), tanh-limited, where I_tail comes from three real tail units
-* (pfet_01v8 W=1 L=8, gate VTQ, drain held at 1.5 V) so that VTQ is exercised for real.
-* Sequence: settled normal mode; at 1 ms TEST rises (1 kohm, 1 us edge) with a 5 mV differential
-* step on BP; 40 ms of test mode.
-* Prints: settle_ms, amp_mv, ripple_pct, overshoot_pct, idd_normal_na, itq_lock_na.
+* ----------------------------------------------------------------------------------------------
+* blk_amp_loop.sp: amp_loop on a behavioural resonator
+* ----------------------------------------------------------------------------------------------
+* The resonator is a bench model: ideal integrators, node loss gl, and GQ from three real tail
+* units on VTQ through a tanh-limited B-source.
 .param vcm = {vdd-0.5}
 .param gint = 151n
 .param cnode = 24p
@@ -24,15 +21,14 @@ vcmsrc vcmn 0 {vcm}
 vtest testsrc 0 pwl(0 0 {tton} 0 {tton+1u} {vdd})
 rtest testsrc test 1k
 
-* bias mimic: VBPT from a tail-unit diode carrying I_U; VBPR = VBPT in test mode, VDD otherwise;
+* bias mimic: VBPT from a tail-unit diode carrying I_U;
 * IAMP = 5 nA x ptat sourced into the pin in test mode
 xmb vbpt vbpt vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 ibt vbpt 0 {iu}
-bvbpr vbpr 0 v = v(test) > {vdd/2} ? v(vbpt) : {vdd}
 iamp vdd iamp pwl(0 0 {tton} 0 {tton+1u} {5n*ptat})
 
 * the cell
-xdut vddc 0 test dqp dqn bpp bpn vbpt vbpr iamp vtq amp_loop
+xdut vddc 0 test dqp dqn bpp bpn vbpt iamp vtq amp_loop
 
 * GQ': three tail units on VTQ, drain held at 1.5 V; the pair current follows their sum
 xmt dtail vtq vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=3

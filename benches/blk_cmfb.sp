@@ -1,22 +1,15 @@
-* blk_cmfb: the cmfb cell with its load. Two stand-in nodes driven from the bias cell at code 4:
-* BP: 6 tail-unit stacks and 6 load stacks a side (3 on the cmfb's VCMFB for G1, 3 on a tail replica
-* for gm_damp, whose loads follow its own tail), cint, 1 pF load a side; LP: 3 and 3 a side, cint.
-* AC: each CM loop broken at its cmfb's sense inputs (1 GH in series, CM injection through 1 F).
-* Prints ugf/pm/cm_gain for BP and LP (ugf_hz, pm_deg: the worse of the two), cm_err_mv, idd_na of
-* one cmfb, g_node_ns (differential conductance the cmfb adds to a node, per side), and settle_ms
-* of a transient from a 100 us VDD ramp with all nodes at 0 V.
-* Sense probe (a copy of the BP cmfb alone, loop open): g_cm_ns (diode current per volt of input CM),
-* lin_mv (CM offset where that current departs 10% from linear), vn_nv_rthz, vn100_nv_rthz (input CM noise).
+* ----------------------------------------------------------------------------------------------
+* blk_cmfb.sp: cmfb on stand-in BP and LP nodes
+* ----------------------------------------------------------------------------------------------
+* Each CM loop is broken at its sense inputs (1 GH, 1 F). A copy of the BP cmfb, outside the loop,
+* is the sense probe for noise, linear range and the clamp.
 .param b0=0 b1=0 b2=1
-* tail-unit stack (tail unit + cascode) sourcing into a node; load stack (load unit W=2 L=16 + cascode), as in gm_int
+* stand-in stacks as in gm_int: tail unit and cascode; two W=2 L=20 load units under a cascode
 .subckt tstack out vbpt vbpc vdd
 xt s vbpt vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xc out vbpc s vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 .ends
-.subckt lstack out vcmfb vbnc vss
-xl s vcmfb vss vss sky130_fd_pr__nfet_01v8 L=16 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-xc out vbnc s vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-.ends
+.include $ROOT/benches/load_stack.spice
 * supplies: the BP cmfb on its own rail (idd of one cmfb); everything ramps 0 -> vdd in 100 us
 vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
 vddc vddc 0 dc {vdd} pwl(0 0 100u {vdd})
@@ -29,7 +22,7 @@ rtr0 tr0s tr0 1k
 rtr1 tr1s tr1 1k
 rtr2 tr2s tr2 1k
 rtst tsts tst 1k
-xb vdd 0 iref tr0 tr1 tr2 tst vcm vbpt vbpc vbnc vbg vbpr iamp bias
+xb vdd 0 iref tr0 tr1 tr2 tst vcm vbpt vbpc vbnc vbg iamp bias
 vamp iamp 0 1.0
 * ---- BP node
 xtbp1 bpp vbpt vbpc vdd tstack
@@ -44,21 +37,21 @@ xtbn3 bpn vbpt vbpc vdd tstack
 xtbn4 bpn vbpt vbpc vdd tstack
 xtbn5 bpn vbpt vbpc vdd tstack
 xtbn6 bpn vbpt vbpc vdd tstack
-xlbp1 bpp vcmbp vbnc 0 lstack
-xlbp2 bpp vcmbp vbnc 0 lstack
-xlbp3 bpp vcmbp vbnc 0 lstack
-xlbp4 bpp vlq vbnc 0 lstack
-xlbp5 bpp vlq vbnc 0 lstack
-xlbp6 bpp vlq vbnc 0 lstack
-xlbn1 bpn vcmbp vbnc 0 lstack
-xlbn2 bpn vcmbp vbnc 0 lstack
-xlbn3 bpn vcmbp vbnc 0 lstack
-xlbn4 bpn vlq vbnc 0 lstack
-xlbn5 bpn vlq vbnc 0 lstack
-xlbn6 bpn vlq vbnc 0 lstack
+xlbp1 bpp vcmbp vbnc 0 load_stack
+xlbp2 bpp vcmbp vbnc 0 load_stack
+xlbp3 bpp vcmbp vbnc 0 load_stack
+xlbp4 bpp vlq vbnc 0 load_stack
+xlbp5 bpp vlq vbnc 0 load_stack
+xlbp6 bpp vlq vbnc 0 load_stack
+xlbn1 bpn vcmbp vbnc 0 load_stack
+xlbn2 bpn vcmbp vbnc 0 load_stack
+xlbn3 bpn vcmbp vbnc 0 load_stack
+xlbn4 bpn vlq vbnc 0 load_stack
+xlbn5 bpn vlq vbnc 0 load_stack
+xlbn6 bpn vlq vbnc 0 load_stack
 * gm_damp's load bias: a tail stack into a load stack with its gate on its own drain (as in gm_damp)
 xtrq vlq vbpt vbpc vdd tstack
-xlrq vlq vlq vbnc 0 lstack
+xlrq vlq vlq vbnc 0 load_stack
 xcbp bpp bpn 0 cint
 clbp bpp 0 1p
 clbn bpn 0 1p
@@ -76,12 +69,12 @@ xtlp3 lpp vbpt vbpc vdd tstack
 xtln1 lpn vbpt vbpc vdd tstack
 xtln2 lpn vbpt vbpc vdd tstack
 xtln3 lpn vbpt vbpc vdd tstack
-xllp1 lpp vcmlp vbnc 0 lstack
-xllp2 lpp vcmlp vbnc 0 lstack
-xllp3 lpp vcmlp vbnc 0 lstack
-xlln1 lpn vcmlp vbnc 0 lstack
-xlln2 lpn vcmlp vbnc 0 lstack
-xlln3 lpn vcmlp vbnc 0 lstack
+xllp1 lpp vcmlp vbnc 0 load_stack
+xllp2 lpp vcmlp vbnc 0 load_stack
+xllp3 lpp vcmlp vbnc 0 load_stack
+xlln1 lpn vcmlp vbnc 0 load_stack
+xlln2 lpn vcmlp vbnc 0 load_stack
+xlln3 lpn vcmlp vbnc 0 load_stack
 xclp lpp lpn 0 cint
 llp lpp lpps 1G
 lln lpn lpns 1G
@@ -104,39 +97,39 @@ vsvbnc svbnc 0 dc 0
 vsdp sdp 0 dc 0
 vsdn sdn 0 dc 0
 xsn vdd 0 snp snn svcm svbpt svbpc svbg vsn cmfb
-xsnl1 sdp vsn svbnc 0 lstack
-xsnl2 sdp vsn svbnc 0 lstack
-xsnl3 sdp vsn svbnc 0 lstack
-xsnl7 sdn vsn svbnc 0 lstack
-xsnl8 sdn vsn svbnc 0 lstack
-xsnl9 sdn vsn svbnc 0 lstack
+xsnl1 sdp vsn svbnc 0 load_stack
+xsnl2 sdp vsn svbnc 0 load_stack
+xsnl3 sdp vsn svbnc 0 load_stack
+xsnl7 sdn vsn svbnc 0 load_stack
+xsnl8 sdn vsn svbnc 0 load_stack
+xsnl9 sdn vsn svbnc 0 load_stack
 * ---- probes: a cmfb with its inputs at VCM (bench buffer) plus a differential AC voltage,
 * its VCMFB loaded by the 6 load-unit gates it drives: conductance added to a node, per side
 ebuf vcmb 0 vcm 0 1
 vgbp gbpp vcmb dc 0 ac 1
 vgbn gbpn vcmb dc 0 ac -1
 xgbp vdd 0 gbpp gbpn vcm vbpt vbpc vbg vgbp cmfb
-xgbl1 gbd1 vgbp vbnc 0 lstack
-xgbl2 gbd1 vgbp vbnc 0 lstack
-xgbl3 gbd1 vgbp vbnc 0 lstack
-xgbl4 gbd1 vgbp vbnc 0 lstack
-xgbl5 gbd1 vgbp vbnc 0 lstack
-xgbl6 gbd1 vgbp vbnc 0 lstack
+xgbl1 gbd1 vgbp vbnc 0 load_stack
+xgbl2 gbd1 vgbp vbnc 0 load_stack
+xgbl3 gbd1 vgbp vbnc 0 load_stack
+xgbl4 gbd1 vgbp vbnc 0 load_stack
+xgbl5 gbd1 vgbp vbnc 0 load_stack
+xgbl6 gbd1 vgbp vbnc 0 load_stack
 egbd1 gbd1 0 vcm 0 1
 vglp glpp vcmb dc 0 ac 1
 vgln glpn vcmb dc 0 ac -1
 xglp vdd 0 glpp glpn vcm vbpt vbpc vbg vglp cmfb
-xgll1 gld1 vglp vbnc 0 lstack
-xgll2 gld1 vglp vbnc 0 lstack
-xgll3 gld1 vglp vbnc 0 lstack
-xgll4 gld1 vglp vbnc 0 lstack
-xgll5 gld1 vglp vbnc 0 lstack
-xgll6 gld1 vglp vbnc 0 lstack
+xgll1 gld1 vglp vbnc 0 load_stack
+xgll2 gld1 vglp vbnc 0 load_stack
+xgll3 gld1 vglp vbnc 0 load_stack
+xgll4 gld1 vglp vbnc 0 load_stack
+xgll5 gld1 vglp vbnc 0 load_stack
+xgll6 gld1 vglp vbnc 0 load_stack
 egld1 gld1 0 vcm 0 1
 .control
 set num_threads=1
 save v(vdd) v(vcm) v(bpp) v(bpn) v(bpps) v(bpns) v(lpp) v(lpn) v(lpps) v(lpns) v(vcmbp) v(vcmlp) i(vddc) i(vgbp) i(vglp)
-+ v(vsn) v(swc) v(vbpt) v(vbpc) v(vbg) v(vbnc) @m.xsn.xmndc.msky130_fd_pr__nfet_01v8[id]
++ v(vsn) v(swc) v(vbpt) v(vbpc) v(vbg) v(vbnc) i(vsdp) i(vsdn) i(vsnp)
 * ---- start-up transient: VDD ramp, every node from 0 V; the AC loop-break parts made
 * transparent (a 1 F cap would pin the sense inputs at 0 V)
 alter lbp = 1n
@@ -260,7 +253,10 @@ alter vsvbg dc = $&sbg
 alter vsvbnc dc = $&sbnc
 * ---- sense probe, noise: output at its VCMFB (the diode that carries the sense current),
 * referred to vsw (both inputs at once); default solver
-save inoise_spectrum
+* Noise runs with every vector saved: a save list that names only nodes and branches leaves
+* ngspice's noise analysis with no data. The list is restored for the ramp below.
+delete all
+save all
 noise v(vsn) vsw lin 2 100 1k
 * the spectra are in the plot before the integrated one that noise leaves current
 setplot previous
@@ -278,6 +274,8 @@ echo "vn100_nv_rthz = $&vn100_nv_rthz"
 * closed again (loop-break parts transparent) so they hold still; supplies held at their DC
 * values from t=0 so the run starts from the operating point. The ramp's lag at VCMFB (diode
 * conductance on the load gates, about 60 us by estimate) shifts every point alike, about 0.6 mV.
+delete all
+save v(swc) v(xsn.scl) v(svcm) i(vsdp) i(vsdn) i(vsnp)
 alter lbp = 1n
 alter lbn = 1n
 alter llp = 1n
@@ -303,8 +301,10 @@ let m_isp = 0
 let m_ism = 0
 let m_tp = 0
 let m_tn = 0
-* isn: current of the VCMFB diode (its cascode MNDC); v(swc): input CM offset, 0 at t = 51 ms
-let isn = @m.xsn.xmndc.msky130_fd_pr__nfet_01v8[id]
+* isn: the six load stacks' current over 12, the VCMFB diode's share; v(swc): input CM offset,
+* 0 at t = 51 ms; iin: current into the probe's INP pin (sense well plus clamp)
+let isn = -(i(vsdp) + i(vsdn))/12
+let iin = i(vsnp)
 let dvs = v(swc)
 meas tran m_is0 find isn at=51m
 meas tran m_isp find isn at=52m
@@ -325,5 +325,15 @@ if gcm > 0
 end
 echo "g_cm_ns = $&g_cm_ns"
 echo "lin_mv = $&lin_mv"
+
+* ---- clamp at VCM: its well above the node keeps the drain junctions reversed; the pin
+* current is the sense well's junction plus the clamp's subthreshold current
+let vscl = v(xsn.scl) - v(svcm)
+meas tran m_scl find vscl at=51m
+meas tran m_iin0 find iin at=51m
+let clamp_well_mv = m_scl*1e3
+let i_in_vcm_pa = abs(m_iin0)*1e12
+echo "clamp_well_mv = $&clamp_well_mv"
+echo "i_in_vcm_pa = $&i_in_vcm_pa"
 .endc
 .end

@@ -1,10 +1,8 @@
-* blk_gm_int: one gm_int alone at trim code 4, its outputs held at VCM by bench sources and loaded
-* by its next stage (the input wells of a second gm_int). Prints G, linear range, saturated current,
-* node and input conductances, input-referred noise, supply current and the devices' margins.
-*
-* Bias: the real `bias` cell at code 4; VCM reaches the bench only through a unity buffer.
-* VCMFB: a bench servo sets the mean of the two output currents to zero; its 1 Gohm / 1 F filter
-* freezes it for AC and noise (pole at 0.16 nHz), so the AC conductances see fixed loads.
+* ----------------------------------------------------------------------------------------------
+* blk_gm_int.sp: one gm_int alone, loaded by its next stage
+* ----------------------------------------------------------------------------------------------
+* The outputs are held at VCM by bench sources. A bench servo on VCMFB (1 Gohm, 1 F) freezes
+* the load gm_int for AC and noise.
 
 Vpt pt 0 {ptat}
 VDDB vddb 0 {vdd}
@@ -21,7 +19,7 @@ rt0 t0s trim0 1k
 rt1 t1s trim1 1k
 rt2 t2s trim2 1k
 rts tss test 1k
-xbias vddb 0 iref trim0 trim1 trim2 test vcm vbpt vbpc vbnc vbg vbpr iamp bias
+xbias vddb 0 iref trim0 trim1 trim2 test vcm vbpt vbpc vbnc vbg iamp bias
 
 * ---- bench buffer of VCM: the pin drives only wells and gates, so the bench draws nothing from it
 Evcm vcmb 0 vcm 0 1
@@ -83,17 +81,6 @@ let iout_cm = i(VSP)+i(VSN)
 echo "op: vdd $&vddv vcm $&v(vcm) vbg $&v(vbg) vbpt $&v(vbpt) vbpc $&v(vbpc) vbnc $&v(vbnc) vcmfb $&v(vcmfb)"
 echo "op: cs $&v(xdut.cs) t1 $&v(xdut.t1) lp1 $&v(xdut.lp1) idd $&idd iout_cm $&iout_cm iin $&i(VIP)"
 echo "op: vsd_casc $&vsd_casc vds_lcasc $&vds_lcasc"
-let ib = @m.xdut.xmia1.msky130_fd_pr__pfet_01v8[id]
-let ibt = @m.xdut.xmt1.msky130_fd_pr__pfet_01v8[id]
-let ibl = @m.xdut.xmlp1.msky130_fd_pr__nfet_01v8[id]
-echo "op: id input unit $&ib tail unit $&ibt load unit $&ibl"
-let gmi = @m.xdut.xmia1.msky130_fd_pr__pfet_01v8[gm]
-let gmbi = @m.xdut.xmia1.msky130_fd_pr__pfet_01v8[gmbs]
-let gdsi = @m.xdut.xmia1.msky130_fd_pr__pfet_01v8[gds]
-let gdslc = @m.xdut.xmlcp1.msky130_fd_pr__nfet_01v8[gds]
-let gdsl = @m.xdut.xmlp1.msky130_fd_pr__nfet_01v8[gds]
-let gmlc = @m.xdut.xmlcp1.msky130_fd_pr__nfet_01v8[gm]
-echo "op: input unit gm $&gmi gmbs $&gmbi gds $&gdsi; load gds $&gdsl, cascode gm $&gmlc gds $&gdslc"
 set idd_s = "$&idd"
 set vsd_in_s = "$&vsd_in"
 set vsd_tail_s = "$&vsd_tail"
@@ -197,12 +184,15 @@ let g_in_cm_ns = $ginc_s*1e9
 let g_ac_ns = $gac_s*1e9
 let vn_nv_rthz = vn1k*1e9
 let vn100_nv_rthz = vn100*1e9
-* flicker corner (R10): density^2 = W + K/f through the 1 kHz and 10 kHz points, fc = K/W
-let kfl = (vn1k^2 - vn10k^2)/(1/1000 - 1/10000)
-let wfl = vn10k^2 - kfl/10000
-let fc_hz = 1e9
-if wfl > 0
-  let fc_hz = kfl/wfl
+* flicker corner: density^2 = W + K/f through the 1 kHz and 10 kHz points, fc = K/W
+let fc_hz = -1
+if vn1k > 0 & vn10k > 0
+  let kfl = (vn1k^2 - vn10k^2)/(1/1000 - 1/10000)
+  let wfl = vn10k^2 - kfl/10000
+  let fc_hz = 1e9
+  if wfl > 0
+    let fc_hz = kfl/wfl
+  end
 end
 let idd_na = $idd_s*1e9
 let vsd_in_v = $vsd_in_s
@@ -221,9 +211,21 @@ echo "g_node_ns = $&g_node_ns"
 echo "g_node_cm_ns = $&g_node_cm_ns"
 echo "g_in_ns = $&g_in_ns"
 echo "g_in_cm_ns = $&g_in_cm_ns"
-echo "vn_nv_rthz = $&vn_nv_rthz"
-echo "vn100_nv_rthz = $&vn100_nv_rthz"
-echo "fc_hz = $&fc_hz"
+if vn1k > 0
+  echo "vn_nv_rthz = $&vn_nv_rthz"
+else
+  echo "error: noise point missing, vn_nv_rthz not measured"
+end
+if vn100 > 0
+  echo "vn100_nv_rthz = $&vn100_nv_rthz"
+else
+  echo "error: noise point missing, vn100_nv_rthz not measured"
+end
+if fc_hz > 0
+  echo "fc_hz = $&fc_hz"
+else
+  echo "error: noise point missing, fc_hz not measured"
+end
 echo "idd_na = $&idd_na"
 echo "vsd_in_v = $&vsd_in_v"
 echo "vsd_tail_v = $&vsd_tail_v"

@@ -1,25 +1,40 @@
-* Golwen cmfb: loop gain of each common-mode loop. The leaf cells are wired here as in
-* cells/channel.spice, except that each CMFB output line is broken between the cmfb cell
-* (return side, _r) and the load gates it drives (injection side, _i): a large inductor closes the
-* loop at DC, a large capacitor injects the AC test signal at the load gates. T = -v(r)/v(i);
-* phase margin = 180 deg + phase(T) at |T| = 1, the phase taken from DC (0 deg for negative
-* feedback). A loop whose gain never reaches 1 shows no margin and prints 0 with a note.
+* ----------------------------------------------------------------------------------------------
+* cmfb.sp: loop gain of each common-mode loop in the channel
+* ----------------------------------------------------------------------------------------------
+* Each CMFB line is broken between the cmfb output (return side, _r) and the load gates it drives
+* (injection side, _i): 1e9 H closes the loop at DC, 1 F injects the test signal. The return side
+* carries six replica load stacks, so both sides of the break see the gate load. T = -v(r)/v(i).
 .include $ROOT/benches/fixture.spice
 .param brk_bp=1 brk_lp=0
 vtest test_s 0 0
 vinp ind_p 0 0
 vinn ind_n 0 0
-xbias vdd 0 iref trim0 trim1 trim2 test vcm vbpt vbpc vbnc vbg vbpr iamp bias
+xbias vdd 0 iref trim0 trim1 trim2 test vcm vbpt vbpc vbnc vbg iamp bias
 xg2 vdd 0 bpp bpn lpp lpn vbpt vbpc vbg vbnc vcmlp_i gm_int
 xg1 vdd 0 lpn lpp bpp bpn vbpt vbpc vbg vbnc vcmbp_i gm_int
 xgq vdd 0 inp inn bpp bpn dqp dqn vtq vbpc vbg vbnc gm_damp
-xamp vdd 0 test dqp dqn bpp bpn vbpt vbpr iamp vtq amp_loop
+xamp vdd 0 test dqp dqn bpp bpn vbpt iamp vtq amp_loop
 xcmbp vdd 0 bpp bpn vcm vbpt vbpc vbg vcmbp_r cmfb
 xcmlp vdd 0 lpp lpn vcm vbpt vbpc vbg vcmlp_r cmfb
 xcbp bpp bpn 0 cint
 xclp lpp lpn 0 cint
 cloadp bpp 0 1p
 cloadn bpn 0 1p
+* return-side load: the gates of gm_int's six load stacks, drains held at VCM
+.include $ROOT/benches/load_stack.spice
+ercm vcmr 0 vcm 0 1
+xrbp1 vcmr vcmbp_r vbnc 0 load_stack
+xrbp2 vcmr vcmbp_r vbnc 0 load_stack
+xrbp3 vcmr vcmbp_r vbnc 0 load_stack
+xrbp4 vcmr vcmbp_r vbnc 0 load_stack
+xrbp5 vcmr vcmbp_r vbnc 0 load_stack
+xrbp6 vcmr vcmbp_r vbnc 0 load_stack
+xrlp1 vcmr vcmlp_r vbnc 0 load_stack
+xrlp2 vcmr vcmlp_r vbnc 0 load_stack
+xrlp3 vcmr vcmlp_r vbnc 0 load_stack
+xrlp4 vcmr vcmlp_r vbnc 0 load_stack
+xrlp5 vcmr vcmlp_r vbnc 0 load_stack
+xrlp6 vcmr vcmlp_r vbnc 0 load_stack
 * probes: broken (1e9 H, 1 F) where brk=1, closed (1 pH, 1 aF) where brk=0
 lbrk_bp vcmbp_r vcmbp_i {1e9*brk_bp + 1e-12}
 cinj_bp vcmbp_i ac_bp {1*brk_bp + 1e-18}

@@ -1,10 +1,8 @@
-* Golwen bench fixture: the sources around the channel, included by every channel bench. The
-* bench itself instantiates the channel (xdut) and its 1 pF loads.
-* Supply from {vdd}; IREF = 10 nA x ptat from the VDD rail (so VDD's current holds it: count once);
-* TRIM pins static at 0 or VDD (following the rail) and TEST from its source, through 1 kohm; the input through 10 kohm a side around VCM, taken from
-* the VCM pin through a bench buffer. The bench may set .param code (default 4), vstart and tramp
-* (a supply ramp from vstart x VDD to VDD in tramp; default: no ramp), drives TEST at test_s and
-* the input nodes ind_p / ind_n (volts about VCM); vicm moves the input common mode off VCM.
+* ----------------------------------------------------------------------------------------------
+* fixture.spice: sources around the channel for every bench
+* ----------------------------------------------------------------------------------------------
+* IREF = 10 nA x ptat from the VDD rail. The input is driven through 10 kohm a side around VCM,
+* taken from the VCM pin through a bench buffer; vicm moves its common mode.
 .param code=4 vstart=1 tramp=100u vicm=0
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
 vdd vdd 0 dc {vdd} pwl(0 {vdd*vstart} {tramp} {vdd})

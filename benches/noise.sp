@@ -1,6 +1,7 @@
-* Golwen noise: output noise of the differential BP node over 100 Hz to 10 kHz (.noise on the
-* continuous-time channel), divided by the peak passband gain of the same circuit. Default solver
-* (KLU breaks .noise). Prints vn_out_uvrms, gain_pk, vn_in_uvrms.
+* ----------------------------------------------------------------------------------------------
+* noise.sp: input-referred output noise, 100 Hz to 10 kHz
+* ----------------------------------------------------------------------------------------------
+* Default solver: KLU breaks .noise.
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
 xdut vdd 0 iref trim0 trim1 trim2 test inp inn bpp bpn vcm channel

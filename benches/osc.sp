@@ -1,7 +1,8 @@
-* Golwen osc: test mode from the settled normal state. AC first gives this circuit's normal-mode
-* f0; then TEST rises at 1 ms (1 us edge, through 1 kohm) together with a 5 mV differential input
-* step, and the channel runs 40 ms. The post script reads the cycle amplitudes of BP and prints
-* settle_ms, fdev_pct, ripple_pct, amp_mv, overshoot_pct.
+* ----------------------------------------------------------------------------------------------
+* osc.sp: test mode from the settled normal state
+* ----------------------------------------------------------------------------------------------
+* AC first gives this circuit's normal-mode f0. TEST rises at 1 ms with a 5 mV differential input
+* step, and the channel runs 40 ms; the post script reads the cycle amplitudes of BP.
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
 xdut vdd 0 iref trim0 trim1 trim2 test inp inn bpp bpn vcm channel

@@ -1,6 +1,7 @@
-* Golwen power: normal-mode supply power from a settled transient, VDD x mean VDD current (IREF
-* is drawn from VDD, so it is counted once). The bias cell alone, fed from its own supply source,
-* gives the bias share. Prints p_nw, idd_na, p_bias_nw.
+* ----------------------------------------------------------------------------------------------
+* power.sp: normal-mode supply power from a settled transient
+* ----------------------------------------------------------------------------------------------
+* IREF is drawn from VDD, so VDD current counts it once.
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
 xdut vdd 0 iref trim0 trim1 trim2 test inp inn bpp bpn vcm channel
@@ -13,7 +14,7 @@ vinn ind_n 0 0
 vddb vddb 0 {vdd}
 irefb vddb irefb {10n*ptat}
 riampb iampb 0 100meg
-xbias_alone vddb 0 irefb trim0 trim1 trim2 0 vcmb vbptb vbpcb vbncb vbgb vbprb iampb bias
+xbias_alone vddb 0 irefb trim0 trim1 trim2 0 vcmb vbptb vbpcb vbncb vbgb iampb bias
 .control
 save i(vdd) i(vddb) v(vdd)
 tran 10u 20m

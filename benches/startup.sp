@@ -1,7 +1,8 @@
-* Golwen startup: VDD ramps from 0 to its corner value in 100 us. Case zero: every node starts at
-* 0 V. Case vdd: BP and LP (both sides) are held at VDD by bench switches until the ramp ends.
-* The post script prints settle_ms, the later of the two cases: both integrator common modes
-* within 10 mV and the supply current within 5% of their final values.
+* ----------------------------------------------------------------------------------------------
+* startup.sp: channel start-up from 0 V and from nodes at VDD
+* ----------------------------------------------------------------------------------------------
+* Case zero starts every node at 0 V. Case vdd holds BP and LP at VDD by bench switches until the
+* supply ramp ends. The operating point of the same circuit is the reference for both.
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
 xdut vdd 0 iref trim0 trim1 trim2 test inp inn bpp bpn vcm channel
@@ -19,10 +20,19 @@ shbpn bpn vdd hctl 0 swhold
 shlpp xdut.lpp vdd hctl 0 swhold
 shlpn xdut.lpn vdd hctl 0 swhold
 .control
-save v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn) i(vdd)
+save v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn) v(vcm) i(vdd)
 set wr_singlescale
 set wr_vecnames
-echo "" > params.txt
+op
+let cm_bp_op = (v(bpp) + v(bpn)) / 2
+let cm_lp_op = (v(xdut.lpp) + v(xdut.lpn)) / 2
+let idd_op = -i(vdd)
+let vcm_op = v(vcm)
+echo "cm_bp_op $&cm_bp_op" > params.txt
+echo "cm_lp_op $&cm_lp_op" >> params.txt
+echo "idd_op $&idd_op" >> params.txt
+echo "vcm_op $&vcm_op" >> params.txt
+destroy all
 tran 5u 20m 0 5u uic
 let cm_bp = (v(bpp) + v(bpn)) / 2
 let cm_lp = (v(xdut.lpp) + v(xdut.lpn)) / 2

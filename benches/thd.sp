@@ -1,5 +1,7 @@
-* Golwen thd: 60 mV peak differential at the channel's own f0 (measured first by AC); settle
-* 5 tau (tau = Q / pi f0), then 10 periods; THD over those 10 periods by the post script.
+* ----------------------------------------------------------------------------------------------
+* thd.sp: THD at 60 mV peak at the channel f0
+* ----------------------------------------------------------------------------------------------
+* Settles 5 tau (Q / pi f0), then 10 periods for the post script.
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
 xdut vdd 0 iref trim0 trim1 trim2 test inp inn bpp bpn vcm channel

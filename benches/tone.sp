@@ -1,6 +1,6 @@
-* Golwen tone: the whole channel in transient, normal mode, with 1 kHz and 4 kHz at 20 mV peak
-* differential each; select_db = gain at 1 kHz over gain at 4 kHz, from the last 10 ms (whole
-* periods of both tones) after 4 ms of settling, by the post script.
+* ----------------------------------------------------------------------------------------------
+* tone.sp: two-tone selectivity, 1 kHz against 4 kHz
+* ----------------------------------------------------------------------------------------------
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
 xdut vdd 0 iref trim0 trim1 trim2 test inp inn bpp bpn vcm channel

@@ -1,5 +1,7 @@
-* Golwen trim: AC at each of the eight codes (alterparam and reset keep the mismatch sample);
-* prints the best code's centre frequency (f0_hz) and the code (code), and each code's f0.
+* ----------------------------------------------------------------------------------------------
+* trim.sp: centre frequency at the best of eight codes
+* ----------------------------------------------------------------------------------------------
+* alterparam and reset keep the mismatch sample from code to code.
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
 xdut vdd 0 iref trim0 trim1 trim2 test inp inn bpp bpn vcm channel

@@ -1,19 +1,18 @@
-* Golwen channel: the hand-written top. It wires the leaf cells and has no devices of its own.
-* Ports: supply, the bench's PTAT reference current, the static trim and test pins, the
-* differential input, the bandpass output and the common-mode reference.
+* ----------------------------------------------------------------------------------------------
+* channel.spice: one Golwen channel, leaf cells wired
+* ----------------------------------------------------------------------------------------------
 .subckt channel VDD VSS IREF TRIM0 TRIM1 TRIM2 TEST INP INN BPP BPN VCM
-* bias: cascoded mirrors from IREF, 3-bit trim of every tail, VCM, the pairs' gate bias
-xbias VDD VSS IREF TRIM0 TRIM1 TRIM2 TEST VCM VBPT VBPC VBNC VBG VBPR IAMP bias
-* G2 integrates BP into LP, non-inverting
+* bias and trim
+xbias VDD VSS IREF TRIM0 TRIM1 TRIM2 TEST VCM VBPT VBPC VBNC VBG IAMP bias
+* G2: BP into LP
 xg2 VDD VSS BPP BPN LPP LPN VBPT VBPC VBG VBNC VCMLP gm_int
-* G1 integrates LP into BP, inverting: its inputs are crossed
+* G1: LP into BP, inputs crossed
 xg1 VDD VSS LPN LPP BPP BPN VBPT VBPC VBG VBNC VCMBP gm_int
-* GQ: pairs (INP,BPP) and (INN,BPN); its outputs reach BP through the crossbar in amp_loop;
-* its loads follow its own tail (VTQ), so the BP CMFB trims only G1's loads
+* GQ, through the crossbar to BP
 xgq VDD VSS INP INN BPP BPN DQP DQN VTQ VBPC VBG VBNC gm_damp
-* crossbar (straight in normal mode, crossed in test mode), rectifier, C_A, tail mux for VTQ
-xamp VDD VSS TEST DQP DQN BPP BPN VBPT VBPR IAMP VTQ amp_loop
-* common-mode feedback of each integrator node
+* crossbar and amplitude loop
+xamp VDD VSS TEST DQP DQN BPP BPN VBPT IAMP VTQ amp_loop
+* common-mode feedback
 xcmbp VDD VSS BPP BPN VCM VBPT VBPC VBG VCMBP cmfb
 xcmlp VDD VSS LPP LPN VCM VBPT VBPC VBG VCMLP cmfb
 * integrating capacitors

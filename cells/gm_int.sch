@@ -15,10 +15,10 @@ C {devices/iopin.sym} -400 -260 0 0 {name=p8 lab=VBPC}
 C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=VBG}
 C {devices/iopin.sym} -400 -220 0 0 {name=p10 lab=VBNC}
 C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=VCMFB}
-T {gm_int: bulk-driven pfet pair, G = kb I_T / 2U_T = 151 nS at I_T = 6 tail units (40 nA, code 4), kb about 0.2} -400 -650 0 0 0.2 0.2 {}
-T {OUTP is the drain side whose input bulks are INN: more current into OUTP when INP rises} -400 -625 0 0 0.2 0.2 {}
-T {Each input unit in its own n-well tied to its input net (A = bulk INN, B = bulk INP; layout ABBA with dummies)} -400 -600 0 0 0.2 0.2 {}
-T {Loads on VCMFB (the CMFB's loop) with cascodes on VBNC; tails on VBPT with cascodes on VBPC} -400 -575 0 0 0.2 0.2 {}
+T {------------------------------------------------------------} -400 -760 0 0 0.2 0.2 {}
+T {gm_int.sch: bulk-driven integrator transconductor} -400 -738 0 0 0.2 0.2 {}
+T {------------------------------------------------------------} -400 -716 0 0 0.2 0.2 {}
+T {OUTP takes the drains of the units whose bulks are INN: more current into OUTP when INP rises.} -400 -694 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -500 0 0 {name=MT1 L=8 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} -120 -500 0 0 {name=l1 lab=VBPT}
 C {devices/lab_pin.sym} -80 -500 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} -80 -530 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} -80 -470 0 0 {name=l4 lab=T1}
-T {tail unit: 6.7 nA, L=8 for matching and r_out} -60 -510 0 0 0.2 0.2 {}
+T {tail unit, L=8 for matching and r_out} -60 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -400 0 0 {name=MTC1 L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} -120 -400 0 0 {name=l5 lab=VBPC}
 C {devices/lab_pin.sym} -80 -400 0 0 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} -80 -430 0 0 {name=l7 lab=T1}
 C {devices/lab_pin.sym} -80 -370 0 0 {name=l8 lab=CS}
-T {tail cascode: holds T at V_SD >= 0.2 V} -60 -410 0 0 0.2 0.2 {}
+T {tail cascode} -60 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 -500 0 0 {name=MT2 L=8 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 980 -400 0 0 {name=l45 lab=VBPC}
 C {devices/lab_pin.sym} 1020 -400 0 0 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} 1020 -430 0 0 {name=l47 lab=T6}
 C {devices/lab_pin.sym} 1020 -370 0 0 {name=l48 lab=CS}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -200 0 0 {name=MIA1 L=1 W=10 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -100 -200 0 0 {name=MIA1 L=4 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -125,12 +125,8 @@ C {devices/lab_pin.sym} -120 -200 0 0 {name=l49 lab=VBG}
 C {devices/lab_pin.sym} -80 -200 0 0 {name=l50 lab=INN}
 C {devices/lab_pin.sym} -80 -230 0 0 {name=l51 lab=OUTP}
 C {devices/lab_pin.sym} -80 -170 0 0 {name=l52 lab=CS}
-T {input unit W/L 10 (2 fingers of 5): 10 nA near weak inversion, kb about 0.2; bulk = input, own well; middle diffusion = source (CS): no field-edge source perimeter, junction loss 1/17} -60 -210 0 0 0.2 0.2 {}
-C {devices/capa.sym} 50 -170 0 0 {name=C_well_est_MIA1 m=1 value=19f}
-C {devices/lab_pin.sym} 50 -200 0 0 {name=l53 lab=INN}
-C {devices/lab_pin.sym} 50 -140 0 0 {name=l54 lab=VSS}
-T {n-well to VSS, estimate: (7.6 x 6.3) um^2 at 0.1 fF/um^2 + 27.8 um at 0.5 fF/um} 70 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MIB1 L=1 W=10 nf=2 mult=1
+T {input unit W=40 L=4: g_ds for node loss, area for flicker; CS on the two inner diffusions} -60 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MIB1 L=4 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -138,11 +134,7 @@ C {devices/lab_pin.sym} 180 -200 0 0 {name=l55 lab=VBG}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l56 lab=INP}
 C {devices/lab_pin.sym} 220 -230 0 0 {name=l57 lab=OUTN}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l58 lab=CS}
-C {devices/capa.sym} 350 -170 0 0 {name=C_well_est_MIB1 m=1 value=19f}
-C {devices/lab_pin.sym} 350 -200 0 0 {name=l59 lab=INP}
-C {devices/lab_pin.sym} 350 -140 0 0 {name=l60 lab=VSS}
-T {n-well estimate} 370 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=MIB2 L=1 W=10 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=MIB2 L=4 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -150,11 +142,7 @@ C {devices/lab_pin.sym} 480 -200 0 0 {name=l61 lab=VBG}
 C {devices/lab_pin.sym} 520 -200 0 0 {name=l62 lab=INP}
 C {devices/lab_pin.sym} 520 -230 0 0 {name=l63 lab=OUTN}
 C {devices/lab_pin.sym} 520 -170 0 0 {name=l64 lab=CS}
-C {devices/capa.sym} 650 -170 0 0 {name=C_well_est_MIB2 m=1 value=19f}
-C {devices/lab_pin.sym} 650 -200 0 0 {name=l65 lab=INP}
-C {devices/lab_pin.sym} 650 -140 0 0 {name=l66 lab=VSS}
-T {n-well estimate} 670 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MIA2 L=1 W=10 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MIA2 L=4 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -162,10 +150,6 @@ C {devices/lab_pin.sym} 780 -200 0 0 {name=l67 lab=VBG}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l68 lab=INN}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l69 lab=OUTP}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l70 lab=CS}
-C {devices/capa.sym} 950 -170 0 0 {name=C_well_est_MIA2 m=1 value=19f}
-C {devices/lab_pin.sym} 950 -200 0 0 {name=l71 lab=INN}
-C {devices/lab_pin.sym} 950 -140 0 0 {name=l72 lab=VSS}
-T {n-well estimate} 970 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 0 0 0 {name=MLCP1 L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -174,16 +158,16 @@ C {devices/lab_pin.sym} -120 0 0 0 {name=l73 lab=VBNC}
 C {devices/lab_pin.sym} -80 0 0 0 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} -80 -30 0 0 {name=l75 lab=OUTP}
 C {devices/lab_pin.sym} -80 30 0 0 {name=l76 lab=LP1}
-T {load cascode: r_out, keeps node loss (R1) low} -60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 100 0 0 {name=MLP1 L=16 W=2 nf=1 mult=1
+T {load cascode: output resistance} -60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 100 0 0 {name=MLP1 L=20 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -120 100 0 0 {name=l77 lab=VCMFB}
 C {devices/lab_pin.sym} -80 100 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} -80 70 0 0 {name=l79 lab=LP1}
-C {devices/lab_pin.sym} -80 130 0 0 {name=l80 lab=VSS}
-T {load unit W=2 L=16: 3 a side carry I_T/2; 4x the area of W=1 L=8 for flicker (nfet loads led the noise), same W/L} -60 90 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -80 130 0 0 {name=l80 lab=MLP1M}
+T {load unit, two W=2 L=20 in series: flicker against the VCMFB gate load} -60 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 0 0 0 {name=MLCP2 L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -192,14 +176,14 @@ C {devices/lab_pin.sym} 100 0 0 0 {name=l81 lab=VBNC}
 C {devices/lab_pin.sym} 140 0 0 0 {name=l82 lab=VSS}
 C {devices/lab_pin.sym} 140 -30 0 0 {name=l83 lab=OUTP}
 C {devices/lab_pin.sym} 140 30 0 0 {name=l84 lab=LP2}
-C {sky130_fd_pr/nfet_01v8.sym} 120 100 0 0 {name=MLP2 L=16 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 120 100 0 0 {name=MLP2 L=20 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 100 100 0 0 {name=l85 lab=VCMFB}
 C {devices/lab_pin.sym} 140 100 0 0 {name=l86 lab=VSS}
 C {devices/lab_pin.sym} 140 70 0 0 {name=l87 lab=LP2}
-C {devices/lab_pin.sym} 140 130 0 0 {name=l88 lab=VSS}
+C {devices/lab_pin.sym} 140 130 0 0 {name=l88 lab=MLP2M}
 C {sky130_fd_pr/nfet_01v8.sym} 340 0 0 0 {name=MLCP3 L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -208,14 +192,14 @@ C {devices/lab_pin.sym} 320 0 0 0 {name=l89 lab=VBNC}
 C {devices/lab_pin.sym} 360 0 0 0 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 360 -30 0 0 {name=l91 lab=OUTP}
 C {devices/lab_pin.sym} 360 30 0 0 {name=l92 lab=LP3}
-C {sky130_fd_pr/nfet_01v8.sym} 340 100 0 0 {name=MLP3 L=16 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 340 100 0 0 {name=MLP3 L=20 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 100 0 0 {name=l93 lab=VCMFB}
 C {devices/lab_pin.sym} 360 100 0 0 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 360 70 0 0 {name=l95 lab=LP3}
-C {devices/lab_pin.sym} 360 130 0 0 {name=l96 lab=VSS}
+C {devices/lab_pin.sym} 360 130 0 0 {name=l96 lab=MLP3M}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MLCN1 L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -224,14 +208,14 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l97 lab=VBNC}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l99 lab=OUTN}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l100 lab=LN1}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MLN1 L=16 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MLN1 L=20 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l101 lab=VCMFB}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l102 lab=VSS}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l103 lab=LN1}
-C {devices/lab_pin.sym} 620 130 0 0 {name=l104 lab=VSS}
+C {devices/lab_pin.sym} 620 130 0 0 {name=l104 lab=MLN1M}
 C {sky130_fd_pr/nfet_01v8.sym} 820 0 0 0 {name=MLCN2 L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -240,14 +224,14 @@ C {devices/lab_pin.sym} 800 0 0 0 {name=l105 lab=VBNC}
 C {devices/lab_pin.sym} 840 0 0 0 {name=l106 lab=VSS}
 C {devices/lab_pin.sym} 840 -30 0 0 {name=l107 lab=OUTN}
 C {devices/lab_pin.sym} 840 30 0 0 {name=l108 lab=LN2}
-C {sky130_fd_pr/nfet_01v8.sym} 820 100 0 0 {name=MLN2 L=16 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 820 100 0 0 {name=MLN2 L=20 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 100 0 0 {name=l109 lab=VCMFB}
 C {devices/lab_pin.sym} 840 100 0 0 {name=l110 lab=VSS}
 C {devices/lab_pin.sym} 840 70 0 0 {name=l111 lab=LN2}
-C {devices/lab_pin.sym} 840 130 0 0 {name=l112 lab=VSS}
+C {devices/lab_pin.sym} 840 130 0 0 {name=l112 lab=MLN2M}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MLCN3 L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -256,23 +240,59 @@ C {devices/lab_pin.sym} 1020 0 0 0 {name=l113 lab=VBNC}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l114 lab=VSS}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l115 lab=OUTN}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l116 lab=LN3}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 100 0 0 {name=MLN3 L=16 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1040 100 0 0 {name=MLN3 L=20 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=l117 lab=VCMFB}
 C {devices/lab_pin.sym} 1060 100 0 0 {name=l118 lab=VSS}
 C {devices/lab_pin.sym} 1060 70 0 0 {name=l119 lab=LN3}
-C {devices/lab_pin.sym} 1060 130 0 0 {name=l120 lab=VSS}
-C {devices/capa.sym} -100 250 0 0 {name=C_wire_est_outp m=1 value=5f}
-C {devices/lab_pin.sym} -100 220 0 0 {name=l121 lab=OUTP}
-C {devices/lab_pin.sym} -100 280 0 0 {name=l122 lab=VSS}
-T {wire load estimate} -80 240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 250 0 0 {name=C_wire_est_outn m=1 value=5f}
-C {devices/lab_pin.sym} 100 220 0 0 {name=l123 lab=OUTN}
-C {devices/lab_pin.sym} 100 280 0 0 {name=l124 lab=VSS}
-T {wire load estimate} 120 240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 250 0 0 {name=C_wire_est_cs m=1 value=3f}
-C {devices/lab_pin.sym} 300 220 0 0 {name=l125 lab=CS}
-C {devices/lab_pin.sym} 300 280 0 0 {name=l126 lab=VSS}
-T {wire load estimate (common source)} 320 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1060 130 0 0 {name=l120 lab=MLN3M}
+C {sky130_fd_pr/nfet_01v8.sym} -100.0 400 0 0 {name=MLP1B L=20 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -120.0 400 0 0 {name=l128 lab=VCMFB}
+C {devices/lab_pin.sym} -80.0 400 0 0 {name=l129 lab=VSS}
+C {devices/lab_pin.sym} -80.0 370 0 0 {name=l130 lab=MLP1M}
+C {devices/lab_pin.sym} -80.0 430 0 0 {name=l131 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 120.0 400 0 0 {name=MLP2B L=20 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 100.0 400 0 0 {name=l133 lab=VCMFB}
+C {devices/lab_pin.sym} 140.0 400 0 0 {name=l134 lab=VSS}
+C {devices/lab_pin.sym} 140.0 370 0 0 {name=l135 lab=MLP2M}
+C {devices/lab_pin.sym} 140.0 430 0 0 {name=l136 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 340.0 400 0 0 {name=MLP3B L=20 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320.0 400 0 0 {name=l138 lab=VCMFB}
+C {devices/lab_pin.sym} 360.0 400 0 0 {name=l139 lab=VSS}
+C {devices/lab_pin.sym} 360.0 370 0 0 {name=l140 lab=MLP3M}
+C {devices/lab_pin.sym} 360.0 430 0 0 {name=l141 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600.0 400 0 0 {name=MLN1B L=20 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580.0 400 0 0 {name=l143 lab=VCMFB}
+C {devices/lab_pin.sym} 620.0 400 0 0 {name=l144 lab=VSS}
+C {devices/lab_pin.sym} 620.0 370 0 0 {name=l145 lab=MLN1M}
+C {devices/lab_pin.sym} 620.0 430 0 0 {name=l146 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 820.0 400 0 0 {name=MLN2B L=20 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800.0 400 0 0 {name=l148 lab=VCMFB}
+C {devices/lab_pin.sym} 840.0 400 0 0 {name=l149 lab=VSS}
+C {devices/lab_pin.sym} 840.0 370 0 0 {name=l150 lab=MLN2M}
+C {devices/lab_pin.sym} 840.0 430 0 0 {name=l151 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040.0 400 0 0 {name=MLN3B L=20 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020.0 400 0 0 {name=l153 lab=VCMFB}
+C {devices/lab_pin.sym} 1060.0 400 0 0 {name=l154 lab=VSS}
+C {devices/lab_pin.sym} 1060.0 370 0 0 {name=l155 lab=MLN3M}
+C {devices/lab_pin.sym} 1060.0 430 0 0 {name=l156 lab=VSS}

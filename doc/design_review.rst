@@ -1,38 +1,190 @@
-Golwen: cases from the second review of the plan
-================================================
+Golwen: design review table
+===========================
 
-Cases found by reading the plan and the specification that held for the plan as written, with
-what the circuit does about each. The project's review table of the first design review
-(findings R1 to R12) is the companion document, "Golwen: design review table"; this one adds to
-its line on R4.
+The table below holds every finding of the three design reviews (R1 to R27) and case 1 of the
+second review of the plan, each with its failing case, its severity, the fix or the reason for
+none, and the test or run that shows it. "Run" names a bench of the whole
+``signoff run signoff/golwen.toml`` (gm_int, gm_damp and cmfb extracted, the other cells as
+schematics, the three locked corners) or a make target recorded in "Golwen: recorded sweeps".
 
-Case 1: the test-mode integrator's start value
-----------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 30 23 10
 
-**The case.** The plan resets the amplitude loop's capacitor C_A to a start value chosen for a
-growth time of 1 to 2 ms. That start is a reversed GQ' of about 32 nS on 24 pF, while the lock
-point GQ' = g is about 1.6 nS: the reset tail is some twenty times the lock tail. An integrator
-can only lower the tail while the amplitude is above the reference, so the amplitude must
-overshoot for C_A to come down, and the excess then decays at the node-loss rate, tens of
-milliseconds: the slow recovery that R4 set out to avoid. No tuning of that plan removes it.
-
-**What the circuit does.** The growth and the lock are split between two paths:
-
-- C_A is reset in normal mode to the voltage of a replica diode fed by a tiny share of VBPT
-  (six L = 20 um pfets in series): an integral tail of 0.06 to 0.08 nA over the corners, below
-  every lock tail of the channel (0.27 to 0.78 nA).
-- The proportional path from the detector (gain 5, hard clamp at about 4.5 nA) alone drives the
-  growth, with a time constant of 1.0 to 1.5 ms over the corners; the tail falls back as the
-  amplitude nears the reference.
-- The integrator is a slow OTA on C_A with a dead band and a rising rate a quarter of its falling
-  rate: it does not wind up during growth (C_A stays within 5 mV of its reset value until the
-  amplitude arrives).
-- The detector and its filter are unbiased in normal mode, so they start from zero when TEST
-  rises: the loop sees the full deficit at once.
-
-**The runs that show it.** The channel's `osc` bench in the whole `signoff run
-signoff/golwen.toml` (schematic): the amplitude rises from below and settles in 4.3 to 7.5 ms with
-at most 2.1% overshoot at the three corners. The project keeps the case as its own row
-``osc_overshoot`` (osc.overshoot_pct at most 5% at every corner) beside ``osc_settle`` and
-``amp_loop_stability``; the reset and lock tails above come from scratch runs of the same decks,
-recorded in the amplitude loop's design notes.
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - R1
+     - Node losses against GQ: 13.0 / 11.7 / 15.2% at code 4, 17.5% at ff_hot code 1
+     - serious
+     - Input units W=40 L=4 (4 fingers, source inside), loads of two W=2 L=20 in series, one
+       attempt: 6.0 / 6.2 / 8.6% at code 4, 9.2 to 9.6% at ff_hot with the codes the trim picks
+     - ``ac`` loss_pct (row ``node_loss``); ``q`` at every corner; ac at codes 0 and 7
+     - open, pending with its figure; Q met (2.09 to 2.18 over codes 0 to 7)
+   * - R2
+     - Gate-driven CMFB sense pfets leave no headroom at ss_cold
+     - serious
+     - Bulk-driven differential-difference sense pairs, each unit in its own n-well
+     - ``cmfb``, ``blk_cmfb``, ``startup`` at ss_cold
+     - closed
+   * - R3
+     - CM loops may never start from nodes at 0 V
+     - serious
+     - Current-mode CMFB output, clamps that pull a node up only well below VCM
+     - ``startup`` from 0 V and from nodes at VDD, every corner
+     - closed
+   * - R4
+     - One-way amplitude loop overshoots and recovers slowly
+     - serious
+     - Proportional path for growth, C_A reset below the lock value, no wind-up
+     - ``osc`` overshoot_pct (row ``osc_overshoot``), settle_ms, ripple_pct
+     - closed
+   * - R5
+     - Test-mode frequency error near its 5% limit
+     - serious
+     - PTAT amplitude reference, minimum-width crossbar, BP's CM held in test mode
+     - ``osc`` amp_mv, fdev_pct (rows ``osc_amplitude``, ``osc_freq``)
+     - closed
+   * - R6
+     - Trim range short upward
+     - serious
+     - Superseded by R13 and R23
+     - ``trim`` (row ``trim_code``)
+     - closed
+   * - R7
+     - Input CM off VCM turns into Q error
+     - serious
+     - Input CM range VCM +- 30 mV from the VCM pin
+     - ``make cm-sweep``
+     - closed: Q 2.12 to 2.19
+   * - R8
+     - CI time over its aim
+     - serious
+     - Transients sized for CI, long searches as make targets
+     - time of one ``.ci/run`` in the README
+     - closed for the channel; the model is not built
+   * - R9
+     - BP's offset read as amplitude over mismatch
+     - minor
+     - Full-wave detector at one node, three recorded attempts; a ripple-free detector is next
+     - row ``osc_amplitude_mismatch`` (10 samples), ``make osc-mismatch``
+     - open: 36.1 to 45.3 mV
+   * - R10
+     - Flicker corners 244 to 323 Hz against 150 Hz
+     - minor
+     - Larger input units and load units (see R1)
+     - ``blk_gm_int``, ``blk_gm_damp`` fc_hz (rows ``gm_int_flicker``, ``gm_damp_flicker``)
+     - closed: 87 to 124 Hz
+   * - R11
+     - Power summed wrongly, IREF counted twice
+     - minor
+     - Power is VDD times VDD's current; IREF from VDD
+     - ``power`` p_nw and p_bias_nw
+     - closed
+   * - R12
+     - Peak gain is 1 less the node losses
+     - minor
+     - Equations carry g
+     - ``ac`` gain_db
+     - closed
+   * - R13
+     - Best code 7 at ss_cold; 3 of 10 mismatch samples cannot be trimmed
+     - serious
+     - Master of 13 x 4 tail units (plus 14 x 2 switched), DAC 9 + 1 + 2 units, steps 10.3 to
+       12.7%, centred on the middle of the corner span
+     - ``trim`` (rows ``f0``, ``trim_code``, ``f0_mismatch`` with 10 samples at each corner);
+       ``make crossings``
+     - closed: codes 4 / 6 / 1 to 2; f0 952 to 1042 Hz over mismatch; codes 2 to 6 at the crossings
+   * - R14
+     - No tail cascode saturated (V_SD 57 to 95 mV)
+     - moderate
+     - VBPC diode W=10 L=10; VCM, VBG and VBPC followers on fixed sources
+     - ``blk_bias`` at every code; ``blk_gm_int``, ``blk_gm_damp`` print the operating point
+     - closed: tail >= 0.130 V, cascode >= 0.152 V
+   * - R15
+     - CMFB clamp on at ff_hot, a drain junction forward-biased
+     - moderate
+     - Regular-Vt clamp reference, wide (W=80); its well sits above VCM
+     - ``blk_cmfb`` clamp_well_mv and i_in_vcm_pa
+     - closed: well 0.47 to 0.57 V above VCM
+   * - R16
+     - CMFB loop-gain bench leaves the return side unloaded
+     - moderate
+     - Six replica load stacks on the return side
+     - ``cmfb`` (rows ``cmfb_bp_stability``, ``cmfb_lp_stability``)
+     - closed: 67 to 78 degrees
+   * - R17
+     - Start-up measurement passes a dead channel
+     - moderate
+     - Both starts must end at the operating point's common modes and current, near VCM
+     - ``tests/test_measure.py``: dead channel, starts ending apart, each signal the slowest
+     - closed
+   * - R18
+     - Missed noise look-up gives a flicker corner of 0 Hz
+     - minor
+     - A missing point prints no figure, so the row is not measured and fails
+     - ``blk_gm_int`` run once with the 10 kHz point removed: row not measured
+     - closed
+   * - R19
+     - VBPR reaches no device
+     - minor
+     - Port removed from ``bias`` and ``amp_loop``
+     - netlists, every bench
+     - closed
+   * - R20
+     - Test-mode amplitude 30.8 and 50.3 mV at crossings, overshoot 4.96%
+     - minor
+     - None yet: the amplitude follows the lock tail and IAMP (R9)
+     - ``make crossings``
+     - open: 31.5 to 48.5 mV, overshoot under 4.7%
+   * - R21
+     - Test-mode HD2 at -33 dBc and 0.8 mV drift after settling
+     - minor
+     - ``osc`` prints thd_pct and drift_mv
+     - ``osc``
+     - shown: THD 1.4 to 2.2%, drift 0.26 to 0.84 mV
+   * - R22
+     - Pending list lacks the datasheet; stale sweep; review table split
+     - minor
+     - Datasheet pending; sweeps rerun; one review table in ``doc/``
+     - ``signoff/pending``, "Golwen: recorded sweeps"
+     - closed; the datasheet stays pending
+   * - R23
+     - Centring on tt leaves a 1% sample at code 0 or 7
+     - serious
+     - Geometric-like steps, centred on the middle of the measured span
+     - as R13
+     - closed
+   * - R24
+     - Lower losses move the amplitude out of its row
+     - serious
+     - IAMP mirror L=8.7 after the loss change: 38.0 to 42.0 mV
+     - ``osc`` (row ``osc_amplitude``)
+     - closed at the three corners; see R9 and R20
+   * - R25
+     - No model row catches a realistic model slip
+     - serious
+     - Comes with the model
+     - model bench
+     - open: model not built
+   * - R26
+     - The model cannot see the transistors' 1% level
+     - serious
+     - Comes with the model
+     - model bench
+     - open: model not built
+   * - R27
+     - Headroom rule leaves 5 mV at 70 C
+     - moderate
+     - VDD - VCM 0.52 to 0.57 V, forward bias 0.18 to 0.23 V
+     - ``blk_bias`` vcm_below_vdd and vs_minus_vcm
+     - closed
+   * - Case 1
+     - Test-mode integrator's start value forces an overshoot
+     - serious
+     - C_A reset below every lock tail; the proportional path alone gives the growth; no wind-up
+     - ``osc`` (row ``osc_overshoot``), ``blk_amp_loop`` itq_lock_na
+     - closed: overshoot under 3.3%

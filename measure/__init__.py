@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# __init__.py: waveform measurements of the Golwen benches
+# ------------------------------------------------------------------------------------------
 """Golwen's own waveform measurements: THD, two-tone selectivity, oscillation envelope and
 settling. Each bench that needs one runs `python3 -m measure KIND` as its post script; the deck
 writes its waveform with wrdata (single time scale, vector names on the first line) into the run

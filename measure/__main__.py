@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# __main__.py: post scripts of the benches
+# ------------------------------------------------------------------------------------------
 """Post scripts of the Golwen benches: `python3 -m measure KIND [FOLDER]`.
 FOLDER defaults to $SIGNOFF_DIR. The deck writes its waveforms (wrdata) and a params.txt of
 `name value` lines there; this prints `name = number` figures, or exits non-zero."""
@@ -6,9 +9,11 @@ import sys
 
 from .wave import MeasureError, read_wrdata, thd_pct, selectivity_db, oscillation, settle_time
 
-# start-up tolerances: common mode within 10 mV, supply current within 5% of its final value
+# start-up tolerances: common mode within 10 mV, supply current within 5% of the operating point's
 STARTUP_CM_TOL_V = 0.010
 STARTUP_IDD_TOL = 0.05
+# a working operating point holds both integrator common modes within the input range of VCM
+STARTUP_CM_RANGE_V = 0.030
 
 
 def read_params(path):
@@ -40,6 +45,33 @@ def column(data, name):
     return data[name]
 
 
+def startup(params, records):
+    """Settling of each start against the settled operating point of the same circuit: both
+    integrator common modes near VCM and every start ending there."""
+    cm_bp_op, cm_lp_op, idd_op, vcm_op = need(params, "cm_bp_op", "cm_lp_op", "idd_op", "vcm_op")
+    if idd_op <= 0 or abs(cm_bp_op - vcm_op) > STARTUP_CM_RANGE_V or abs(cm_lp_op - vcm_op) > STARTUP_CM_RANGE_V:
+        raise MeasureError(f"the operating point is not a working one: cm_bp {cm_bp_op:.4g} V, "
+                           f"cm_lp {cm_lp_op:.4g} V, VCM {vcm_op:.4g} V, idd {idd_op:.4g} A")
+    span = 1e-3
+    figures, worst = {}, 0.0
+    for case, d in records.items():
+        t = d["time"]
+        signals = {"cm_bp": (column(d, "cm_bp"), cm_bp_op, STARTUP_CM_TOL_V),
+                   "cm_lp": (column(d, "cm_lp"), cm_lp_op, STARTUP_CM_TOL_V),
+                   "idd": (column(d, "idd"), idd_op, STARTUP_IDD_TOL * idd_op)}
+        ts = 0.0
+        for name, (x, x_op, tol) in signals.items():
+            x_end = float(x[t >= t[-1] - span].mean())
+            if abs(x_end - x_op) > tol:
+                raise MeasureError(f"the start from {case} ends with {name} at {x_end:.4g}, "
+                                   f"not at the operating point's {x_op:.4g}")
+            ts = max(ts, settle_time(t, x, tol, span))
+        figures[f"settle_{case}_ms"] = 1e3 * ts
+        worst = max(worst, ts)
+    figures["settle_ms"] = 1e3 * worst
+    return figures
+
+
 def run(kind, folder):
     j = lambda name: os.path.join(folder, name)
     p = read_params(j("params.txt"))
@@ -57,25 +89,11 @@ def run(kind, folder):
         f0, t_on = need(p, "f0", "t_on")
         d = read_wrdata(j("osc.dat"))
         r = oscillation(d["time"], column(d, "vd"), t_on, f0)
-        figures.update({k: r[k] for k in ("settle_ms", "fdev_pct", "ripple_pct", "amp_mv", "overshoot_pct")})
+        figures.update({k: r[k] for k in ("settle_ms", "fdev_pct", "ripple_pct", "amp_mv", "overshoot_pct", "drift_mv", "thd_pct")})
         figures["fosc_hz"] = r["freq_hz"]
         figures["f0_normal_hz"] = f0
     elif kind == "startup":
-        worst = 0.0
-        for case in ("zero", "vdd"):
-            d = read_wrdata(j(f"startup_{case}.dat"))
-            t = d["time"]
-            idd = column(d, "idd")
-            span = 1e-3
-            i_fin = abs(float(idd[t >= t[-1] - span].mean()))
-            if i_fin <= 0:
-                raise MeasureError("no supply current at the end")
-            ts = max(settle_time(t, column(d, "cm_bp"), STARTUP_CM_TOL_V, span),
-                     settle_time(t, column(d, "cm_lp"), STARTUP_CM_TOL_V, span),
-                     settle_time(t, idd, STARTUP_IDD_TOL * i_fin, span))
-            figures[f"settle_{case}_ms"] = 1e3 * ts
-            worst = max(worst, ts)
-        figures["settle_ms"] = 1e3 * worst
+        figures.update(startup(p, {case: read_wrdata(j(f"startup_{case}.dat")) for case in ("zero", "vdd")}))
     else:
         raise MeasureError(f"unknown measurement {kind!r}")
     return figures

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# wave.py: measurements on transient waveforms
+# ------------------------------------------------------------------------------------------
 """Waveform measurements on transient results (time in s, volts or amps)."""
 import numpy as np
 
@@ -105,7 +108,9 @@ def oscillation(t, x, t_on, f_ref, band=0.05, last=10):
     settle_ms (from t_on until every later cycle amplitude stays within +-band of the final one),
     amp_mv (final peak amplitude: mean of the last `last` cycles), ripple_pct (peak-to-peak
     spread of the last cycles over their mean), overshoot_pct (largest cycle amplitude over the
-    final, less 1), freq_hz (over the last cycles) and fdev_pct (against f_ref)."""
+    final, less 1), freq_hz (over the last cycles), fdev_pct (against f_ref), drift_mv (the mean
+amplitude of the last cycles against that of the first cycles after settling) and thd_pct (over
+the last cycles, at the oscillation's own frequency)."""
     if f_ref <= 0:
         raise MeasureError("reference frequency must be positive")
     sel = t >= t_on
@@ -121,7 +126,13 @@ def oscillation(t, x, t_on, f_ref, band=0.05, last=10):
         raise MeasureError("amplitude still outside the band in the last cycles: not settled")
     settle = (ends[outside[-1]] - t_on) if outside.size else 0.0
     f_osc = last / (tc[-1] - tc[-1 - last])
+    after = amps[ends > t_on + settle]
+    if after.size < 2 * last:
+        raise MeasureError(f"only {after.size} cycles after settling; too few to show drift")
+    drift = abs(float(np.mean(after[-last:])) - float(np.mean(after[:last])))
     return {
+        "drift_mv": 1e3 * drift,
+        "thd_pct": thd_pct(t[sel], x[sel], f_osc, periods=last),
         "settle_ms": 1e3 * settle,
         "amp_mv": 1e3 * a_f,
         "ripple_pct": 100.0 * float(tail.max() - tail.min()) / a_f,

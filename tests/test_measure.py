@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# test_measure.py: tests of the waveform measurements
+# ------------------------------------------------------------------------------------------
 """Tests of Golwen's own waveform measurements (measure/): known answers, both orders where a
 worst is picked, and inputs that must fail."""
 import os
@@ -9,7 +12,7 @@ import pytest
 
 from measure.wave import (MeasureError, read_wrdata, thd_pct, selectivity_db, oscillation,
                           settle_time, tone_amplitude)
-from measure.__main__ import run
+from measure.__main__ import run, startup
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -70,13 +73,16 @@ def test_tone_window_not_whole_periods_fails():
 
 
 # ---- oscillation envelope ----
-def osc_record(f, a_final, tau, t_on, overshoot=0.0, ripple=0.0, t_stop=40e-3, offset=0.003):
+def osc_record(f, a_final, tau, t_on, overshoot=0.0, ripple=0.0, t_stop=40e-3, offset=0.003,
+               h2=0.0, drift=0.0):
     t = uneven_time(t_stop, 400000)
     te = np.clip(t - t_on, 0, None)
     env = a_final * (1 - np.exp(-te / tau)) + 0.005 * np.exp(-te / tau)
     env = env * (1 + overshoot * (te / (3 * tau)) * np.exp(1 - te / (3 * tau)))
     env = env * (1 + ripple * np.sin(2 * np.pi * 95.0 * t))
-    return t, env * np.sin(2 * np.pi * f * t) + offset
+    env = env + drift * te / (t_stop - t_on)
+    w = 2 * np.pi * f * t
+    return t, env * (np.sin(w) + h2 * np.sin(2 * w + 0.4)) + offset
 
 
 def test_oscillation_known():
@@ -88,6 +94,24 @@ def test_oscillation_known():
     assert r["ripple_pct"] < 0.5
     # within 5% once 0.035 exp(-t/2ms) < 0.002: about 5.7 ms after TEST, to the cycle
     assert 5.0 < r["settle_ms"] < 7.0
+
+
+@pytest.mark.parametrize("h2,want", [(0.0, 0.0), (0.026, 2.6), (0.013, 1.3)])
+def test_oscillation_thd(h2, want):
+    t, x = osc_record(1000.0, 0.040, 2e-3, 1e-3, h2=h2)
+    r = oscillation(t, x, 1e-3, 1000.0)
+    assert r["thd_pct"] == pytest.approx(want, abs=0.05)
+
+
+@pytest.mark.parametrize("drift", [0.0008, -0.0008])
+def test_oscillation_drift(drift):
+    # a fast start, so that only the ramp moves the amplitude after settling: the first and last
+    # ten cycles after settling lie about 28 ms apart on the 39 ms ramp (0.57 mV)
+    t, x = osc_record(1000.0, 0.040, 0.3e-3, 1e-3, drift=drift)
+    r = oscillation(t, x, 1e-3, 1000.0)
+    assert 0.45 < r["drift_mv"] < 0.70
+    t, x = osc_record(1000.0, 0.040, 0.3e-3, 1e-3)
+    assert oscillation(t, x, 1e-3, 1000.0)["drift_mv"] < 0.05
 
 
 def test_oscillation_overshoot():
@@ -131,16 +155,24 @@ def test_settle_time_known_and_unsettled():
 
 
 # ---- files and the command ----
+OP = {"cm_bp_op": 1.30, "cm_lp_op": 1.30, "idd_op": 1e-7, "vcm_op": 1.30}
+
+
+def startup_record(t, tau_bp=0.5e-3, tau_lp=0.5e-3, tau_idd=0.2e-3, cm_end=1.30, idd_end=1e-7):
+    return {"time": t,
+            "cm_bp": cm_end - cm_end * np.exp(-t / tau_bp),
+            "cm_lp": cm_end - cm_end * np.exp(-t / tau_lp),
+            "idd": idd_end * (1 - np.exp(-t / tau_idd))}
+
+
 def startup_files(folder, slow_zero):
     t = uneven_time(20e-3, 8000)
-    fast = 1.3 - 1.3 * np.exp(-t / 0.5e-3)
-    slow = 1.3 - 1.3 * np.exp(-t / 1.5e-3)
-    idd = 1e-7 * (1 - np.exp(-t / 0.2e-3))
     for case in ("zero", "vdd"):
-        cm = slow if (case == "zero") == slow_zero else fast
+        r = startup_record(t, tau_bp=1.5e-3 if (case == "zero") == slow_zero else 0.5e-3)
         write_wrdata(os.path.join(folder, f"startup_{case}.dat"), ["cm_bp", "cm_lp", "idd"],
-                     [t, cm, fast, idd])
-    open(os.path.join(folder, "params.txt"), "w").write("")
+                     [t, r["cm_bp"], r["cm_lp"], r["idd"]])
+    with open(os.path.join(folder, "params.txt"), "w") as f:
+        f.writelines(f"{k} {v}\n" for k, v in OP.items())
 
 
 @pytest.mark.parametrize("slow_zero", [True, False])
@@ -151,6 +183,41 @@ def test_startup_picks_the_worse_case_in_either_order(tmp_path, slow_zero):
     assert r["settle_ms"] == pytest.approx(slow_ms, rel=0.02)
     worse, better = ("settle_zero_ms", "settle_vdd_ms") if slow_zero else ("settle_vdd_ms", "settle_zero_ms")
     assert r[worse] > 2 * r[better]
+
+
+@pytest.mark.parametrize("slowest,want_ms", [
+    ("tau_bp", 2.0 * np.log(1.3 / 0.01)),
+    ("tau_lp", 2.0 * np.log(1.3 / 0.01)),
+    ("tau_idd", 2.0 * np.log(1 / 0.05)),
+])
+def test_startup_follows_the_slowest_signal(slowest, want_ms):
+    t = uneven_time(20e-3, 8000)
+    rec = startup_record(t, **{slowest: 2.0e-3})
+    r = startup(OP, {"zero": rec, "vdd": startup_record(t)})
+    assert r["settle_ms"] == pytest.approx(want_ms, rel=0.02)
+
+
+def test_startup_dead_channel_fails():
+    t = uneven_time(20e-3, 8000)
+    dead = {"time": t, "cm_bp": np.zeros_like(t), "cm_lp": np.zeros_like(t), "idd": np.full_like(t, 1e-12)}
+    with pytest.raises(MeasureError):
+        startup(OP, {"zero": dead, "vdd": startup_record(t)})
+    with pytest.raises(MeasureError):
+        startup({"cm_bp_op": 0.0, "cm_lp_op": 0.0, "idd_op": 1e-12, "vcm_op": 1.30},
+                {"zero": dead, "vdd": dead})
+
+
+def test_startup_two_starts_ending_apart_fail():
+    t = uneven_time(20e-3, 8000)
+    with pytest.raises(MeasureError):
+        startup(OP, {"zero": startup_record(t), "vdd": startup_record(t, cm_end=0.30)})
+
+
+def test_startup_missing_operating_point_fails(tmp_path):
+    startup_files(str(tmp_path), True)
+    open(os.path.join(str(tmp_path), "params.txt"), "w").write("cm_bp_op 1.3\n")
+    with pytest.raises(MeasureError):
+        run("startup", str(tmp_path))
 
 
 def test_command_thd_end_to_end(tmp_path):

@@ -1,7 +1,10 @@
-"""Plot the test-mode start-up (osc bench) at the three corners into docs/osc_envelope.png.
+# ------------------------------------------------------------------------------------------
+# plot_osc.py: test-mode start-up plot for the README
+# ------------------------------------------------------------------------------------------
+"""Plot the test-mode start-up (osc bench) at the three corners into doc/img/osc_envelope.png.
 
 Reads the osc.dat that each corner's run of the last whole `signoff run signoff/golwen.toml`
-left in build/signoff/golwen/spec/osc/CORNER/ (schematic, trim code 4). The PNG is generated:
+left in build/signoff/golwen/spec/osc/CORNER/ (drawn core extracted, trim code 4). The PNG is generated:
 rerun this script after that run to renew it.
 """
 import sys
@@ -29,9 +32,9 @@ def main():
         ax.set_ylabel(f"{corner}\nBP diff (mV)")
         ax.grid(True, lw=0.3)
     axes[-1].set_xlabel("time (ms); TEST rises at 1 ms with a 5 mV input step")
-    fig.suptitle("Golwen test mode from the settled normal state (schematic, osc bench)", fontsize=9)
+    fig.suptitle("Golwen test mode from the settled normal state (extracted core, osc bench)", fontsize=9)
     fig.tight_layout()
-    fig.savefig(ROOT / "docs/osc_envelope.png", dpi=80)
+    fig.savefig(ROOT / "doc/img/osc_envelope.png", dpi=80)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# results_table.py: README results table from a signoff run
+# ------------------------------------------------------------------------------------------
 """Write the README's table of results from the last whole `signoff run signoff/golwen.toml`.
 
 Reads build/signoff/golwen/spec/values.csv (every row's figure at each corner) and the rows'
@@ -13,6 +16,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+# Benches that hold none of the drawn cells (gm_int, gm_damp, cmfb); every other bench simulates
+# those three extracted and the rest as schematics, which signoff reports as "schematic".
+SCHEMATIC_ONLY = {"blk_bias", "blk_amp_loop"}
 
 
 def rows():
@@ -63,9 +69,14 @@ def table(values_csv):
             met = "stretch: " + ("met" if all(ok(v) for _, v, _ in got) else "missed")
         else:
             met = "met" if all(ok(v) for _, v, _ in got) else "missed"
-        src = sorted({n for _, _, n in got}) or ["-"]
+        if not got:
+            src = "-"
+        elif r["figure"].split(".")[0] in SCHEMATIC_ONLY:
+            src = "schematic"
+        else:
+            src = "extracted core"
         lines.append(f"| {name} | {r['figure']} | {bound(r)} | " + " | ".join(cells)
-                     + f" | {met} | {', '.join(src)} |")
+                     + f" | {met} | {src} |")
     return "\n".join(lines)
 
 

@@ -1,0 +1,308 @@
+# ------------------------------------------------------------------------------------------
+# gm_damp.tcl: Magic layout of the damping transconductor
+# ------------------------------------------------------------------------------------------
+
+# ---- Device sizes (um; generator w is one finger) ----
+set in_w      10
+set in_l      4
+set in_nf     4
+set tail_w    1
+set tail_l    9
+set tcasc_w   1
+set tcasc_l   2
+set load_w    2
+set load_l    20
+set lcasc_w   1
+set lcasc_l   2
+
+# ---- Placement ----
+set nwell_gap 1.27
+set in_y      0
+set array_y   -11
+set vss_x     1.0
+set bus_gap   2.9
+set wire      0.4
+
+# Load columns run right from the VSS line; the tail array starts past the load buses
+set l_ring    0.8
+set load_x    [expr {$vss_x + $load_l / 2.0 + $l_ring + 1.0}]
+set l_mx      [expr {$load_x + 2 * ($load_l / 2.0 + $l_ring) + 0.6}]
+set l_cx      [expr {$l_mx + $load_l / 2.0 + $lcasc_l / 2.0 + 2 * $l_ring + 0.6}]
+set l_bus     [dict create VLQ [expr {$l_cx + 3.0}] OUTP [expr {$l_cx + 4.0}] OUTN [expr {$l_cx + 5.0}]]
+set tail_x    [expr {[dict get $l_bus OUTN] + $bus_gap + $tail_l / 2.0 + 1.6}]
+
+snap internal
+units microns
+cellname rename (UNNAMED) gm_damp
+
+# ---- Helpers ----
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y} {
+    set h [expr {$::wire / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2} {
+    set h [expr {$::wire / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# The kit's contact helpers read the box in internal units
+proc kit {draw x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    units internal
+    sky130::$draw
+    units microns
+}
+
+proc via1 {x y} { kit via1_draw [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
+proc via2 {x y} { kit via2_draw [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Inner nets keep their schematic names in the extracted netlist only when labelled here.
+proc tag {name layer x y} {
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+}
+
+# One kit device, its gate centred on (x, y)
+proc device {type name x y args} {
+    box values 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [um [expr {$x - ($x2 - $x1) / 2.0}]] [um [expr {$y - ($y2 - $y1) / 2.0}]]
+    select clear
+}
+
+# Vertical n-tap strip in a well
+proc ntap {x y1 y2 metal} {
+    rect nsc [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
+    rect nsubdiff [expr {$x - 0.085}] [expr {$y1 - 0.12}] [expr {$x + 0.085}] [expr {$y1 - 0.001}]
+    rect nsubdiff [expr {$x - 0.085}] [expr {$y2 + 0.001}] [expr {$x + 0.085}] [expr {$y2 + 0.12}]
+    if {$metal} { kit mcon_draw [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2 }
+}
+
+# Source/drain strip offset of a one-finger device, and its gate pad height
+proc strip {l} { return [expr {$l / 2.0 + 0.145}] }
+proc pad {type w} { return [expr {$w / 2.0 + ($type eq "pfet_01v8" ? 0.32 : 0.275)}] }
+
+# ------------------------------------------------------------------------------------------
+# Input units: four bulk-driven pfets, each in its own well ringed by its input net
+# ------------------------------------------------------------------------------------------
+
+set pitch     [expr {$in_l + 0.29}]
+set in_half   [expr {$in_nf * $pitch / 2.0 + 0.835}]
+set in_step   [expr {2 * $in_half + $nwell_gap}]
+set tracks    [dict create CS1 3.6 CS2 1.2 OUTP -1.2 OUTN -3.6]
+set vbg_y     [expr {$in_y - $in_w / 2.0 - 2.4}]
+
+# name, bulk, source (inner diffusions), drain; common-centroid order 1P 2N 2F 1F
+set units {
+    XMI1P INP CS1 OUTN
+    XMI2N INN CS2 OUTP
+    XMI2F FBN CS2 OUTN
+    XMI1F FBP CS1 OUTP
+}
+
+set row_x1 0.8
+set k 0
+foreach {name bulk source drain} $units {
+    set x [expr {$in_half + $k * $in_step}]
+    device pfet_01v8 $name $x $in_y w $in_w l $in_l nf $in_nf guard 1 viagt 100
+
+    # gates: bottom pads joined, then down to the VBG line
+    set gy [expr {$in_y - $in_w / 2.0 - 0.32}]
+    set gx [expr {$in_nf * $pitch / 2.0 - 0.165}]
+    rect metal1 [expr {$x - $gx}] [expr {$gy - 0.115}] [expr {$x + $gx}] [expr {$gy + 0.115}]
+    rect metal1 [expr {$x - 0.2}] $vbg_y [expr {$x + 0.2}] $gy
+
+    # diffusions: even ones the drain, odd ones the source
+    for {set d 0} {$d <= $in_nf} {incr d} {
+        set sx [expr {$x + ($d - $in_nf / 2.0) * $pitch}]
+        set net [expr {$d % 2 ? $source : $drain}]
+        via1 $sx [expr {$in_y + [dict get $tracks $net]}]
+    }
+
+    # bulk: the ring's top side
+    set ry [expr {$in_y + $in_w / 2.0 + 0.83}]
+    pin $bulk metal1 [expr {$x - 1}] [expr {$ry - 0.115}] [expr {$x + 1}] [expr {$ry + 0.115}]
+    incr k
+}
+set row_x2 [expr {$in_half + ($k - 1) * $in_step + $in_half - 0.8}]
+
+foreach net {CS1 CS2 OUTP OUTN} {
+    hwire metal2 $row_x1 $row_x2 [expr {$in_y + [dict get $tracks $net]}]
+}
+foreach net {CS1 CS2} {
+    tag $net metal2 [expr {$row_x1 + 0.5}] [expr {$in_y + [dict get $tracks $net]}]
+}
+hwire metal1 $row_x1 $row_x2 $vbg_y
+pin VBG metal1 $row_x1 [expr {$vbg_y - 0.2}] [expr {$row_x1 + 1}] [expr {$vbg_y + 0.2}]
+
+# ------------------------------------------------------------------------------------------
+# Tail array: seven tail units with cascodes in one VDD well, rows A B B R A A B
+# ------------------------------------------------------------------------------------------
+
+set t_step  [expr {$tail_w + 1.8}]
+set t_cx    [expr {$tail_x + [strip $tail_l] + 1.0 + [strip $tcasc_l]}]
+set t_vdd   [expr {$tail_x - $tail_l / 2.0 - 1.6}]
+set t_bus   [dict create CS1 [expr {$t_cx + 2.5}] CS2 [expr {$t_cx + 3.5}] VLQ [expr {$t_cx + 4.5}]]
+set t_pad   [pad pfet_01v8 $tail_w]
+set t_rows  {
+    XMT11 XMTC11 CS1
+    XMT21 XMTC21 CS2
+    XMT22 XMTC22 CS2
+    XMTR  XMTRC  VLQ
+    XMT12 XMTC12 CS1
+    XMT13 XMTC13 CS1
+    XMT23 XMTC23 CS2
+}
+
+set k 0
+foreach {tail casc net} $t_rows {
+    set y [expr {$array_y - $k * $t_step}]
+    device pfet_01v8 $tail $tail_x $y w $tail_w l $tail_l nf 1 guard 0
+    device pfet_01v8 $casc $t_cx $y w $tcasc_w l $tcasc_l nf 1 guard 0
+
+    # VDD side, tail to cascode, cascode drain to its net
+    hwire metal1 $t_vdd [expr {$tail_x - [strip $tail_l]}] $y
+    hwire metal1 [expr {$tail_x + [strip $tail_l]}] [expr {$t_cx - [strip $tcasc_l]}] $y
+    if {$tail ne "XMTR"} {
+        tag T[string range $tail 3 end] metal1 [expr {($tail_x + [strip $tail_l] + $t_cx - [strip $tcasc_l]) / 2.0}] $y
+    }
+    hwire metal1 [expr {$t_cx + [strip $tcasc_l]}] [dict get $t_bus $net] $y
+    via1 [dict get $t_bus $net] $y
+
+    # gates on the top pads
+    via1 $tail_x [expr {$y + $t_pad}]
+    via1 $t_cx [expr {$y + $t_pad}]
+    incr k
+}
+set t_bot [expr {$array_y - ($k - 1) * $t_step}]
+
+# n-taps: under the VDD line, and one past the cascodes (local interconnect only)
+ntap $t_vdd [expr {$t_bot - 0.5}] [expr {$array_y + 0.5}] 1
+ntap [expr {$t_cx + [strip $tcasc_l] + 0.75}] [expr {$t_bot - 0.5}] [expr {$array_y + 0.5}] 0
+rect nwell [expr {$t_vdd - 0.6}] [expr {$t_bot - $t_step / 2.0 - 0.2}] \
+    [expr {$t_cx + [strip $tcasc_l] + 1.3}] [expr {$array_y + $t_step / 2.0 + 0.2}]
+
+# VDD line, VTQ and VBPC lines
+set t_end [expr {$t_bot - $t_step / 2.0 - 1.0}]
+vwire metal1 $t_vdd $array_y $t_end
+vwire metal2 $tail_x [expr {$array_y + $t_pad}] $t_end
+vwire metal2 $t_cx [expr {$array_y + $t_pad}] $t_end
+pin VDD metal1 [expr {$t_vdd - 0.2}] [expr {$t_end - 0.2}] [expr {$t_vdd + 0.2}] [expr {$t_end + 0.2}]
+pin VTQ metal2 [expr {$tail_x - 0.2}] [expr {$t_end - 0.2}] [expr {$tail_x + 0.2}] [expr {$t_end + 0.2}]
+pin VBPC metal2 [expr {$t_cx - 0.2}] [expr {$t_end - 0.2}] [expr {$t_cx + 0.2}] [expr {$t_end + 0.2}]
+
+# CS1 and CS2 climb to their tracks on metal3
+set jump_y [expr {$vbg_y - 0.6}]
+foreach net {CS1 CS2} {
+    set x [dict get $t_bus $net]
+    if {$x > $row_x2} {
+        hwire metal2 $row_x2 $x [expr {$in_y + [dict get $tracks $net]}]
+    }
+    vwire metal2 $x $jump_y $t_bot
+    via2 $x $jump_y
+    vwire metal3 $x $jump_y [expr {$in_y + [dict get $tracks $net]}]
+    via2 $x [expr {$in_y + [dict get $tracks $net]}]
+}
+
+# ------------------------------------------------------------------------------------------
+# Load array: seven cascoded stacks of two long nfets, rows A B B R A A B
+# ------------------------------------------------------------------------------------------
+
+set l_step  [expr {$load_w + 2 * $l_ring + 0.6}]
+set l_vss   $vss_x
+set l_pad   [pad nfet_01v8 $load_w]
+set c_pad   [pad nfet_01v8 $lcasc_w]
+set l_rows  {
+    XMLP1B XMLP1 XMLCP1 OUTP
+    XMLN1B XMLN1 XMLCN1 OUTN
+    XMLN2B XMLN2 XMLCN2 OUTN
+    XMLRB  XMLR  XMLCR  VLQ
+    XMLP2B XMLP2 XMLCP2 OUTP
+    XMLP3B XMLP3 XMLCP3 OUTP
+    XMLN3B XMLN3 XMLCN3 OUTN
+}
+
+# Each device has its own p-tap ring, its top side on metal1, joined to VSS along the row
+set k 0
+foreach {bottom load casc net} $l_rows {
+    set y [expr {$array_y - $k * $l_step}]
+    set ring [list w $load_w l $load_l nf 1 guard 1 viagt 100]
+    device nfet_01v8 $bottom $load_x $y {*}$ring
+    device nfet_01v8 $load $l_mx $y {*}$ring
+    device nfet_01v8 $casc $l_cx $y w $lcasc_w l $lcasc_l nf 1 guard 1 viagt 100
+
+    # VSS side, series joints, cascode drain to its net
+    hwire metal1 $l_vss [expr {$load_x - [strip $load_l]}] $y
+    hwire metal1 [expr {$load_x + [strip $load_l]}] [expr {$l_mx - [strip $load_l]}] $y
+    hwire metal1 [expr {$l_mx + [strip $load_l]}] [expr {$l_cx - [strip $lcasc_l]}] $y
+    if {$load ne "XMLR"} {
+        tag [string range $load 2 end] metal1 [expr {($l_mx + [strip $load_l] + $l_cx - [strip $lcasc_l]) / 2.0}] $y
+    }
+    hwire metal1 [expr {$l_cx + [strip $lcasc_l]}] [dict get $l_bus $net] $y
+    via1 [dict get $l_bus $net] $y
+
+    # ring tops to the row's VSS bar
+    set ry [expr {$y + $load_w / 2.0 + 0.785}]
+    set cy [expr {$y + $lcasc_w / 2.0 + 0.785}]
+    set ch [expr {$lcasc_l / 2.0 + 0.69}]
+    rect metal1 $l_vss [expr {$ry - 0.115}] [expr {$l_cx + $ch}] [expr {$ry + 0.115}]
+    rect metal1 [expr {$l_cx - $ch}] [expr {$cy - 0.115}] [expr {$l_cx + $ch}] [expr {$ry + 0.115}]
+
+    # gates on the top pads
+    via1 $load_x [expr {$y + $l_pad}]
+    via1 $l_mx [expr {$y + $l_pad}]
+    via1 $l_cx [expr {$y + $c_pad}]
+    incr k
+}
+set l_bot [expr {$array_y - ($k - 1) * $l_step}]
+
+# VSS line, VLQ gate lines, VBNC line
+set l_top  [expr {$array_y + $load_w / 2.0 + $l_ring + 0.6}]
+set l_end  [expr {$l_bot - $l_step / 2.0 - 0.8}]
+vwire metal1 $l_vss [expr {$array_y + $load_w / 2.0 + 0.785}] $l_end
+vwire metal2 $load_x $l_top [expr {$l_bot + $l_pad}]
+vwire metal2 $l_mx $l_top [expr {$l_bot + $l_pad}]
+hwire metal2 $load_x [dict get $l_bus VLQ] $l_top
+vwire metal2 [dict get $l_bus VLQ] $l_top $l_bot
+vwire metal2 $l_cx [expr {$array_y + $c_pad}] $l_end
+pin VSS metal1 [expr {$l_vss - 0.2}] [expr {$l_end - 0.2}] [expr {$l_vss + 0.2}] [expr {$l_end + 0.2}]
+pin VBNC metal2 [expr {$l_cx - 0.2}] [expr {$l_end - 0.2}] [expr {$l_cx + 0.2}] [expr {$l_end + 0.2}]
+
+# OUTN lands on its own track, OUTP jumps it on metal3
+set jump_y [expr {$vbg_y - 1.0}]
+vwire metal2 [dict get $l_bus OUTN] [expr {$in_y + [dict get $tracks OUTN]}] $l_bot
+vwire metal2 [dict get $l_bus OUTP] $jump_y $l_bot
+via2 [dict get $l_bus OUTP] $jump_y
+vwire metal3 [dict get $l_bus OUTP] $jump_y [expr {$in_y + [dict get $tracks OUTP]}]
+via2 [dict get $l_bus OUTP] [expr {$in_y + [dict get $tracks OUTP]}]
+pin OUTP metal2 $row_x1 [expr {$in_y + [dict get $tracks OUTP] - 0.2}] [expr {$row_x1 + 1}] [expr {$in_y + [dict get $tracks OUTP] + 0.2}]
+pin OUTN metal2 $row_x1 [expr {$in_y + [dict get $tracks OUTN] - 0.2}] [expr {$row_x1 + 1}] [expr {$in_y + [dict get $tracks OUTN] + 0.2}]
+
+# VLQ from the tail replica to the loads, on metal3 under the OUTP jump
+set vlq_y [expr {$jump_y - 1.2}]
+vwire metal2 [dict get $t_bus VLQ] $vlq_y $t_bot
+via2 [dict get $t_bus VLQ] $vlq_y
+hwire metal3 [dict get $t_bus VLQ] [dict get $l_bus VLQ] $vlq_y
+via2 [dict get $l_bus VLQ] $vlq_y
+
+# ---- Write ----
+select top cell
+gds write build/layout/gm_damp.gds
+quit -noprompt

@@ -3,6 +3,33 @@
 Figures come from `signoff sim signoff/golwen.toml blk_bias|blk_cmfb --corner C --schematic`
 at code 4 unless a code is named.
 
+## Revision for the corners and the drawn core
+
+The sections after this one describe the first cut. The revision changed the following, from
+`blk_bias` and `blk_cmfb` runs (schematic, the three corners) and the whole channel run.
+
+| figure (blk_bias, every code) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tail current, codes 0 / 4 / 7 (nA) | 5.35 / 8.22 / 11.41 | 4.89 / 7.54 / 10.49 | 6.22 / 9.49 / 13.11 |
+| trim step, least to greatest (%) | 10.3 to 12.7 | 10.4 to 12.8 | 10.2 to 12.5 |
+| VDD - VCM (V) | 0.547 | 0.568 | 0.523 |
+| tail unit V_SD, least (V) | 0.130 | 0.132 | 0.133 |
+| tail cascode V_SD, least (V) | 0.197 | 0.223 | 0.152 |
+| pairs' source above VCM (V) | 0.186 to 0.214 | 0.180 to 0.208 | 0.201 to 0.229 |
+
+- Trim: the master is 13 tail units in series, 4 in parallel; a second column of 14 x 2 joins it
+  through a switch while TRIM2 = 0, which divides the tail current by about 1.54. The DAC has 9
+  fixed units (L = 8.6) and 1 + 2 switched ones. The stacked master conducts 0.71 of its ideal W/L
+  ratio at every corner, so the counts come from that measured ratio.
+- VCM, VBG and VBPC: their followers now run on hvt pfet sources mirrored from the fixed n1 diode,
+  so none of them moves with the code. MNV W=2 L=4 sets VDD - VCM near 0.55 V; MPGB W=6 and
+  MPGC W=10 set the forward bias near 0.2 V; MPHB W=10 L=10 sets VBPC.
+- IAMP: output mirror L = 8.7, 4.59 nA at tt, for a test-mode amplitude of 38 to 42 mV.
+- cmfb: tail L = 8.6 (7.88 nA at tt); the diode and dummy stacks are four W=1.86 L=20 in series,
+  half a load stack of two W=2 L=20 (CM error under 6 mV); a 0.2 pF MIM from each node to VCMFB
+  is a feed-forward zero of the CM loop (phase margin 61 to 74 degrees in blk_cmfb); the clamp
+  reference is a regular-Vt W=80 L=1 pfet, whose well sits 0.47 to 0.57 V above VCM.
+
 ## bias
 
 | figure | tt | ss_cold | ff_hot | target |
@@ -39,7 +66,7 @@ How each line is made (hand reasoning first, then sized by simulation at three c
   A, C (W=40 L=1, 0.43 nA) at 1/48 of the input unit's density, B (W=1.5 L=1, 1.16 nA) at
   about its density; 48 x 48 = exp(0.2/U_T), so the input unit's source sits 0.2 V above its
   bulk, PTAT like the junction it stands for.
-- VBPR: pfet + nfet pass gate from VBPT while TEST = 1, pfet to VDD while TEST = 0.
+- VBPR (removed since, design review R19): a pass gate from VBPT while TEST = 1.
   IAMP: 12 units (0.5 IREF) through a cascode and a TEST switch into a 1:1 pfet mirror (L=8),
   output switch; mirror gate pulled to VDD while TEST = 0.
 - Start-up: every current comes from IREF through mirrors; no loop can rest at zero (see F6).

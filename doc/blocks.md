@@ -10,16 +10,16 @@ benches and the channel benches measure them.
 
 | cell | ports, in order |
 |---|---|
-| `bias` | VDD VSS IREF TRIM0 TRIM1 TRIM2 TEST VCM VBPT VBPC VBNC VBG VBPR IAMP |
+| `bias` | VDD VSS IREF TRIM0 TRIM1 TRIM2 TEST VCM VBPT VBPC VBNC VBG IAMP |
 | `gm_int` | VDD VSS INP INN OUTP OUTN VBPT VBPC VBG VBNC VCMFB |
 | `gm_damp` | VDD VSS INP INN FBP FBN OUTP OUTN VTQ VBPC VBG VBNC |
 | `cmfb` | VDD VSS INP INN VCM VBPT VBPC VBG VCMFB |
-| `amp_loop` | VDD VSS TEST DQP DQN BPP BPN VBPT VBPR IAMP VTQ |
+| `amp_loop` | VDD VSS TEST DQP DQN BPP BPN VBPT IAMP VTQ |
 | `cint` | P N VSS |
 
-`gm_damp` has no VCMFB port, unlike the plan's port list: with its loads on the BP node's VCMFB,
-test mode (where VTQ cuts its tail to about a nanoampere while its loads stayed at six units) put
-BP's common mode 120 mV below VCM. Its loads now mirror a replica of its own tail unit on VTQ.
+`gm_damp` has no VCMFB port: its loads mirror a replica of its own tail unit on VTQ, so that BP's
+common mode stays at VCM in test mode. gm_int, gm_damp and cmfb are drawn (`layout/`), and every
+channel bench simulates them extracted.
 
 Signs: `gm_int` and `gm_damp` source more current into OUTP when INP rises (and, in `gm_damp`,
 when FBP falls): OUTP is the drain of the device whose bulk is INN (resp. FBP). The top uses
@@ -32,14 +32,15 @@ together and the ratios hold over corners.
 
 | unit | device | where | why |
 |---|---|---|---|
-| tail unit | pfet_01v8 W=1 L=8, source at VDD, gate VBPT | every tail, the bias master | long L: matching and output resistance; moderate inversion at 6.5 nA |
-| tail cascode | pfet_01v8 W=1 L=2, gate VBPC, one above each tail unit | every tail | keeps the tail's drain still; the tail unit sees V_SD >= 0.2 V |
-| load unit | nfet_01v8 W=2 L=16, source at VSS, gate VCMFB | every output load, the CMFB's output diode | long L; 4x the area of W=1 L=8 against flicker (the loads led the channel's noise), same W/L |
-| load cascode | nfet_01v8 W=1 L=2, gate VBNC, one above each load unit | every load | node conductance: R1 |
-| input unit | pfet_01v8 W=10 L=1, gate VBG, driven at its bulk, own n-well | gm_int, gm_damp, cmfb sense, bias replica | W/L 10 puts 10 nA near weak inversion (kb about 0.2 measured on the kit's tt model) |
+| tail unit | pfet_01v8 W=1 L=8, source at VDD, gate VBPT | every tail, the bias master (13 x 4 of them) | long L: matching and output resistance |
+| tail cascode | pfet_01v8 W=1 L=2, gate VBPC, one above each tail unit | every tail | the tail unit and the cascode each keep V_SD >= 4 U_T at 70 C |
+| load unit | two nfet_01v8 W=2 L=20 in series, source at VSS, gate VCMFB or VLQ | every output load | flicker corner under 150 Hz against the gate load on VCMFB (CM loop margin) |
+| load cascode | nfet_01v8 W=1 L=2, gate VBNC, one above each load unit | every load | node conductance (R1) |
+| input unit | pfet_01v8 W=40 L=4 nf=4, gate VBG, driven at its bulk, own n-well, source on the two inner diffusions | gm_int, gm_damp, cmfb sense | g_ds and junctions for the node losses, gate area for flicker |
 
-Tail unit current: I_U = I_N (12 + code) / 15.5 with I_N = 0.65 IREF = 6.5 nA x ptat; code 4
-gives 6.71 nA. Input units run at 1.5 tail units each (about 10 nA).
+The tail unit current follows the trim code in steps of 10.3 to 12.7%: 5.35, 6.02, 6.70, 7.39,
+8.22, 9.27, 10.33 and 11.41 nA for codes 0 to 7 at tt (blk_bias, schematic); the code that the
+trim picks is 4 at tt, 6 at ss_cold and 1 or 2 at ff_hot. Input units run at 1.5 tail units each.
 
 Quiescent currents at code 4: gm_int tail 6 tail units (about 40 nA), two input units a side;
 gm_damp 3 tail units a pair (two pairs), one input unit a side of each pair; cmfb at most 8 nA
@@ -49,13 +50,12 @@ in all; bias at most 35 nA including IREF; amp_loop at most 1 nA in normal mode.
 
 | net | what it is | target |
 |---|---|---|
-| VCM | common-mode reference; drives only wells, gates and the bench's input buffer | VDD - 0.50 V (0.45 to 0.55 V below VDD at every corner) |
-| VBG | gate of every input unit | the source of an input unit carrying 1.5 I_U with its bulk at VCM sits at VCM + 0.20 V (0.15 to 0.25 V over corners) |
+| VCM | common-mode reference; drives only wells, gates and the bench's input buffer | VDD - 0.55 V (0.52 to 0.57 V below VDD at the three corners, the same at every code) |
+| VBG | gate of every input unit | the source of an input unit with its bulk at VCM sits 0.18 to 0.23 V above VCM over corners and codes |
 | VBPT | gate of the tail units | a tail unit carries I_U(code) |
-| VBPC | gate of the tail cascodes | the tail unit below sees V_SD >= 0.2 V; the cascode's drain may go as high as VDD - 0.35 V |
+| VBPC | gate of the tail cascodes | tail unit and cascode each keep V_SD >= 0.13 V at the three corners and every code |
 | VBNC | gate of the load cascodes | the load unit below sees V_DS >= 0.2 V |
 | VCMFB | from `cmfb`: gate of the load units of one gm_int (G1's on BP, G2's on LP) | set by the CM loop; a replica diode of load units fed by the sense current, so no sense current turns the loads off |
-| VBPR | rectifier bias, from `bias` | equals VBPT while TEST = 1; VDD (rectifier off) while TEST = 0 |
 | IAMP | amplitude reference current, sourced by `bias` into the pin | 0.5 IREF (5 nA x ptat) while TEST = 1, zero while TEST = 0; works for a pin voltage from 0.3 V to VDD - 0.4 V |
 | VTQ | tail gate of `gm_damp` | `amp_loop` ties it to VBPT in normal mode and drives it in test mode; gm_damp's loads mirror a replica of its own tail unit on VTQ (inside the cell), so they follow it and the BP node's common mode stays at VCM in test mode |
 
@@ -67,4 +67,5 @@ TRIM0..2 and TEST are static CMOS levels (0 or VDD), decoded by transistor switc
 BP (BPP, BPN): drains of G1 and of gm_damp (through the crossbar in `amp_loop`), inputs of G2,
 gm_damp's FB inputs, the BP CMFB, `cint` and the 1 pF output load. LP: drains of G2, inputs of G1,
 the LP CMFB and `cint`. Each node has 24 pF a side (differential), of which 6 pF is grounded (the
-CMFB's dominant pole); BP has 1 pF more of load. Common mode of both nodes: VCM.
+CMFB's dominant pole); BP has 1 pF more of load. Each cmfb adds a 0.2 pF MIM from each node to its
+VCMFB, a feed-forward zero of the CM loop. Common mode of both nodes: VCM.

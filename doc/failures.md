@@ -90,6 +90,40 @@ unless a line says otherwise.
 - F13. cmfb node conductance 1.05 nS a side at ff_hot (R1 budget: all losses <= 3.75 nS).
   Cause: the side-A units' source-well junction, forward by 0.14 V, on the node's well. Fix:
   nf=2 with the shared middle diffusion as the source (half the source junction): 0.34 nS.
+- F14. Trim: best code 7 at ss_cold and 3 of 10 mismatch samples out of range there (one W=1 L=8
+  master copied by every tail). Fix: a master of stacked tail units (13 in series, 4 in parallel,
+  plus 14 x 2 switched in by TRIM2 = 0) and a DAC of 9 + 1 + 2 units: geometric-like steps of 10.3
+  to 12.7%, centred on the geometric middle of the corner span. The stacked master conducts 0.71
+  of its ideal W/L ratio (the upper units see little V_SD), the same within 1% over corners, so
+  the count was set from the measured ratio.
+- F15. blk_bias crashed ngspice when it looped `alterparam`, `reset` and `op` over the codes. Fix:
+  bit 0 by `alter` outside, bits 1 and 2 swept by one nested `dc` of their two sources.
+- F16. blk_bias printed VCM's gap to VDD as 0 and 7 V. Cause: a vector named `vcmb`, the bench
+  node of the same name, was overwritten by the node in the sweep's plot. Fix: renamed.
+- F17. VCM moved 55 mV over the codes (120 mV at ss_cold) and VBPC 45 mV, so tail cascodes fell
+  to V_SD 26 mV at ff_hot code 0. Cause: the VCM follower's current was the difference of a
+  VBPT-gated source and a fixed sink, and VBPC's follower ran on a VBPT-gated source. Fix: the
+  VCM, VBG and VBPC followers run on hvt sources mirrored from the fixed n1 diode; MPHB W=10 L=10,
+  MNV W=2 L=4, MPGB W=6, MPGC W=10: tail and cascode V_SD at least 0.130 and 0.152 V at the three
+  corners and every code, VDD - VCM 0.52 to 0.57 V, pairs' forward bias 0.18 to 0.23 V.
+- F18. osc amplitude 44.2 mV at ff_hot (limit 44) after the bias change. Fix: IAMP's output
+  mirror MPAO L = 8.7 (IAMP 4.59 nA at tt): 38.0 to 42.0 mV at the three corners.
+- F19. CMFB: phase margin of blk_cmfb 37.8 degrees at tt after the load units grew to two W=4
+  L=16 in series (flicker, R10). Cause: the load gates on VCMFB and the slow long stacks. Loads
+  of W=2 L=16 gave 45 to 55 degrees but a flicker corner of 156 Hz at ss_cold; W=2.5 L=20 gave 39
+  degrees. Fix: loads of two W=2 L=20 in series, and a 0.2 pF MIM from each node to VCMFB
+  (a feed-forward zero): margins 61 to 74 degrees in blk_cmfb, 67 to 78 in the channel's `cmfb`,
+  flicker corners 96 to 124 Hz.
+- F20. cmfb supply 8.34 nA at tt (limit 8) after the trim recentring. Fix: tail L = 8.6, and the
+  diode and dummy stacks W = 1.86 L = 20 so that the half-load ratio holds (CM error under 6 mV).
+  A first try at L = 21.5 stopped ngspice ("could not find a valid modelname"): the nfet bins
+  stop at L = 20, as the pfet ones do (F2); so did a pfet W = 0.5 L = 40 for the clamp source.
+- F21. blk_cmfb's clamp onset read 108 mV below VCM at ff_hot. Cause: the sense well's
+  source junction, forward-biased further as the input falls, not the clamp. Fix: the bench
+  prints the clamp well's height above VCM (0.47 to 0.57 V, drain junctions reversed) and the pin
+  current at VCM.
+- F22. blk_cmfb "no data saved for Noise analysis" once the save list named only nodes and
+  branches. Fix: `save all` for the noise run, the short list restored for the ramp.
 
 ## Transconductors
 
@@ -112,3 +146,28 @@ unless a line says otherwise.
    gm_int's outputs) at VCM returned their currents into the VCM pin, a high-impedance reference.
    The replica bias had hidden it (an ideal source). Fix: a unity bench buffer of VCM feeds every
    holding and drive source; nothing in the bench draws from the pin.
+7. **Device probes fail on the extracted cells.** Once gm_int, gm_damp and cmfb have their layout key,
+   `@m.xdut.xmia1...` has no device to name and the run stops. Fix: the block benches read node
+   voltages only; the inner nets they read (CS, T1..T6, LP1..LN3 and gm_damp's) are labelled in
+   the layout scripts.
+8. **Node losses (R1), one attempt with the flicker rule.** Input units W=40 L=4 (4 fingers, CS on
+   the inner diffusions) and loads of two long units in series: flicker corners fell from 244-323 Hz
+   to 87-124 Hz, met; the node losses fell from 11.7-15.2% to 6.0 / 6.0 / 8.6% of GQ (tt, ss_cold,
+   ff_hot, code 4), still over the 5% budget. Left pending with that figure: the rest is the
+   input and load stacks' output conductance and the larger units' junctions at ff_hot.
+
+## Layout
+
+- L1. `sky130::via1_draw` and `via2_draw` refused every via after `units microns` ("Via1 width must
+  be at least 0.26um"). Cause: they read the box in internal units. Fix: each script switches to
+  `units internal` around the call.
+- L2. cmfb's first layout failed LVS: the scl metal2 wire stopped short of MPCR's first strip. Fix:
+  the wire spans every strip.
+- L3. gm_damp with load L = 20 failed DRC and LVS (loads in the tail well, VDD shorted to VSS
+  through the substrate). Cause: the load and tail columns sat at fixed x. Fix: both computed from
+  the sizes.
+- L4. The CMFB polarity fault patched only cells/cmfb.sch. Once cmfb had its layout key, the
+  channel benches simulated the unchanged extracted cell, so the patch no longer reached the
+  circuit it meant to break. Fix: the patch swaps the sense sides in the schematic and in
+  layout/cmfb.tcl alike; LVS still matches and the CM margin rows fail (cmfb_alone read 0 degrees
+  with the patch applied).

@@ -5,6 +5,29 @@ First cut, schematic level, trim code 4. Figures come from the block benches
 ff_hot, biased by the `bias` cell as it stood when this cut was run (it was still being worked on). The sizing was first done with bench replicas of the bias lines (kit devices fed by
 bench currents); the figures moved by at most 2% when the benches switched to `bias`.
 
+## Revision for the corners and the drawn core
+
+The input units became W=40 L=4 with 4 fingers (source on the two inner diffusions) and the load
+units two W=2 L=20 in series; both cells are drawn and the block benches now simulate them
+extracted. The table below comes from the block benches in the whole `signoff run
+signoff/golwen.toml` of 25 December 2026 (code 4, bias cell as schematic). The sections after it
+describe the first cut.
+
+| figure | gm_int tt | gm_int ss_cold | gm_int ff_hot | gm_damp tt | gm_damp ss_cold | gm_damp ff_hot |
+|---|---|---|---|---|---|---|
+| G or GQ (nS) | 161.2 | 148.3 | 183.2 | 72.4 | 66.6 | 82.2 |
+| kb | 0.169 | 0.154 | 0.190 | 0.146 | 0.133 | 0.165 |
+| node conductance a side (nS) | 1.53 | 1.46 | 1.66 | 1.43 | 1.37 | 1.55 |
+| input conductance (nS) | 0.029 | 0.017 | 1.00 | 0.013 | 0.008 | 0.40 |
+| flicker corner (Hz) | 110 | 124 | 96 | 100 | 112 | 87 |
+| noise at 1 kHz (nV/rtHz) | 1020 | 1023 | 1011 | 2139 | 2147 | 2125 |
+| supply current (nA) | 49.3 | 45.2 | 56.9 | 51.2 | 47.0 | 59.1 |
+| V_SD of tail unit / cascode (V) | 0.145 / 0.201 | 0.146 / 0.226 | 0.149 / 0.157 | 0.150 / 0.200 | 0.151 / 0.225 | 0.155 / 0.156 |
+
+The node losses of the channel fell from 11.7-15.2% to 6.0-8.6% of GQ; at ff_hot the input
+conductance of G2's units (1.0 nS, forward-biased wells) and the stacks' output conductance lead
+what is left.
+
 ## gm_int
 
 One bulk-driven pair on a cascoded tail of 6 tail units (W=1 L=8 on VBPT, cascodes W=1 L=2 on

@@ -1,0 +1,65 @@
+# Golwen: recorded sweeps
+
+Longer runs outside CI, made by make targets; each result is recorded here, misses too.
+Runs before 25 December 2026 are on the schematic; later ones have gm_int, gm_damp and cmfb extracted.
+
+## Q against the input common mode (design review R7)
+
+`make cm-sweep`: the `ac` bench at trim code 4 with the input common mode moved off VCM by the
+fixture's `vicm` (VCM - 30 mV, VCM, VCM + 30 mV), at the three corners, no mismatch, gm_int,
+gm_damp and cmfb extracted (run of 25 December 2026).
+
+| corner | vicm (mV) | f0 (Hz) | Q | gain (dB) | loss_pct |
+|---|---|---|---|---|---|
+| tt | -30 | 984.7 | 2.178 | -0.35 | 4.1 |
+| tt | 0 | 984.8 | 2.163 | -0.51 | 6.0 |
+| tt | +30 | 984.7 | 2.184 | -0.66 | 7.9 |
+| ss_cold | -30 | 815.5 | 2.173 | -0.36 | 4.2 |
+| ss_cold | 0 | 815.5 | 2.163 | -0.52 | 6.2 |
+| ss_cold | +30 | 815.5 | 2.189 | -0.68 | 8.1 |
+| ff_hot | -30 | 1252.2 | 2.138 | -0.59 | 7.0 |
+| ff_hot | 0 | 1252.2 | 2.119 | -0.72 | 8.6 |
+| ff_hot | +30 | 1252.2 | 2.134 | -0.86 | 10.4 |
+
+Q moves by at most 1.2% over +-30 mV. A common mode above VCM raises the node losses, because the
+input wells' junctions are then forward-biased further; the `node_loss` row stays open (pending).
+
+## Crossing corners (design review R13, R20)
+
+`make crossings`: the `trim`, `ac`, `osc`, `cmfb`, `startup` and `blk_bias` benches at eight
+crossing corners (`signoff/sweeps/crossings.toml`), gm_int, gm_damp and cmfb extracted, no
+mismatch (run of 25 December 2026). ptat is T / 300.15 K at each corner.
+
+| corner | best code | f0 (Hz) | Q | node loss (%) | osc amp (mV) | overshoot (%) | BP CM margin (deg) | startup (ms) |
+|---|---|---|---|---|---|---|---|---|
+| ff, 1.62 V, 70 C, caps low | 2 | 1038.8 | 2.119 | 8.6 | 43.2 | 3.66 | 67.3 | 5.68 |
+| ss, 1.98 V, 0 C, caps high | 6 | 1010.6 | 2.160 | 6.3 | 36.9 | 1.51 | 76.5 | 6.44 |
+| ss, 1.62 V, 70 C, caps high | 4 | 1016.0 | 2.104 | 8.9 | 48.5 | 2.04 | 71.8 | 5.99 |
+| ff, 1.98 V, 0 C, caps low | 4 | 1001.2 | 2.176 | 5.9 | 31.5 | 4.64 | 72.3 | 6.58 |
+| tt, caps high | 5 | 987.0 | 2.156 | 6.1 | 41.4 | 1.98 | 74.7 | 4.74 |
+| tt, caps low | 3 | 1000.4 | 2.173 | 5.9 | 39.1 | 2.69 | 69.8 | 4.48 |
+| sf | 4 | 979.7 | 2.154 | 6.2 | 37.0 | 3.37 | 72.0 | 5.80 |
+| fs | 4 | 989.6 | 2.173 | 5.8 | 44.2 | 1.49 | 72.6 | 6.66 |
+
+The best code lies in 2 to 6 and f0 in 980 to 1039 Hz at every crossing. The test-mode amplitude
+misses 36 to 44 mV at three crossings (31.5, 48.5 and 44.2 mV): it follows the lock tail and IAMP,
+the same cause as its spread over mismatch, and stands in `signoff/pending`. Node losses miss
+their 5% budget everywhere, as at the locked corners. From `blk_bias` at every code, the tail unit
+and cascode keep V_SD of at least 0.131 V at the two 70 C crossings (4 U_T is 0.118 V) and at
+least 0.112 V at the 0 C and 27 C ones (fs, where VDD - VCM is 0.47 V; 4 U_T is 0.103 V at 27 C).
+
+## Test-mode amplitude over mismatch (design review R9)
+
+`make osc-mismatch`: the `osc` bench at tt over 10 fixed-seed mismatch samples. The same run is
+the project's row `osc_amplitude_mismatch` in CI.
+
+| amp_loop as of | amp_mv over 10 samples | settle_ms | ripple_pct | fdev_pct | result |
+|---|---|---|---|---|---|
+| the proportional path with a hard clamp, gain 5 (nominal tt 40.0 mV) | 27.1 to 74.5 (sigma 15.3) | 2.2 to 6.7 | 0.02 to 0.22 | 1.2 to 3.1 | missed: 40 mV +- 10% wanted |
+| the full-wave detector at one node, no class-A bias (nominal tt 38.6 mV) | 34.5 to 46.4 (sigma 4.2) | 3.8 to 6.5 | under 0.09 | 2.3 to 3.1 | missed |
+| the same, gm_damp's loads on its own tail replica (nominal tt 38.4 mV) | 34.9 to 49.7 (sigma 4.6) | 3.9 to 9.4 | 0.04 to 0.37 | 0.24 to 1.35 | missed |
+| the corner revision, core extracted (nominal tt 40.4 mV) | 36.1 to 45.3 (sigma 2.95) | 6.0 to 8.5 | 0.06 to 0.29 | 0.59 to 1.19 | missed: 2 of 10 out |
+
+With amp_loop's own mismatch switched off, two extreme samples of the run in the second row stayed apart
+(33.1 and 42.6 mV); with only amp_loop's mismatch on, they gave 38.5 and 39.1 mV (scratch runs of
+the same decks): the spread comes from the other blocks.
