@@ -12,7 +12,7 @@ DRAWN := gm_int gm_damp cmfb
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all netlist layout png sim test unit signoff clean cm-sweep osc-mismatch crossings
+.PHONY: all netlist layout png sim test unit signoff datasheet clean cm-sweep osc-mismatch crossings linearity
 
 all: netlist
 
@@ -55,6 +55,15 @@ signoff: netlist layout
 test: netlist unit signoff
 	@echo "--- signoff/pending ---"; cat signoff/pending
 
+# Datasheet plots and tables, and the README's results, from the last whole `make signoff`. That
+# run is no prerequisite because it takes minutes: run it first.
+datasheet:
+	$(PYTHON) tools/plot_datasheet.py build/signoff/golwen
+	$(PYTHON) tools/plot_osc.py
+	$(PYTHON) tools/datasheet_table.py build/signoff/golwen --write doc/datasheet.md
+	$(PYTHON) tools/model_table.py build/signoff/golwen --write doc/datasheet.md
+	$(PYTHON) tools/results_table.py
+
 # Longer sweeps, outside CI; their results are recorded in "Golwen: recorded sweeps", misses too.
 # Design review R7: Q with the input common mode at VCM - 30 mV, VCM and VCM + 30 mV.
 cm-sweep: netlist layout
@@ -69,6 +78,14 @@ crossings: netlist layout
 	@signoff sim signoff/sweeps/crossings.toml trim ac osc cmfb startup blk_bias --corner $(CROSSINGS) --samples 0 --out build/crossings \
 	  || echo "make crossings: a row was missed at a crossing (see the table)"
 	@cat build/crossings/spec/table.md
+
+# THD against input amplitude on transistors, 10 to 300 mV peak at the three corners (CI takes
+# the curve from the model bench).
+LINEARITY_AMPS := 0.01,0.02,0.03,0.06,0.1,0.15,0.2,0.25,0.3
+linearity: netlist layout
+	@signoff sim signoff/golwen.toml thd --corner tt,ss_cold,ff_hot --samples 0 --at amp=$(LINEARITY_AMPS) \
+	  --out build/linearity >build/linearity.log 2>&1 || echo "make linearity: a run failed (see build/linearity.log)"
+	@grep -E 'thd_pct|error|fail' build/linearity.log | sed 's/gpk_db=[^,]*, f_lo=[^,]*, f_hi=[^,]*, //'
 
 # Design review R9: the test-mode amplitude over a fixed-seed mismatch run (BP's offset).
 osc-mismatch: netlist layout

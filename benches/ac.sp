@@ -25,5 +25,9 @@ echo "q = $&q"
 echo "gain_db = $&gpk_db"
 let loss_pct = (10^(-gpk_db/20) - 1)*100
 echo "loss_pct = $&loss_pct"
+let gain = mag(h)
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat gain
 .endc
 .end

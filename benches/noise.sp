@@ -17,6 +17,9 @@ noise v(bpp,bpn) vin dec 50 100 10k
 * plots before it, so take the current plot's name
 let vn_out = onoise_total * 1e6
 set vn_out_v = $&vn_out
+* the spectrum is in the plot before it
+setplot previous
+set spectrum_plot = $curplot
 ac dec 100 100 10k
 let hm = mag(v(bpp) - v(bpn))
 meas ac gpk max hm
@@ -24,5 +27,13 @@ let vn_in = $vn_out_v / gpk
 echo "vn_out_uvrms = $vn_out_v"
 echo "gain_pk = $&gpk"
 echo "vn_in_uvrms = $&vn_in"
+
+* input-referred density over the spectrum plot's own frequencies
+set gpk_v = $&gpk
+setplot $spectrum_plot
+let vn_in_density = onoise_spectrum / $gpk_v
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat vn_in_density
 .endc
 .end

@@ -15,6 +15,7 @@ save v(bpp) v(bpn)
 let best_err = 1e9
 let best_f0 = 0
 let best_code = -1
+echo "code f0_hz" > trim.dat
 let k = 0
 while k < 8
   alterparam code = $&k
@@ -27,6 +28,7 @@ while k < 8
   meas ac f_hi when vdb(h)=g3 fall=1
   let f0k = sqrt(f_lo * f_hi)
   echo "f0_code$&k = $&f0k"
+  echo "$&k $&f0k" >> trim.dat
   let err = abs(f0k - 1000)
   if err < best_err
     let best_err = err

@@ -63,9 +63,10 @@ schematics, the three locked corners) or a make target recorded in "Golwen: reco
    * - R8
      - CI time over its aim
      - serious
-     - Transients sized for CI, long searches as make targets
-     - time of one ``.ci/run`` in the README
-     - closed for the channel; the model is not built
+     - Transients sized for CI, long searches as make targets; the model's transistor level from
+       amplitudes run in parallel, bracketed around the model's own level and refined once
+     - time of one ``.ci/run`` in the README; ``make linearity`` for the full record
+     - closed
    * - R9
      - BP's offset read as amplitude over mismatch
      - minor
@@ -149,9 +150,9 @@ schematics, the three locked corners) or a make target recorded in "Golwen: reco
    * - R22
      - Pending list lacks the datasheet; stale sweep; review table split
      - minor
-     - Datasheet pending; sweeps rerun; one review table in ``doc/``
-     - ``signoff/pending``, "Golwen: recorded sweeps"
-     - closed; the datasheet stays pending
+     - Datasheet written from the CI run; sweeps rerun; one review table in ``doc/``
+     - ``signoff/pending``, "Golwen: recorded sweeps", ``make datasheet``
+     - closed
    * - R23
      - Centring on tt leaves a 1% sample at code 0 or 7
      - serious
@@ -167,15 +168,18 @@ schematics, the three locked corners) or a make target recorded in "Golwen: reco
    * - R25
      - No model row catches a realistic model slip
      - serious
-     - Comes with the model
-     - model bench
-     - open: model not built
+     - Project rows on the model's own Q and THD at 60 mV. The pairs driven at their gates stop
+       the channel (failure log, M4), so the planted slip is gm_damp's tail length typed 18 for 9
+     - ``model`` (rows ``model_q``, ``model_thd``), fault ``gm_damp_tail_length``
+     - closed: the fault reads Q 3.75 to 3.87
    * - R26
      - The model cannot see the transistors' 1% level
      - serious
-     - Comes with the model
-     - model bench
-     - open: model not built
+     - Block decks give each transconductor's output and well currents against input and output
+       over +-480 mV; harmonic balance on those tables; the transistors' level bracketed and
+       interpolated with its own exponent (2.6 to 3.1 near 1%)
+     - ``model`` (row ``model_agreement``), ``make linearity``
+     - closed: 1.4 to 1.7 dB; the model holds each node's common mode at VCM, which is the rest
    * - R27
      - Headroom rule leaves 5 mV at 70 C
      - moderate

@@ -9,9 +9,10 @@ class MeasureError(Exception):
     """The input cannot give the figure asked for."""
 
 
-def read_wrdata(path):
+def read_wrdata(path, rising=True):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
-    Returns a dict of name -> array, the first column under 'time'."""
+    Returns a dict of name -> array, the first column under 'time'. A nested dc sweep repeats
+    its scale, so it is read with rising=False."""
     with open(path) as f:
         head = f.readline().split()
         if len(head) < 2:
@@ -34,7 +35,7 @@ def read_wrdata(path):
         raise MeasureError(f"{path}: non-finite values")
     out = {name: data[:, i] for i, name in enumerate(head)}
     out["time"] = data[:, 0]
-    if np.any(np.diff(out["time"]) <= 0):
+    if rising and np.any(np.diff(out["time"]) <= 0):
         raise MeasureError(f"{path}: time is not increasing")
     return out
 

@@ -21,6 +21,13 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 SCHEMATIC_ONLY = {"blk_bias", "blk_amp_loop"}
 
 
+def source(bench):
+    """What a bench's figures were simulated from."""
+    if bench == "model":
+        return "model"
+    return "schematic" if bench in SCHEMATIC_ONLY else "extracted core"
+
+
 def rows():
     """The rows of the configuration in order, locked rows first."""
     out = []
@@ -69,12 +76,7 @@ def table(values_csv):
             met = "stretch: " + ("met" if all(ok(v) for _, v, _ in got) else "missed")
         else:
             met = "met" if all(ok(v) for _, v, _ in got) else "missed"
-        if not got:
-            src = "-"
-        elif r["figure"].split(".")[0] in SCHEMATIC_ONLY:
-            src = "schematic"
-        else:
-            src = "extracted core"
+        src = source(r["figure"].split(".")[0]) if got else "-"
         lines.append(f"| {name} | {r['figure']} | {bound(r)} | " + " | ".join(cells)
                      + f" | {met} | {src} |")
     return "\n".join(lines)

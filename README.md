@@ -7,7 +7,9 @@ which buys linear range at weak-inversion currents; each integrator node has its
 feedback, a 3-bit trim on pins sets every tail current together, and a test mode turns the
 channel into an oscillator held at about 40 mV by an amplitude loop, so that a production tester
 reads f0 by counting. The core (gm_int, gm_damp, cmfb) is drawn in Magic and signed off
-extracted; the bias, amp_loop and cint cells are schematics.
+extracted; the bias, amp_loop and cint cells are schematics. A Python model built from block
+benches at each corner predicts f0, Q, THD and dynamic range and compares the bulk-driven pairs
+with gate-driven ones. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -62,10 +64,10 @@ reason.
 | osc_settle | osc.settle_ms | <= 30 ms | 7.217 | 9.893 | 4.928 | met | extracted core |
 | osc_freq | osc.fdev_pct | <= 5 % | 0.8755 | 0.6811 | 1.17 | met | extracted core |
 | power | power.p_nw | <= 360 nW | 343.9 | - | - | met | extracted core |
-| dr | model.dr_db | >= 45 dB | - | - | - | not measured | - |
-| dr_stretch | model.dr_db | >= 52 dB | - | - | - | not measured | - |
+| dr | model.dr_db | >= 45 dB | 67.32 | 67.79 | 66.81 | met | model |
+| dr_stretch | model.dr_db | >= 52 dB | 67.32 | - | - | stretch: met | model |
 | noise_stretch | noise.vn_in_uvrms | <= 110 uVrms | 102.9 | - | - | stretch: met | extracted core |
-| model_agreement | model.dr_err_db | <= 2 dB | - | - | - | not measured | - |
+| model_agreement | model.dr_err_db | <= 2 dB | 1.676 | 1.486 | 1.393 | met | model |
 | function_tt | tone.select_db | >= 15 dB | 18.39 | - | - | met | extracted core |
 | function | tone.select_db | >= 12 dB | 18.39 | 17.65 | 13.01 | met | extracted core |
 | cmfb_bp_stability | cmfb.pm_bp_deg | >= 45 deg | 72.31 | 76.38 | 67.31 | met | extracted core |
@@ -84,6 +86,8 @@ reason.
 | cmfb_current | blk_cmfb.idd_na | <= 8 nA | 7.881 | - | - | met | extracted core |
 | bias_current | blk_bias.idd_na | <= 35 nA | 24.48 | - | - | met | schematic |
 | amp_loop_idle | blk_amp_loop.idd_normal_na | <= 1 nA | 0.6524 | 0.5852 | 0.7604 | met | schematic |
+| model_q | model.q | 1.7 to 2.3 | 2.149 | 2.142 | 2.103 | met | model |
+| model_thd | model.thd60_pct | <= 1 % | 0.06169 | 0.06216 | 0.06146 | met | model |
 <!-- results:end -->
 
 The drawn cells have their own configurations, each with DRC, LVS and one row on the cell alone
@@ -96,8 +100,9 @@ at the three corners (same run):
 | cmfb | 0 | match | `cmfb_alone_stability`, >= 45 deg | 81.5 | 84.7 | 78.0 | 4692 | 542 |
 
 The planted faults are caught in the same run: two input units of opposite sides in one n-well
-(gm_int, by LVS) and the CMFB's sense sides swapped in schematic and layout alike (the channel's
-`cmfb_bp_stability` row).
+(gm_int, by LVS), the CMFB's sense sides swapped in schematic and layout alike (the channel's
+`cmfb_bp_stability` row), and gm_damp's tail length typed 18 for 9 in schematic and layout alike
+(the model's `model_q` row).
 
 ![gm_int layout](doc/img/gm_int_layout.png)
 ![gm_damp layout](doc/img/gm_damp_layout.png)
@@ -111,8 +116,7 @@ with at most 3.3% overshoot. Drawn from that run by `tools/plot_osc.py`.
 
 Open items, each in `signoff/pending` with its figure: the node losses are 6.0 to 8.6% of GQ
 against the 5% budget (Q is centred instead and met everywhere); the test-mode amplitude spreads
-beyond 40 mV +- 10% over mismatch and at three crossing corners; the model and its fault, and the
-datasheet, are not built yet.
+beyond 40 mV +- 10% over mismatch and at three crossing corners.
 
 ## Tools and commands
 
@@ -128,11 +132,13 @@ with every open item in `signoff/pending`. It also needs ngspice, xschem, Magic 
   the project's own tests (`tests/`), runs `signoff run` whole on each configuration in
   `signoff/` (the channel and the three drawn cells), and prints `signoff/pending`.
 - `.ci/run`: installs what it uses and runs `make test`; it passes with an empty HOME.
-- `make cm-sweep`, `make crossings`, `make osc-mismatch`: longer sweeps outside CI, recorded in
-  "Golwen: recorded sweeps".
+- `make cm-sweep`, `make crossings`, `make osc-mismatch`, `make linearity`: longer sweeps outside
+  CI, recorded in "Golwen: recorded sweeps".
+- `make datasheet`: after `make signoff`, redraws the datasheet's plots and writes its tables and
+  this page's results table from that run.
 - `make layout`, `make png`: the three layouts, and their pictures for this page.
 
-One whole `.ci/run` on this machine's 8 cores took 249 s (about 4 min wall, on a clean clone with an
+One whole `.ci/run` on this machine's 8 cores took 364 s (about 6 min wall, on a clean clone with an
 empty HOME, 25 December 2026); the aim is 30 minutes.
 
 ## Where things are
@@ -142,6 +148,7 @@ empty HOME, 25 December 2026); the aim is 30 minutes.
 | `cells/` | the leaf cells (xschem) and the top `channel.spice` |
 | `benches/` | ngspice decks: channel benches (ac, trim, noise, thd, osc, power, tone, cmfb, startup), block benches (blk_*) and the drawn cells' own benches (*_alone) |
 | `layout/` | one Magic script for each drawn cell, and the picture generator |
+| `model/` | the channel model and its command bench (`python3 -m model` under signoff), with tests in `tests/`; its block decks are in `benches/model/` |
 | `measure/` | the waveform measurements that the decks' post scripts run (THD, selectivity, oscillation envelope, start-up), with tests in `tests/` |
 | `signoff/` | the sign-off configurations (channel and drawn cells), the locked limits' copy, the pending list; `sweeps/` holds the crossing corners |
 | `tests/faults/` | planted faults (patches applied to a copy by `signoff run`) |

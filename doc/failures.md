@@ -171,3 +171,25 @@ unless a line says otherwise.
   circuit it meant to break. Fix: the patch swaps the sense sides in the schematic and in
   layout/cmfb.tcl alike; LVS still matches and the CM margin rows fail (cmfb_alone read 0 degrees
   with the patch applied).
+
+## Model
+
+- M1. The model's block decks ran a hundred times slower under signoff than by hand (gm_damp
+  447 s against 4 s). Cause: the sign-off's ngspice start-up file sets the HSPICE compatibility
+  mode, in which every point of a dc sweep with the outputs driven off VCM falls back to gmin
+  stepping. The device figures are the same in both modes (C_in, C_out and the supply current
+  of gm_int agree to five digits at tt). Fix: the block decks run with that start-up file less
+  its compatibility line; the channel's own THD and noise decks keep it, as every plain bench
+  does.
+- M2. A coarse output grid (80 mV steps) moved the model's 1% level at ff_hot from 358 to
+  394 mV, because the spline could not follow the drains' swing. Fix: 10 mV by 40 mV over
+  +-480 mV, which reproduces the finer grid's level.
+- M3. The first bracket of the transistors' 1% level took its lower point at 120 mV, because the
+  model's level sat above the transistors' and both bracket points came out over 1%. The
+  exponent between 120 and 290 mV (1.9) is not the one near the level (2.6 to 3.1), so the level
+  read 4% low. Fix: a bracket wider than 1.25 is refined by a pair 6% either side of its estimate.
+- M4. The planted slip that the design review had in mind, the input pairs driven at their gates,
+  stops the channel instead of moving a figure: with the gates at VCM the common source must sit
+  near VCM + 0.6 V, so the tail collapses (CS at 1.80 V, 0.09 nA drawn by gm_int at tt). The
+  model's fault is therefore a sizing slip (gm_damp's tail length typed 18 for 9), caught by the
+  model's own Q row.

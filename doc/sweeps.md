@@ -63,3 +63,29 @@ the project's row `osc_amplitude_mismatch` in CI.
 With amp_loop's own mismatch switched off, two extreme samples of the run in the second row stayed apart
 (33.1 and 42.6 mV); with only amp_loop's mismatch on, they gave 38.5 and 39.1 mV (scratch runs of
 the same decks): the spread comes from the other blocks.
+
+## THD against input amplitude (design review R26)
+
+`make linearity`: the `thd` bench with its amplitude `amp` swept, at trim code 4, each amplitude settled 5 tau and then
+10 periods at the channel's own f0, THD of BP over harmonics 2 to 9, the three corners, no
+mismatch, gm_int, gm_damp and cmfb extracted (run of 25 December 2026). Amplitudes are peak
+differential at the input.
+
+| amplitude (mV) | tt THD (%) | ss_cold THD (%) | ff_hot THD (%) |
+|---|---|---|---|
+| 10 | 0.0160 | 0.0159 | 0.0194 |
+| 20 | 0.0173 | 0.0173 | 0.0221 |
+| 30 | 0.0223 | 0.0224 | 0.0280 |
+| 60 | 0.0625 | 0.0636 | 0.0673 |
+| 100 | 0.155 | 0.158 | 0.154 |
+| 150 | 0.299 | 0.302 | 0.285 |
+| 200 | 0.463 | 0.466 | 0.427 |
+| 250 | 0.728 | 0.733 | 0.627 |
+| 300 | 1.26 | 1.30 | 0.968 |
+
+THD crosses 1% between 250 and 300 mV at tt and ss_cold and just above 300 mV at ff_hot. Between
+100 and 200 mV it grows about as A^1.6, and near 1% as A^2.6 to A^3.1 (the model bench's bracket).
+Below 30 mV the points level off near 0.016%. The model shows the same floor as second harmonic
+(h2 / h1 about 1.4e-4 from 5 to 30 mV, from the tables of the extracted cells; its curve dips at
+16 mV where that harmonic passes through a minimum), so the floor is taken to be even-order
+distortion of the drawn cells, not the transient's. It was not investigated further.

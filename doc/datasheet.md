@@ -1,0 +1,264 @@
+# Golwen: one channel of a cochlear-implant filter bank
+
+## 1. Description
+
+Golwen is a fully differential second-order gm-C bandpass on SKY130, centred at 1 kHz with a Q
+of 2, drawing under 360 nW from 1.8 V. It is one channel of a cochlear-implant analysis filter
+bank. Its three transconductors are pfet_01v8 pairs driven at their bulks, each input device in
+its own n-well, with cascoded nfet_01v8 loads. Bulk drive gives a linear range of about 300 mV at
+weak-inversion currents, three times that of the same devices driven at their gates, which sets
+the channel's dynamic range: 65 to 66 dB on transistors and 67 to 68 dB in the model. Each integrator node has a common-mode feedback
+amplifier that senses at the bulk too. A 3-bit trim on pins scales every tail current together
+to centre f0, and a test mode turns the channel into an oscillator held at about 40 mV peak by an
+amplitude loop, so that a production tester reads f0 by counting.
+
+gm_int, gm_damp and cmfb are drawn in Magic with common-centroid input pairs and are simulated
+extracted. The bias cell, the amplitude loop and the integrating capacitors (cap_mim_m3_1) are
+schematics.
+
+## 2. Block diagram
+
+```
+ IREF (PTAT, from VDD)   TRIM[2:0]   TEST
+        |                   |          |
+  +-----v-------------------v----------v-+
+  | bias: cascoded mirrors, trim DAC,    |--- VCM ----------------------------------> VCM pin
+  | VCM and VBG replicas, IAMP           |--- VBPT VBPC VBNC VBG --> gm cells, cmfb
+  +--------------------------------------+--- VBPT IAMP --+
+                                                          |
+ INP,INN -->+-----------+  DQP,DQN   +--------------------v------+
+            | gm_damp   |----------->| amp_loop: crossbar (TEST), |
+            | GQ(IN-BP) |<--- VTQ ---| rectifier, C_A, VTQ mux    |
+            +-----^-----+            +-------------+--------------+
+                  |                                | straight in normal mode, crossed in test
+                  +------------- BPP,BPN <---------+------------------------> BPP,BPN (1 pF each)
+                                 |   ^   cint, cmfb (BP)
+                                 v   |
+                        +---------+ +---------+
+                        | gm_int  | | gm_int  |
+                        | G2      | | G1      |
+                        | BP->LP  | | LP->BP  |
+                        +----+----+ +----^----+
+                             +-> LPP,LPN +        cint, cmfb (LP)
+```
+
+With V1 = BP and V2 = LP (differential) and C1, C2 their per-side capacitance, the channel obeys
+
+    C1 dV1/dt = GQ (Vin - V1) - G1 V2 - g1 V1        C2 dV2/dt = G2 V1 - g2 V2
+
+so f0 = sqrt(G1 G2 / (C1 C2)) / 2 pi, Q = w0 C1 / (GQ + g1 + g2 C1/C2) and the peak gain is
+GQ / (GQ + g). A bulk-driven pair in weak inversion gives i = I tanh(v / V_L) with
+V_L = 2 U_T / kb and kb = (n - 1) / n, about 0.16 here.
+
+## 3. Pin description
+
+The channel's pins are those of the top cell `channel`.
+
+| pin | direction | description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground |
+| IREF | input | bias reference current, 10 nA x T / 300.15 K, sourced from VDD |
+| TRIM0, TRIM1, TRIM2 | input | centre-frequency trim code, CMOS levels (code 4 nominal) |
+| TEST | input | high: oscillation test mode; low: bandpass |
+| INP, INN | input | differential input, common mode at VCM +- 30 mV |
+| BPP, BPN | output | bandpass output, differential, 1 pF load a side |
+| VCM | output | common-mode reference for the input source (drives gates and wells only) |
+
+## 4. Operating conditions
+
+The channel is specified and simulated under the conditions below.
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.62 | 1.8 | 1.98 | V |
+| temperature | 0 | 27 | 70 | C |
+| IREF | 9.10 | 10.0 | 11.43 | nA (PTAT) |
+| load on BPP, BPN | | 1 | | pF a side |
+| input source resistance | | 10 | | kohm a side |
+| input common mode | VCM - 30 | VCM | VCM + 30 | mV |
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss devices, 1.62 V, 0 C, resistors and capacitors
+high) and ff_hot (ff devices, 1.98 V, 70 C, resistors and capacitors low). Mismatch runs use fixed
+seeds at tt.
+
+## 5. Electrical characteristics
+
+The table below holds every row of the specification and the project's own rows, with the
+minimum, the typical (tt) and the maximum figure over the corners where the row is run. It is
+written by `tools/datasheet_table.py` from the whole `signoff run signoff/golwen.toml` of the
+`.ci/run` named in section 9. "Extracted core" means gm_int, gm_damp and cmfb were simulated from
+their extracted layouts with the other cells as schematics; "model" means the channel model of
+section 7; "schematic" means a bench of the bias cell or the amplitude loop alone.
+
+<!-- characteristics: begin -->
+| Parameter | Description | Min | Typ (tt) | Max | Limit | Unit | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| f0 | centre frequency with the best of the eight trim codes; transistors, core extracted once drawn | 984.7 | 984.7 | 1039 | 940 to 1060 | Hz | met | extracted core |
+| q | quality factor of the bandpass at the nominal trim code; transistors | 2.119 | 2.163 | 2.163 | 1.7 to 2.3 | - | met | extracted core |
+| q_mismatch | quality factor over a fixed-seed mismatch run, every sample; transistors (20 samples, typ is their mean at tt) | 2.082 | 2.171 | 2.252 | 1.7 to 2.3 | - | met | extracted core |
+| noise | output noise 100 Hz to 10 kHz divided by peak passband gain; transistors, core extracted once drawn | 102.9 | 102.9 | 102.9 | <= 150 | uVrms | met | extracted core |
+| thd | THD at 60 mV peak differential input at the channel's own f0; transistors | 0.06251 | 0.06251 | 0.06727 | <= 1 | % | met | extracted core |
+| osc_settle | test mode from the settled normal state with a 5 mV differential step: time to steady amplitude; transistors | 4.928 | 7.217 | 9.893 | <= 30 | ms | met | extracted core |
+| osc_freq | test-mode oscillation frequency against the same circuit's normal-mode f0, absolute; transistors | 0.6811 | 0.8755 | 1.17 | <= 5 | % | met | extracted core |
+| power | normal-mode power, supply plus the reference current, taken from a settled transient; transistors | 343.9 | 343.9 | 343.9 | <= 360 | nW | met | extracted core |
+| dr | dynamic range, 1% THD input level over the input-referred noise, at every corner (so at the worst); model | 66.81 | 67.32 | 67.79 | >= 45 | dB | met | model |
+| dr_stretch | dynamic range at typical; model | 67.32 | 67.32 | 67.32 | >= 52 | dB | stretch: met | model |
+| noise_stretch | output noise 100 Hz to 10 kHz divided by peak passband gain; transistors, core extracted once drawn | 102.9 | 102.9 | 102.9 | <= 110 | uVrms | stretch: met | extracted core |
+| model_agreement | model dynamic range against the transistors' own at the same corner, absolute difference | 1.393 | 1.676 | 1.676 | <= 2 | dB | met | model |
+| function_tt | whole channel in transient, normal mode: gain at 1 kHz over gain at 4 kHz; transistors | 18.39 | 18.39 | 18.39 | >= 15 | dB | met | extracted core |
+| function | whole channel in transient, normal mode: gain at 1 kHz over gain at 4 kHz; transistors | 13.01 | 18.39 | 18.39 | >= 12 | dB | met | extracted core |
+| cmfb_bp_stability | phase margin of the common-mode loop of the bandpass node; transistors | 67.31 | 72.31 | 76.38 | >= 45 | deg | met | extracted core |
+| cmfb_lp_stability | phase margin of the common-mode loop of the lowpass node; transistors | 69.91 | 74.48 | 78.41 | >= 45 | deg | met | extracted core |
+| amp_loop_stability | test mode: peak-to-peak spread of the last ten cycle amplitudes over their mean; transistors | 0.04105 | 0.2037 | 0.7715 | <= 5 | % | met | extracted core |
+| startup | from a supply ramp: both integrator common modes and the supply current settled; transistors | 4.608 | 4.608 | 6.307 | <= 10 | ms | met | extracted core |
+| node_loss | node losses as a share of GQ, from the peak gain (1/gain - 1); the budget of design review R1 | 6.001 | 6.001 | 8.602 | <= 5 | % | missed | extracted core |
+| f0_mismatch | centre frequency with each sample's own best code over a fixed-seed mismatch run, every sample (30 samples, typ is their mean at tt) | 951.9 | 979.6 | 1042 | 940 to 1060 | Hz | met | extracted core |
+| trim_code | the best trim code lies inside the range, never at code 0 or 7 (design review R6) | 2 | 4 | 6 | 1 to 6 | - | met | extracted core |
+| osc_amplitude | test-mode amplitude, 40 mV +- 10% from the PTAT reference (design review R5) | 37.98 | 40.39 | 41.98 | 36 to 44 | mV | met | extracted core |
+| osc_amplitude_mismatch | test-mode amplitude over a fixed-seed mismatch run at tt, every sample: the rectifier blind to BP's offset (design review R9) (10 samples, typ is their mean at tt) | 36.08 | 41.95 | 45.28 | 36 to 44 | mV | missed | extracted core |
+| osc_overshoot | test mode approaches its amplitude from below: largest cycle amplitude over the final one, less 1 (design review R4) | 1.631 | 2.317 | 3.253 | <= 5 | % | met | extracted core |
+| gm_int_flicker | flicker corner of gm_int's differential noise, input units and loads (design review R10) | 96.27 | 110.1 | 123.8 | <= 150 | Hz | met | extracted core |
+| gm_damp_flicker | flicker corner of gm_damp's differential noise (design review R10) | 87.5 | 99.86 | 112.4 | <= 150 | Hz | met | extracted core |
+| cmfb_block_stability | phase margin of the worse common-mode loop, cmfb alone on stand-in nodes | 66.74 | 72.72 | 76.75 | >= 45 | deg | met | extracted core |
+| cmfb_current | supply current of one cmfb, its budget in the plan | 7.881 | 7.881 | 7.881 | <= 8 | nA | met | extracted core |
+| bias_current | supply current of the bias cell, IREF included, its budget in the plan | 24.48 | 24.48 | 24.48 | <= 35 | nA | met | schematic |
+| amp_loop_idle | amp_loop's supply current in normal mode: the rectifier unbiased | 0.5852 | 0.6524 | 0.7604 | <= 1 | nA | met | schematic |
+| model_q | Q from the node equations with the block benches' G, g and C, held to the specification's window; model | 2.103 | 2.149 | 2.149 | 1.7 to 2.3 | - | met | model |
+| model_thd | THD at 60 mV peak at the model's f0, harmonic balance of the node equations, held to the specification's 1%; model | 0.06146 | 0.06169 | 0.06216 | <= 1 | % | met | model |
+<!-- characteristics: end -->
+
+## 6. Typical characteristics
+
+The plots below are drawn by `tools/plot_datasheet.py` and `tools/plot_osc.py` from the same run
+(trim code 4, core extracted).
+
+The bandpass response at the three corners:
+
+![AC response](img/ac_response.png)
+
+The output noise density divided by the peak passband gain, at tt (the integral of this curve from
+100 Hz to 10 kHz is the noise row):
+
+![Noise density](img/noise_density.png)
+
+f0 against trim code at the three corners, with the 940 to 1060 Hz window:
+
+![f0 against trim code](img/f0_trim.png)
+
+THD at f0 against input amplitude: the transistors' points, the model's curve and the curve of the
+same channel with gate-driven pairs:
+
+![THD against amplitude](img/thd_amplitude.png)
+
+The test mode's start from the settled normal state, TEST rising at 1 ms with a 5 mV step:
+
+![Test-mode envelope](img/osc_envelope.png)
+
+## 7. Channel model
+
+The model (`model/`, Python on numpy and scipy) is the node equations of section 2 with every term
+taken from block benches run at the same corner. It runs as the command bench `model` of the
+channel's configuration.
+
+The block decks in `benches/model/` give:
+
+| deck | what it measures |
+|---|---|
+| gm_int | output current and input (well) current against input and output voltage, +-480 mV, dc sweeps; output and input capacitance at 1 kHz; input-referred noise density |
+| gm_damp | the same, with its FB inputs and outputs on one node as in normal mode |
+| gate_pair | gm_int's devices driven at their gates with their wells on the common source, same bias lines and tail current |
+| cmfb | the differential current that one cmfb draws from its node against the node voltage, and its capacitance |
+| amp_loop | its conductance and capacitance on BP in normal mode |
+| cint | the per-side capacitance of one capacitor pair |
+
+From these the model takes G1, G2, GQ and the node losses g1, g2 as slopes at the origin, so f0,
+Q and the peak gain follow from the equations. THD against amplitude comes from a harmonic balance
+of the node equations with the measured current tables (64 points a period), so the junctions'
+and the drains' effects at large swing are in it. The noise of each transconductor is fitted as
+white plus flicker and shaped by its transfer to BP, integrated from 100 Hz to 10 kHz and divided
+by the peak gain. The dynamic range is the 1% THD input level (rms) over that noise. The
+gate-driven comparison scales the gate pair's currents to hold f0 and Q, with its white noise
+scaled as one over its current and its flicker noise held, as weak inversion gives. The code says
+where it rests on such a device law rather than on a bench.
+
+The transistors' own dynamic range comes from the channel's THD at amplitudes bracketing the
+model's level, run in parallel and refined while the bracket is wider than 1.25, interpolated with the exponent the two nearest
+points show (2.6 to 3.1 near the level, not 2), and from the channel's `.noise`.
+
+The model's figures at the three corners, from the same run:
+
+<!-- model: begin -->
+| figure | unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| f0 at code 4 | Hz | 983 | 809.1 | 1257 |
+| Q | - | 2.15 | 2.14 | 2.1 |
+| peak gain | dB | -0.56 | -0.56 | -0.8 |
+| G1 = G2 | nS | 161.2 | 147.7 | 184 |
+| GQ | nS | 72.4 | 66.4 | 82.6 |
+| BP node loss over GQ | % | 4.3 | 4.3 | 5.8 |
+| LP node loss over GQ (C1/C2 scaled) | % | 2.4 | 2.4 | 3.8 |
+| C1 (BP, per side) | pF | 26.87 | 29.83 | 24.1 |
+| C2 (LP, per side) | pF | 25.48 | 28.44 | 22.7 |
+| gm_int linear range V_L (tanh fit) | mV | 319 | 319 | 294 |
+| gm_int kb = 2 U_T / V_L | - | 0.162 | 0.148 | 0.201 |
+| THD at 60 mV, model | % | 0.0617 | 0.0622 | 0.0615 |
+| THD at 60 mV, transistors | % | 0.0625 | 0.0635 | 0.0673 |
+| 1% THD level, model | mV peak | 337 | 326.7 | 357.6 |
+| 1% THD level, transistors | mV peak | 278.7 | 277.7 | 303.7 |
+| THD exponent at the level, transistors | - | 3.03 | 3.09 | 2.6 |
+| input-referred noise, model | uVrms | 102.6 | 94.2 | 115.5 |
+| input-referred noise, transistors | uVrms | 102.9 | 95.01 | 115.1 |
+| dynamic range, model | dB | 67.32 | 67.79 | 66.81 |
+| dynamic range, transistors | dB | 65.65 | 66.31 | 65.42 |
+| model against transistors | dB | 1.7 | 1.5 | 1.4 |
+| gate-driven pair V_L (tanh fit) | mV | 98.5 | 97.9 | 99.8 |
+| gate-driven gm_int current over bulk-driven | - | 0.321 | 0.321 | 0.322 |
+| THD at 60 mV, gate-driven | % | 0.449 | 0.45 | 0.442 |
+| 1% THD level, gate-driven | mV peak | 117.9 | 117.9 | 119.3 |
+| input-referred noise, gate-driven | uVrms | 49.54 | 45.07 | 55.48 |
+| dynamic range, gate-driven | dB | 64.52 | 65.34 | 63.64 |
+<!-- model: end -->
+
+The model's 1% level lies 18 to 21% above the transistors'. The block decks hold each output's
+common mode at VCM, whereas in the channel the common mode of BP rose by 22 mV on average at
+300 mV input, with 15 mV at 2 f0 (one transient of `benches/thd.sp` at tt with the
+common modes probed, not part of the benches). That ripple moves the pairs' bias at 2 f0 and adds
+third harmonic that the model does not see. The difference stays within the 2 dB of the
+`model_agreement` row.
+
+The gate-driven pairs reach 1% THD at about a third of the bulk-driven level, and their noise is
+about half, so the channel would lose 2.5 to 3.2 dB of dynamic range. Note that such a channel cannot
+take its input at VCM: with the gates at VCM the pairs' common source would sit about 0.6 V higher
+and starve the tail, so it would also need its own input level shift.
+
+## 8. Layout
+
+gm_int, gm_damp and cmfb are drawn by one Magic script each (`layout/`), with the input units in a
+common-centroid row, each in its own n-well, dummies at both ends and a substrate ring. Each cell
+has zero DRC errors and an LVS match in its own configuration.
+
+| cell | area (um^2) |
+|---|---|
+| gm_int | 4454 |
+| gm_damp | 3592 |
+| cmfb | 4692 |
+
+![gm_int layout](img/gm_int_layout.png)
+![gm_damp layout](img/gm_damp_layout.png)
+![cmfb layout](img/cmfb_layout.png)
+
+## 9. Verification and open items
+
+Every figure in sections 5 to 7 comes from one `.ci/run` on a clean clone with an empty HOME,
+25 December 2026 (364 s on 8 cores). The rows that it misses stand in `signoff/pending` with their figures:
+
+- The node losses are 6.0 to 8.6% of GQ against the 5% budget. Q is centred instead and is met at
+  every corner and over mismatch.
+- The test-mode amplitude spreads beyond 40 mV +- 10% over a mismatch run and at three crossing
+  corners. The detector's 2 f0 ripple holds the loop in pulses; a ripple-free detector is the
+  mend.
+
+The longer sweeps (THD against amplitude on transistors, Q against input common mode, the
+crossing corners, the test mode over mismatch) are make targets recorded in "Golwen: recorded
+sweeps".
