@@ -155,9 +155,13 @@ alter Vci acmag=0
 noise v(nout) Vdm dec 10 10 10k
 setplot previous
 let fr = real(frequency)
+let frequency = fr
+let vn = inoise_spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat frequency vn
 let vn1k = -1
 let vn100 = -1
-let vn10k = -1
 let k = 0
 while k < length(fr)
   if abs(fr[k]/1000 - 1) < 0.01
@@ -165,9 +169,6 @@ while k < length(fr)
   end
   if abs(fr[k]/100 - 1) < 0.01
     let vn100 = inoise_spectrum[k]
-  end
-  if abs(fr[k]/10000 - 1) < 0.01
-    let vn10k = inoise_spectrum[k]
   end
   let k = k + 1
 end
@@ -184,16 +185,6 @@ let g_in_cm_ns = $ginc_s*1e9
 let g_ac_ns = $gac_s*1e9
 let vn_nv_rthz = vn1k*1e9
 let vn100_nv_rthz = vn100*1e9
-* flicker corner: density^2 = W + K/f through the 1 kHz and 10 kHz points, fc = K/W
-let fc_hz = -1
-if vn1k > 0 & vn10k > 0
-  let kfl = (vn1k^2 - vn10k^2)/(1/1000 - 1/10000)
-  let wfl = vn10k^2 - kfl/10000
-  let fc_hz = 1e9
-  if wfl > 0
-    let fc_hz = kfl/wfl
-  end
-end
 let idd_na = $idd_s*1e9
 let vsd_in_v = $vsd_in_s
 let vsd_tail_v = $vsd_tail_s
@@ -220,11 +211,6 @@ if vn100 > 0
   echo "vn100_nv_rthz = $&vn100_nv_rthz"
 else
   echo "error: noise point missing, vn100_nv_rthz not measured"
-end
-if fc_hz > 0
-  echo "fc_hz = $&fc_hz"
-else
-  echo "error: noise point missing, fc_hz not measured"
 end
 echo "idd_na = $&idd_na"
 echo "vsd_in_v = $&vsd_in_v"

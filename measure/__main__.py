@@ -7,7 +7,8 @@ FOLDER defaults to $SIGNOFF_DIR. The deck writes its waveforms (wrdata) and a pa
 import os
 import sys
 
-from .wave import MeasureError, read_wrdata, thd_pct, selectivity_db, oscillation, settle_time
+from .wave import (MeasureError, read_wrdata, thd_pct, selectivity_db, oscillation, settle_time,
+                   mean_shift, flicker_corner)
 
 # start-up tolerances: common mode within 10 mV, supply current within 5% of the operating point's
 STARTUP_CM_TOL_V = 0.010
@@ -72,14 +73,25 @@ def startup(params, records):
     return figures
 
 
+def cm_shift(d, f0, zero_signal):
+    """Each node's common-mode shift from its zero-signal value over the THD window, in mV, and
+    the larger of the two."""
+    out = {}
+    for name, x0 in zero_signal.items():
+        out[f"{name}_shift_mv"] = 1e3 * abs(mean_shift(d["time"], column(d, name), x0, f0))
+    out["cm_shift_mv"] = max(out.values())
+    return out
+
+
 def run(kind, folder):
     j = lambda name: os.path.join(folder, name)
-    p = read_params(j("params.txt"))
+    p = {} if kind == "flicker" else read_params(j("params.txt"))
     figures = {}
     if kind == "thd":
-        (f0,) = need(p, "f0")
+        f0, cm_bp0, cm_lp0 = need(p, "f0", "cm_bp0", "cm_lp0")
         d = read_wrdata(j("thd.dat"))
         figures["thd_pct"] = thd_pct(d["time"], column(d, "vd"), f0)
+        figures.update(cm_shift(d, f0, {"cm_bp": cm_bp0, "cm_lp": cm_lp0}))
     elif kind == "tone":
         f_pass, f_stop, t_start = need(p, "f_pass", "f_stop", "t_start")
         d = read_wrdata(j("tone.dat"))
@@ -92,6 +104,9 @@ def run(kind, folder):
         figures.update({k: r[k] for k in ("settle_ms", "fdev_pct", "ripple_pct", "amp_mv", "overshoot_pct", "drift_mv", "thd_pct")})
         figures["fosc_hz"] = r["freq_hz"]
         figures["f0_normal_hz"] = f0
+    elif kind == "flicker":
+        d = read_wrdata(j("noise.dat"))
+        figures["fc_hz"], _, _ = flicker_corner(d["time"], column(d, "vn"))
     elif kind == "startup":
         figures.update(startup(p, {case: read_wrdata(j(f"startup_{case}.dat")) for case in ("zero", "vdd")}))
     else:
@@ -101,7 +116,7 @@ def run(kind, folder):
 
 def main(argv):
     if len(argv) not in (2, 3):
-        print("usage: python3 -m measure thd|tone|osc|startup [FOLDER]", file=sys.stderr)
+        print("usage: python3 -m measure thd|tone|osc|startup|flicker [FOLDER]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
     if not folder:

@@ -159,3 +159,34 @@ def settle_time(t, x, tol, final_span):
         return float(t[0])
     k = out[-1]
     return float(t[min(k + 1, t.size - 1)])
+
+
+def mean_shift(t, x, x0, f0, periods=10):
+    """Mean of x over the last `periods` whole periods of f0, less its zero-signal value x0."""
+    if f0 <= 0:
+        raise MeasureError("f0 must be positive")
+    t_stop = t[-1]
+    _, xu = _window(t, x, t_stop - periods / f0, t_stop, periods * 256)
+    return float(np.mean(xu)) - x0
+
+
+def flicker_corner(f, density, points=(100.0, 1e3, 1e4)):
+    """Corner of a noise density whose square is W + K/f, fitted at three frequencies by least
+    squares on the relative error. Returns (fc, W, K) with fc = K/W in Hz."""
+    f = np.asarray(f, dtype=float)
+    density = np.asarray(density, dtype=float)
+    s = []
+    for fp in points:
+        k = np.nonzero(np.abs(f / fp - 1) < 0.01)[0]
+        if k.size == 0:
+            raise MeasureError(f"no noise point at {fp:g} Hz")
+        if not density[k[0]] > 0:
+            raise MeasureError(f"noise density at {fp:g} Hz is not positive")
+        s.append(density[k[0]] ** 2)
+    s = np.array(s)
+    x = 1.0 / np.array(points)
+    a = np.column_stack([1.0 / s, x / s])
+    (white, k_flicker), *_ = np.linalg.lstsq(a, np.ones_like(s), rcond=None)
+    if white <= 0 or k_flicker <= 0:
+        raise MeasureError(f"density^2 = W + K/f does not fit: W {white:.3g}, K {k_flicker:.3g}")
+    return float(k_flicker / white), float(white), float(k_flicker)

@@ -93,30 +93,52 @@ def interpolate_level(points, limit=THD_LEVEL_PCT):
     pts = sorted((a, t) for a, t in points)
     if any(a <= 0 or not np.isfinite(t) or t <= 0 for a, t in pts):
         raise ModelError("THD points must be positive amplitudes with positive THD")
-    below = [p for p in pts if p[1] < limit]
-    above = [p for p in pts if p[1] >= limit]
-    if not below or not above:
-        raise ModelError("the points do not bracket the level")
-    (a_lo, t_lo), (a_hi, t_hi) = max(below), min(above)
+    a_lo, a_hi = bracket(pts, limit)
+    t_lo, t_hi = dict(pts)[a_lo], dict(pts)[a_hi]
     if a_lo >= a_hi:
         raise ModelError("THD is not rising with amplitude across the level")
     exponent = np.log(t_hi / t_lo) / np.log(a_hi / a_lo)
     return float(a_lo * (limit / t_lo) ** (1 / exponent)), float(exponent)
 
 
+def bracket(points, limit=THD_LEVEL_PCT):
+    """The two measured amplitudes nearest the level, one on either side."""
+    below = [a for a, t in points if t < limit]
+    above = [a for a, t in points if t >= limit]
+    if not below or not above:
+        raise ModelError("the points do not bracket the level")
+    return max(below), min(above)
+
+
+def cm_shift_at_level(points, shifts, limit=THD_LEVEL_PCT):
+    """The larger node common-mode shift (BP or LP, in mV) of the two runs that bracket the
+    transistors' level; shifts maps each amplitude to its {name: mV} figures."""
+    worst = {}
+    for a in bracket(points, limit):
+        if a not in shifts:
+            raise ModelError(f"no common-mode figures for the {1e3 * a:.1f} mV run")
+        for name, v in shifts[a].items():
+            if not np.isfinite(v) or v < 0:
+                raise ModelError(f"{name} = {v} at {1e3 * a:.1f} mV is not a shift")
+            worst[name] = max(worst.get(name, 0.0), v)
+    return worst
+
+
 def transistor_level(folder, header, netlist, guess):
     from measure.wave import read_wrdata, thd_pct
+    from measure.__main__ import read_params, need, cm_shift
 
-    points = []
+    points, shifts = [], {}
 
     def run(amps):
         jobs = [Job(f"thd_{1e3 * a:.1f}mV", ROOT / "benches" / "thd.sp", folder, {"amp": a}, ("thd.dat", "params.txt"))
                 for a in amps]
         run_all(jobs, header, netlist, workers())
         for a, job in zip(amps, jobs):
-            f0 = float((job.folder / "params.txt").read_text().split()[1])
+            f0, cm_bp0, cm_lp0 = need(read_params(job.folder / "params.txt"), "f0", "cm_bp0", "cm_lp0")
             d = read_wrdata(job.folder / "thd.dat")
             points.append((a, thd_pct(d["time"], d["vd"], f0)))
+            shifts[a] = cm_shift(d, f0, {"cm_bp": cm_bp0, "cm_lp": cm_lp0})
 
     amps = [a / 1e3 for a in RECORD_MV] + [guess * BRACKET[0], guess * BRACKET[1]]
     for _ in range(ROUNDS):
@@ -125,7 +147,7 @@ def transistor_level(folder, header, netlist, guess):
         above = [a for a, t in points if t >= THD_LEVEL_PCT]
         if below and above:
             if min(above) / max(below) <= TIGHT:
-                return interpolate_level(points) + (points,)
+                return interpolate_level(points) + (points, shifts)
             estimate, _ = interpolate_level(points)
             amps = [estimate / STEP, estimate * STEP]
         elif not above:
@@ -166,7 +188,7 @@ def run(folder, header, netlist, temp_c):
     figures["gate_vl_mv"] = 1e3 * gvl
     figures["gate_current_ratio"] = ratios[0]
 
-    a_tran, exponent, points = transistor_level(folder, header, netlist, level)
+    a_tran, exponent, points, shifts = transistor_level(folder, header, netlist, level)
     vn_tran = fig["noise"]["vn_in_uvrms"] * 1e-6
     figures["level_tran_mv"] = 1e3 * a_tran
     figures["thd60_tran_pct"] = dict(points)[LEVEL_MV / 1e3]
@@ -174,6 +196,7 @@ def run(folder, header, netlist, temp_c):
     figures["vn_tran_uvrms"] = 1e6 * vn_tran
     figures["dr_tran_db"] = dynamic_range_db(a_tran, vn_tran)
     figures["dr_err_db"] = abs(figures["dr_db"] - figures["dr_tran_db"])
+    figures.update(cm_shift_at_level(points, shifts))
 
     with open(folder / "thd_curve.csv", "w", newline="") as f:
         w = csv.writer(f)

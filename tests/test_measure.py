@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from measure.wave import (MeasureError, read_wrdata, thd_pct, selectivity_db, oscillation,
-                          settle_time, tone_amplitude)
+                          settle_time, tone_amplitude, mean_shift, flicker_corner)
 from measure.__main__ import run, startup
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -220,24 +220,111 @@ def test_startup_missing_operating_point_fails(tmp_path):
         run("startup", str(tmp_path))
 
 
+def thd_record(tmp_path, f0, t, x, bp_shift=0.0, lp_shift=0.0):
+    """A thd.dat and params.txt as thd.sp writes them: common modes at 1.25 V before the tone,
+    moved by the given shifts and rippling at 2 f0 during it."""
+    ripple = 0.01 * np.cos(4 * np.pi * f0 * t)
+    write_wrdata(str(tmp_path / "thd.dat"), ["vd", "cm_bp", "cm_lp"],
+                 [t, x, 1.25 + bp_shift + ripple, 1.25 + lp_shift - ripple])
+    (tmp_path / "params.txt").write_text(f"f0 {f0}\ncm_bp0 1.25\ncm_lp0 1.25\n")
+
+
+def command(kind, folder):
+    out = subprocess.run([sys.executable, "-m", "measure", kind, str(folder)], cwd=ROOT,
+                         capture_output=True, text=True)
+    figures = {}
+    for line in out.stdout.splitlines():
+        name, eq, value = line.split()
+        assert eq == "="
+        figures[name] = float(value)
+    return out.returncode, figures, out.stderr
+
+
 def test_command_thd_end_to_end(tmp_path):
     f0 = 990.0
     t = uneven_time(14e-3, 50000)
     x = np.sin(2 * np.pi * f0 * t) + 0.008 * np.sin(6 * np.pi * f0 * t)
-    write_wrdata(str(tmp_path / "thd.dat"), ["vd"], [t, x])
-    (tmp_path / "params.txt").write_text(f"f0 {f0}\n")
-    out = subprocess.run([sys.executable, "-m", "measure", "thd", str(tmp_path)], cwd=ROOT,
-                         capture_output=True, text=True)
-    assert out.returncode == 0, out.stderr
-    name, eq, value = out.stdout.split()
-    assert (name, eq) == ("thd_pct", "=") and float(value) == pytest.approx(0.8, rel=0.01)
+    thd_record(tmp_path, f0, t, x)
+    rc, figures, err = command("thd", tmp_path)
+    assert rc == 0, err
+    assert figures["thd_pct"] == pytest.approx(0.8, rel=0.01)
+    assert figures["cm_shift_mv"] == pytest.approx(0.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("damage", ["missing", "header", "number", "params", "columns"])
+@pytest.mark.parametrize("bp,lp", [(0.012, -0.004), (-0.004, 0.012), (-0.012, 0.0)])
+def test_cm_shift_known_and_worst_either_node(tmp_path, bp, lp):
+    f0 = 1010.0
+    t = uneven_time(14e-3, 50000)
+    thd_record(tmp_path, f0, t, np.sin(2 * np.pi * f0 * t), bp, lp)
+    rc, figures, err = command("thd", tmp_path)
+    assert rc == 0, err
+    assert figures["cm_bp_shift_mv"] == pytest.approx(1e3 * abs(bp), abs=0.02)
+    assert figures["cm_lp_shift_mv"] == pytest.approx(1e3 * abs(lp), abs=0.02)
+    assert figures["cm_shift_mv"] == pytest.approx(12.0, abs=0.02)
+
+
+def test_mean_shift_sign_and_window():
+    f0 = 1000.0
+    t = uneven_time(20e-3, 60000)
+    # a step at 5 ms lies before the last ten periods, so only its final value counts
+    x = 1.2 + 0.02 * (t > 5e-3) + 0.05 * np.sin(4 * np.pi * f0 * t)
+    assert mean_shift(t, x, 1.2, f0) == pytest.approx(0.02, abs=1e-5)
+    assert mean_shift(t, x, 1.24, f0) == pytest.approx(-0.02, abs=1e-5)
+    with pytest.raises(MeasureError):
+        mean_shift(t, x, 1.2, f0, periods=30)
+
+
+@pytest.mark.parametrize("fc", [40.0, 120.0, 600.0])
+def test_flicker_corner_known(fc):
+    f = np.logspace(1, 4, 31)
+    white = (30e-9) ** 2
+    density = np.sqrt(white * (1 + fc / f))
+    got, w, k = flicker_corner(f, density)
+    assert got == pytest.approx(fc, rel=1e-6)
+    assert w == pytest.approx(white, rel=1e-6)
+
+
+def test_flicker_corner_uses_the_100_hz_point():
+    f = np.logspace(1, 4, 31)
+    density = np.sqrt((30e-9) ** 2 * (1 + 100.0 / f))
+    base, _, _ = flicker_corner(f, density)
+    raised = density.copy()
+    raised[np.argmin(np.abs(f - 100.0))] *= 1.2
+    assert flicker_corner(f, raised)[0] > 1.1 * base
+
+
+def test_flicker_corner_bad_input_fails():
+    f = np.logspace(1, 4, 31)
+    density = 30e-9 * np.sqrt(1 + f / 1e3)
+    with pytest.raises(MeasureError):
+        flicker_corner(f, density)          # rising with frequency: no 1/f part
+    with pytest.raises(MeasureError):
+        flicker_corner(f[:15], density[:15])  # no 1 kHz or 10 kHz point
+    bad = np.sqrt((30e-9) ** 2 * (1 + 100.0 / f))
+    bad[10] = -1.0
+    with pytest.raises(MeasureError):
+        flicker_corner(f, bad)
+
+
+def test_command_flicker(tmp_path):
+    f = np.logspace(1, 4, 31)
+    density = np.sqrt((30e-9) ** 2 * (1 + 110.0 / f))
+    with open(tmp_path / "noise.dat", "w") as out:
+        out.write("frequency vn\n")
+        for a, b in zip(f, density):
+            out.write(f"{a:.9e} {b:.9e}\n")
+    rc, figures, err = command("flicker", tmp_path)
+    assert rc == 0, err
+    assert figures == {"fc_hz": pytest.approx(110.0, rel=1e-4)}
+    (tmp_path / "noise.dat").write_text("frequency vn\n1 2\n")
+    rc, figures, _ = command("flicker", tmp_path)
+    assert rc != 0 and figures == {}
+
+
+@pytest.mark.parametrize("damage", ["missing", "header", "number", "params", "cm", "columns", "none"])
 def test_garbled_input_fails(tmp_path, damage):
     t = uneven_time(14e-3, 5000)
-    write_wrdata(str(tmp_path / "thd.dat"), ["vd"], [t, np.sin(2 * np.pi * 1e3 * t)])
-    (tmp_path / "params.txt").write_text("f0 1000\n")
+    thd_record(tmp_path, 1000.0, t, np.sin(2 * np.pi * 1e3 * t))
     p = tmp_path / "thd.dat"
     lines = p.read_text().splitlines()
     if damage == "missing":
@@ -248,14 +335,19 @@ def test_garbled_input_fails(tmp_path, damage):
         lines[100] = lines[100].replace("e", "x", 1)
         p.write_text("\n".join(lines) + "\n")
     elif damage == "params":
-        (tmp_path / "params.txt").write_text("f0 one-kilohertz\n")
+        (tmp_path / "params.txt").write_text("f0 one-kilohertz\ncm_bp0 1.25\ncm_lp0 1.25\n")
+    elif damage == "cm":
+        (tmp_path / "params.txt").write_text("f0 1000\ncm_bp0 1.25\n")
     elif damage == "columns":
         lines[50] = lines[50] + " 1.0"
         p.write_text("\n".join(lines) + "\n")
     out = subprocess.run([sys.executable, "-m", "measure", "thd", str(tmp_path)], cwd=ROOT,
                          capture_output=True, text=True)
-    assert out.returncode != 0
-    assert out.stdout.strip() == ""
+    if damage == "none":
+        assert out.returncode == 0, out.stderr
+    else:
+        assert out.returncode != 0
+        assert out.stdout.strip() == ""
 
 
 def test_missing_param_fails(tmp_path):

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from model import blocks
-from model.bench import interpolate_level
+from model.bench import interpolate_level, cm_shift_at_level
 from model.channel import Channel, ModelError, NodeLoad, Transconductor, dynamic_range_db, thd_of_period
 from model.runner import Job, RunError, read_table
 
@@ -232,3 +232,26 @@ def test_unparsed_figure_fails(tmp_path):
     header.write_text("* empty header\n")
     with pytest.raises(RunError):
         Job("garbled", deck, tmp_path).run(header, header)
+
+
+# ---- common-mode shift at the transistors' level ----
+def test_cm_shift_takes_the_bracketing_runs_only():
+    points = [(0.06, 0.06), (0.2, 0.7), (0.25, 1.3), (0.3, 2.0)]
+    shifts = {0.06: {"cm_bp_shift_mv": 0.5, "cm_lp_shift_mv": 0.4},
+              0.2: {"cm_bp_shift_mv": 3.0, "cm_lp_shift_mv": 4.5},
+              0.25: {"cm_bp_shift_mv": 4.0, "cm_lp_shift_mv": 2.0},
+              0.3: {"cm_bp_shift_mv": 9.0, "cm_lp_shift_mv": 9.0}}
+    got = cm_shift_at_level(points, shifts)
+    assert got == {"cm_bp_shift_mv": 4.0, "cm_lp_shift_mv": 4.5}
+    # the same runs listed in the other order give the same worst
+    assert cm_shift_at_level(list(reversed(points)), shifts) == got
+
+
+def test_cm_shift_without_its_run_fails():
+    points = [(0.2, 0.7), (0.25, 1.3)]
+    with pytest.raises(ModelError):
+        cm_shift_at_level(points, {0.2: {"cm_bp_shift_mv": 1.0}})
+    with pytest.raises(ModelError):
+        cm_shift_at_level(points, {0.2: {"cm_bp_shift_mv": 1.0}, 0.25: {"cm_bp_shift_mv": float("nan")}})
+    with pytest.raises(ModelError):
+        cm_shift_at_level([(0.2, 0.7), (0.25, 0.9)], {0.2: {}, 0.25: {}})
