@@ -21,7 +21,7 @@ T {gm_damp.sch: damping transconductor with its own load bias} -400 -738 0 0 0.2
 T {------------------------------------------------------------} -400 -716 0 0 0.2 0.2 {}
 T {Pairs (INP, FBP) on CS1 and (INN, FBN) on CS2; tails on VTQ, which amp_loop drives in test mode.} -400 -694 0 0 0.2 0.2 {}
 T {The loads mirror a replica of one tail unit (VLQ), so the BP node CMFB trims only G1 loads.} -400 -672 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -600 0 0 {name=MT11 L=9 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -100 -600 0 0 {name=MT11 L=8.6 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} -120 -600 0 0 {name=l1 lab=VTQ}
 C {devices/lab_pin.sym} -80 -600 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} -80 -630 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} -80 -570 0 0 {name=l4 lab=T11}
-T {tail unit: L=9 gives 0.89 of the L=8 unit and centres Q} -60 -610 0 0 0.2 0.2 {}
+T {tail unit: L=8.6 gives 0.93 of the L=8 unit and centres Q} -60 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -500 0 0 {name=MTC11 L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} -80 -500 0 0 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} -80 -530 0 0 {name=l7 lab=T11}
 C {devices/lab_pin.sym} -80 -470 0 0 {name=l8 lab=CS1}
 T {tail cascode} -60 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 -600 0 0 {name=MT12 L=9 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 120 -600 0 0 {name=MT12 L=8.6 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 100 -500 0 0 {name=l13 lab=VBPC}
 C {devices/lab_pin.sym} 140 -500 0 0 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 140 -530 0 0 {name=l15 lab=T12}
 C {devices/lab_pin.sym} 140 -470 0 0 {name=l16 lab=CS1}
-C {sky130_fd_pr/pfet_01v8.sym} 340 -600 0 0 {name=MT13 L=9 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 340 -600 0 0 {name=MT13 L=8.6 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 320 -500 0 0 {name=l21 lab=VBPC}
 C {devices/lab_pin.sym} 360 -500 0 0 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 360 -530 0 0 {name=l23 lab=T13}
 C {devices/lab_pin.sym} 360 -470 0 0 {name=l24 lab=CS1}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MT21 L=9 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MT21 L=8.6 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 580 -500 0 0 {name=l29 lab=VBPC}
 C {devices/lab_pin.sym} 620 -500 0 0 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 620 -530 0 0 {name=l31 lab=T21}
 C {devices/lab_pin.sym} 620 -470 0 0 {name=l32 lab=CS2}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -600 0 0 {name=MT22 L=9 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 820 -600 0 0 {name=MT22 L=8.6 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 800 -500 0 0 {name=l37 lab=VBPC}
 C {devices/lab_pin.sym} 840 -500 0 0 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 840 -530 0 0 {name=l39 lab=T22}
 C {devices/lab_pin.sym} 840 -470 0 0 {name=l40 lab=CS2}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -600 0 0 {name=MT23 L=9 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -600 0 0 {name=MT23 L=8.6 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 1020 0 0 0 {name=l117 lab=VLQ}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l118 lab=VSS}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l119 lab=LN3}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l120 lab=MLN3M}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -600 0 0 {name=MTR L=9 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -600 0 0 {name=MTR L=8.6 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -342,3 +342,112 @@ C {devices/lab_pin.sym} 1280.0 300 0 0 {name=l162 lab=VLQ}
 C {devices/lab_pin.sym} 1320.0 300 0 0 {name=l163 lab=VSS}
 C {devices/lab_pin.sym} 1320.0 270 0 0 {name=l164 lab=MLRM}
 C {devices/lab_pin.sym} 1320.0 330 0 0 {name=l165 lab=VSS}
+T {Cross-coupled pair on BP: its negative conductance cancels most of the drains' g_ds.} -400 500 0 0 0.2 0.2 {}
+T {Its tail is ten tail units in series on VTQ, so it follows GQ over corners, code and test mode.} -400 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 600 0 0 {name=MX1 L=8.6 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -120 600 0 0 {name=lMX1g lab=VTQ}
+C {devices/lab_pin.sym} -80 600 0 0 {name=lMX1b lab=VDD}
+C {devices/lab_pin.sym} -80 570 0 0 {name=lMX1s lab=VDD}
+C {devices/lab_pin.sym} -80 630 0 0 {name=lMX1d lab=X1}
+T {tail unit in series: 1/10 of a unit} -60 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 600 0 0 {name=MX2 L=8.6 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 40 600 0 0 {name=lMX2g lab=VTQ}
+C {devices/lab_pin.sym} 80 600 0 0 {name=lMX2b lab=VDD}
+C {devices/lab_pin.sym} 80 570 0 0 {name=lMX2s lab=X1}
+C {devices/lab_pin.sym} 80 630 0 0 {name=lMX2d lab=X2}
+C {sky130_fd_pr/pfet_01v8.sym} 220 600 0 0 {name=MX3 L=8.6 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 200 600 0 0 {name=lMX3g lab=VTQ}
+C {devices/lab_pin.sym} 240 600 0 0 {name=lMX3b lab=VDD}
+C {devices/lab_pin.sym} 240 570 0 0 {name=lMX3s lab=X2}
+C {devices/lab_pin.sym} 240 630 0 0 {name=lMX3d lab=X3}
+C {sky130_fd_pr/pfet_01v8.sym} 380 600 0 0 {name=MX4 L=8.6 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 600 0 0 {name=lMX4g lab=VTQ}
+C {devices/lab_pin.sym} 400 600 0 0 {name=lMX4b lab=VDD}
+C {devices/lab_pin.sym} 400 570 0 0 {name=lMX4s lab=X3}
+C {devices/lab_pin.sym} 400 630 0 0 {name=lMX4d lab=X4}
+C {sky130_fd_pr/pfet_01v8.sym} 540 600 0 0 {name=MX5 L=8.6 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 600 0 0 {name=lMX5g lab=VTQ}
+C {devices/lab_pin.sym} 560 600 0 0 {name=lMX5b lab=VDD}
+C {devices/lab_pin.sym} 560 570 0 0 {name=lMX5s lab=X4}
+C {devices/lab_pin.sym} 560 630 0 0 {name=lMX5d lab=X5}
+C {sky130_fd_pr/pfet_01v8.sym} 700 600 0 0 {name=MX6 L=8.6 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 600 0 0 {name=lMX6g lab=VTQ}
+C {devices/lab_pin.sym} 720 600 0 0 {name=lMX6b lab=VDD}
+C {devices/lab_pin.sym} 720 570 0 0 {name=lMX6s lab=X5}
+C {devices/lab_pin.sym} 720 630 0 0 {name=lMX6d lab=X6}
+C {sky130_fd_pr/pfet_01v8.sym} 860 600 0 0 {name=MX7 L=8.6 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 840 600 0 0 {name=lMX7g lab=VTQ}
+C {devices/lab_pin.sym} 880 600 0 0 {name=lMX7b lab=VDD}
+C {devices/lab_pin.sym} 880 570 0 0 {name=lMX7s lab=X6}
+C {devices/lab_pin.sym} 880 630 0 0 {name=lMX7d lab=X7}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 600 0 0 {name=MX8 L=8.6 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 600 0 0 {name=lMX8g lab=VTQ}
+C {devices/lab_pin.sym} 1040 600 0 0 {name=lMX8b lab=VDD}
+C {devices/lab_pin.sym} 1040 570 0 0 {name=lMX8s lab=X7}
+C {devices/lab_pin.sym} 1040 630 0 0 {name=lMX8d lab=X8}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 600 0 0 {name=MX9 L=8.6 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 600 0 0 {name=lMX9g lab=VTQ}
+C {devices/lab_pin.sym} 1200 600 0 0 {name=lMX9b lab=VDD}
+C {devices/lab_pin.sym} 1200 570 0 0 {name=lMX9s lab=X8}
+C {devices/lab_pin.sym} 1200 630 0 0 {name=lMX9d lab=X9}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 600 0 0 {name=MX10 L=8.6 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 600 0 0 {name=lMX10g lab=VTQ}
+C {devices/lab_pin.sym} 1360 600 0 0 {name=lMX10b lab=VDD}
+C {devices/lab_pin.sym} 1360 570 0 0 {name=lMX10s lab=X9}
+C {devices/lab_pin.sym} 1360 630 0 0 {name=lMX10d lab=X10}
+C {sky130_fd_pr/pfet_01v8.sym} -100 760 0 0 {name=MXC L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -120 760 0 0 {name=lMXCg lab=VBPC}
+C {devices/lab_pin.sym} -80 760 0 0 {name=lMXCb lab=VDD}
+C {devices/lab_pin.sym} -80 730 0 0 {name=lMXCs lab=X10}
+C {devices/lab_pin.sym} -80 790 0 0 {name=lMXCd lab=CSX}
+T {tail cascode} -60 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 760 0 0 {name=MXP L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 760 0 0 {name=lMXPg lab=VBG}
+C {devices/lab_pin.sym} 220 760 0 0 {name=lMXPb lab=FBP}
+C {devices/lab_pin.sym} 220 730 0 0 {name=lMXPs lab=FBN}
+C {devices/lab_pin.sym} 220 790 0 0 {name=lMXPd lab=CSX}
+T {W=2 L=4: the input unit's density at 1/20 of its current, so its source sits as high} 240 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 760 0 0 {name=MXN L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 760 0 0 {name=lMXNg lab=VBG}
+C {devices/lab_pin.sym} 520 760 0 0 {name=lMXNb lab=FBN}
+C {devices/lab_pin.sym} 520 730 0 0 {name=lMXNs lab=FBP}
+C {devices/lab_pin.sym} 520 790 0 0 {name=lMXNd lab=CSX}

@@ -7,7 +7,7 @@ set in_w      10
 set in_l      4
 set in_nf     4
 set tail_w    1
-set tail_l    9
+set tail_l    8.6
 set tcasc_w   1
 set tcasc_l   2
 set load_w    2
@@ -93,6 +93,14 @@ proc ntap {x y1 y2 metal} {
     rect nsubdiff [expr {$x - 0.085}] [expr {$y1 - 0.12}] [expr {$x + 0.085}] [expr {$y1 - 0.001}]
     rect nsubdiff [expr {$x - 0.085}] [expr {$y2 + 0.001}] [expr {$x + 0.085}] [expr {$y2 + 0.12}]
     if {$metal} { kit mcon_draw [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2 }
+}
+
+# Horizontal n-tap strip in a well, local interconnect only
+proc ntap_h {x1 x2 y} {
+    rect nsc $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect li [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
+    rect nsubdiff [expr {$x1 - 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.001}] [expr {$y + 0.085}]
+    rect nsubdiff [expr {$x2 + 0.001}] [expr {$y - 0.085}] [expr {$x2 + 0.12}] [expr {$y + 0.085}]
 }
 
 # Source/drain strip offset of a one-finger device, and its gate pad height
@@ -301,6 +309,117 @@ vwire metal2 [dict get $t_bus VLQ] $vlq_y $t_bot
 via2 [dict get $t_bus VLQ] $vlq_y
 hwire metal3 [dict get $t_bus VLQ] [dict get $l_bus VLQ] $vlq_y
 via2 [dict get $l_bus VLQ] $vlq_y
+
+# ------------------------------------------------------------------------------------------
+# Cross-coupled pair on BP: ten tail units in series with a cascode, two small units
+# ------------------------------------------------------------------------------------------
+
+# The stack runs right to left in row 1 from the VDD line, back in row 2, then down to the
+# cascode in row 3; every device shares one VDD well with an n-tap under the VDD line.
+set x_pitch   [expr {$tail_l + 1.5}]
+set x_right   [expr {$t_vdd - [strip $tail_l] - 1.4}]
+set x_y1      [expr {min($l_end, $t_end) - 2.4}]
+set x_step    4.0
+set x_y2      [expr {$x_y1 - $x_step}]
+set x_y3      [expr {$x_y2 - $x_step}]
+set x_left    [expr {$x_right - 4 * $x_pitch}]
+set xc_x      [expr {$t_vdd + 1.4}]
+
+for {set k 0} {$k < 5} {incr k} {
+    set xa [expr {$x_right - $k * $x_pitch}]
+    set xb [expr {$x_left + $k * $x_pitch}]
+    device pfet_01v8 XMX[expr {$k + 1}] $xa $x_y1 w $tail_w l $tail_l nf 1 guard 0
+    device pfet_01v8 XMX[expr {$k + 6}] $xb $x_y2 w $tail_w l $tail_l nf 1 guard 0
+    via1 $xa [expr {$x_y1 + $t_pad}]
+    via1 $xb [expr {$x_y2 + $t_pad}]
+    if {$k < 4} {
+        hwire metal1 [expr {$xa - [strip $tail_l]}] [expr {$xa - $x_pitch + [strip $tail_l]}] $x_y1
+        hwire metal1 [expr {$xb + [strip $tail_l]}] [expr {$xb + $x_pitch - [strip $tail_l]}] $x_y2
+    }
+}
+device pfet_01v8 XMXC $xc_x $x_y3 w $tcasc_w l $tcasc_l nf 1 guard 0
+via1 $xc_x [expr {$x_y3 + $t_pad}]
+
+# VDD into the first unit; the turn at the left end; the last unit down to the cascode
+hwire metal1 [expr {$x_right + [strip $tail_l]}] $t_vdd $x_y1
+set turn_x [expr {$x_left - [strip $tail_l] - 0.8}]
+hwire metal1 $turn_x [expr {$x_left - [strip $tail_l]}] $x_y1
+hwire metal1 $turn_x [expr {$x_left - [strip $tail_l]}] $x_y2
+vwire metal1 $turn_x $x_y1 $x_y2
+set drop_x [expr {$x_right + [strip $tail_l] + 0.7}]
+hwire metal1 [expr {$x_right + [strip $tail_l]}] $drop_x $x_y2
+vwire metal1 $drop_x $x_y2 $x_y3
+hwire metal1 $drop_x [expr {$xc_x - [strip $tcasc_l]}] $x_y3
+
+ntap $t_vdd [expr {$x_y1 - 0.5}] [expr {$x_y1 + 0.5}] 1
+foreach y [list [expr {$x_y1 - $x_step / 2.0}] [expr {$x_y2 - $x_step / 2.0}]] {
+    ntap_h [expr {$x_left - $tail_l / 2.0}] [expr {$x_right + $tail_l / 2.0}] $y
+}
+vwire metal1 $t_vdd $t_end $x_y1
+rect nwell [expr {$x_left - $tail_l / 2.0 - 0.7}] [expr {$x_y3 - $x_step / 2.0}] \
+    [expr {$xc_x + [strip $tcasc_l] + 0.8}] [expr {$x_y1 + $x_step / 2.0}]
+
+# VTQ to every unit's gate line, VBPC to the cascode
+vwire metal2 $tail_x $t_end [expr {$x_y2 + $t_pad}]
+hwire metal2 $x_left $tail_x [expr {$x_y1 + $t_pad}]
+hwire metal2 $x_left $tail_x [expr {$x_y2 + $t_pad}]
+vwire metal2 $t_cx $t_end [expr {$x_y3 + $t_pad}]
+hwire metal2 $xc_x $t_cx [expr {$x_y3 + $t_pad}]
+
+# The pair: W=2 L=4 units beside FBP, each in its own well ringed by its input
+set sm_w      2
+set sm_half   2.98
+set xp_x      [expr {$row_x2 + 0.8 + $nwell_gap + $sm_half}]
+set xn_x      [expr {$xp_x + 2 * $sm_half + $nwell_gap}]
+set sm_strip  2.145
+set sm_ring   [expr {$sm_w / 2.0 + 0.83}]
+set sm_gate   [expr {-$sm_w / 2.0 - 0.32}]
+device pfet_01v8 XMXP $xp_x $in_y w $sm_w l $in_l nf 1 guard 1 viagt 100
+device pfet_01v8 XMXN $xn_x $in_y w $sm_w l $in_l nf 1 guard 1 viagt 100
+hwire metal1 $row_x2 $xn_x $vbg_y
+foreach x [list $xp_x $xn_x] {
+    rect metal1 [expr {$x - 0.2}] $vbg_y [expr {$x + 0.2}] [expr {$in_y + $sm_gate}]
+}
+
+# CSX: left strips, then down the right side on metal3 to the cascode's drain
+set csx_y   [expr {$in_y - 0.3}]
+set csx_x   [expr {$xn_x + $sm_half + 1.5}]
+via1 [expr {$xp_x - $sm_strip}] $csx_y
+via1 [expr {$xn_x - $sm_strip}] $csx_y
+hwire metal2 [expr {$xp_x - $sm_strip}] $csx_x $csx_y
+via2 $csx_x $csx_y
+vwire metal3 $csx_x $csx_y $x_y3
+via2 $csx_x $x_y3
+via1 $csx_x $x_y3
+hwire metal1 [expr {$xc_x + [strip $tcasc_l]}] $csx_x $x_y3
+tag CSX metal2 [expr {$csx_x - 1.0}] $csx_y
+
+# Cross wiring: XMXN drains into FBP on metal2, XMXP into FBN on metal3
+set ring_y  [expr {$in_y + $in_w / 2.0 + 0.83}]
+set fbp_x   [expr {$in_half + 3 * $in_step}]
+set fbn_x   [expr {$in_half + 2 * $in_step}]
+set fbp_y   [expr {$ring_y + 1.2}]
+set fbn_y   [expr {$ring_y + 2.0}]
+set drain_y [expr {$in_y + 0.5}]
+
+via1 $fbp_x $ring_y
+vwire metal2 $fbp_x $ring_y $fbp_y
+hwire metal2 $fbp_x [expr {$xn_x + $sm_strip}] $fbp_y
+vwire metal2 [expr {$xn_x + $sm_strip}] $fbp_y $drain_y
+via1 [expr {$xn_x + $sm_strip}] $drain_y
+via1 $xp_x [expr {$in_y + $sm_ring}]
+vwire metal2 $xp_x [expr {$in_y + $sm_ring}] $fbp_y
+
+via1 $fbn_x $ring_y
+via2 $fbn_x $ring_y
+vwire metal3 $fbn_x $ring_y $fbn_y
+hwire metal3 $fbn_x $xn_x $fbn_y
+vwire metal3 [expr {$xp_x + $sm_strip}] $fbn_y $drain_y
+via2 [expr {$xp_x + $sm_strip}] $drain_y
+via1 [expr {$xp_x + $sm_strip}] $drain_y
+via1 $xn_x [expr {$in_y + $sm_ring}]
+via2 $xn_x [expr {$in_y + $sm_ring}]
+vwire metal3 $xn_x [expr {$in_y + $sm_ring}] $fbn_y
 
 # ---- Write ----
 select top cell

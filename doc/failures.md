@@ -155,6 +155,24 @@ unless a line says otherwise.
    to 87-124 Hz, met; the node losses fell from 11.7-15.2% to 6.0 / 6.0 / 8.6% of GQ (tt, ss_cold,
    ff_hot, code 4), still over the 5% budget. Left pending with that figure: the rest is the
    input and load stacks' output conductance and the larger units' junctions at ff_hot.
+9. **Node losses (R1), second attempt: the losses analysed, then cancelled in part.** The block
+   benches split them at code 4 (nS a side, tt / ff_hot): the input units' drains 1.53 / 1.66
+   (gm_int) and 1.43 / 1.55 (gm_damp), the forward-biased input wells 0.03 / 1.00 (gm_int) and
+   0.01 / 0.40 (gm_damp), the CMFB 0.02 / 0.28. The drains alone are 6.2% of GQ at tt and 5.9% at
+   ff_hot, so no junction fix reaches 5%. A sweep of one input unit at 12 nA and V_SD = 0.2 V
+   (the kit's pfet_01v8, tt and ff at 70 C) gives its lowest g_ds at L = 4 (0.73 nS; 1.00 at
+   L = 2, 1.11 at L = 5, 1.75 at L = 8, W/L does not matter), and the hvt and lvt pfets are worse
+   (1.23 and 3.08 nS), so the unit is already the kit's best. A cascode does not fit: the unit's
+   source sits only 0.2 V above its drain, set by the well's forward bias, and the output swings
+   above that. Fix: a cross-coupled pair in gm_damp on the BP node (two W=2 L=4 bulk-driven units
+   at the input unit's density, drains crossed to FBN and FBP) whose tail is ten tail units in
+   series on VTQ, so its negative conductance follows GQ over corners, trim code and test mode.
+   It cancels 4.4% of GQ; the tails went from L = 9 to 8.6 to hold Q. Extracted core, code 4:
+   node losses 1.29 / 1.52 / 4.12% (tt / ss_cold / ff_hot), met; 0.74 to 2.08% over 20 samples at
+   tt; Q 2.17 / 2.17 / 2.12 (2.09 to 2.22 over 20 samples); noise 99.6 uVrms; power 350.0 nW at
+   tt (343.9 before); `osc` 40.8 / 38.6 / 42.5 mV, settled in 6.2 / 8.7 / 5.0 ms. A first try
+   with a tail of two W=0.5 L=20 units tracked badly (losses -2.1 / -5.0 / +1.5%, schematic):
+   the narrow devices' corners differ from the tail unit's.
 
 ## Layout
 

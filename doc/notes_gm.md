@@ -28,6 +28,19 @@ The node losses of the channel fell from 11.7-15.2% to 6.0-8.6% of GQ; at ff_hot
 conductance of G2's units (1.0 nS, forward-biased wells) and the stacks' output conductance lead
 what is left.
 
+## Node losses and the cross-coupled pair
+
+Each node's losses are mostly the input units' drain conductance: at V_SD = 0.2 V an input unit
+gives g_ds = 0.73 nS at 12 nA, the kit's lowest over L and W/L, and no cascode fits above a unit
+whose source sits only 0.2 V over its drain. With G = 2.2 GQ the drains alone make
+(2Q + 1) U_T / (kb V_A), about 6% of GQ, at every corner. gm_damp therefore holds a cross-coupled
+pair on BP (MXP, MXN: W=2 L=4, bulks on FBP and FBN, drains crossed) whose tail is ten tail units
+in series on VTQ (MX1 to MX10, cascode MXC). Its negative conductance, 4.4% of GQ, follows GQ over
+corners, codes and test mode, and leaves the junctions' part, which grows at ff_hot. The model's
+gm_damp bench sees it as the FB pins' current. Node losses, extracted core at code 4: 1.29 /
+1.52 / 4.12% (tt / ss_cold / ff_hot), against 6.0 / 6.2 / 8.6% before; the tails went from
+L = 9 to 8.6 to hold Q at 2.17 / 2.17 / 2.12.
+
 ## gm_int
 
 One bulk-driven pair on a cascoded tail of 6 tail units (W=1 L=8 on VBPT, cascodes W=1 L=2 on
