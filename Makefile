@@ -12,11 +12,11 @@ DRAWN := gm_int gm_damp cmfb
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all netlist layout png sim test unit signoff datasheet clean cm-sweep osc-mismatch crossings linearity
+.PHONY: all kit netlist layout png sim test unit signoff datasheet clean cm-sweep osc-mismatch crossings linearity
 
 all: netlist
 
-netlist: $(CELLS:%=build/spice/%.spice)
+netlist: kit $(CELLS:%=build/spice/%.spice)
 
 # xschem comments the cell's own .subckt/.ends lines in a plain netlist; uncommenting them keeps
 # the junction areas (AD/AS/PD/PS) that the lvs netlist would drop.
@@ -28,7 +28,7 @@ build/spice/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
 # Drawn cells: one Magic script each, run in batch from the project's root.
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: kit $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout; rm -f $@
@@ -37,14 +37,22 @@ build/layout/%.gds: layout/%.tcl
 
 # Layout pictures for the datasheet (committed; regenerate after a layout change).
 png: layout
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "make png needs KLayout's Python module: set PYTHON_EXE"; exit 1; }
 	@for c in $(DRAWN); do $(PYTHON_EXE) layout/png.py $$c || exit 1; done
 
-# The main job: the channel at typical, drawn cells extracted. A missed row does not stop the
-# table (signoff sim exits 1 then), and the job says so.
-sim: netlist layout
-	@signoff sim signoff/golwen.toml ac trim thd noise power osc --corner tt --samples 0 --out build/sim \
-	  || echo "make sim: a row was missed or a bench failed (open rows are in signoff/pending)"
-	@cat build/sim/spec/table.md
+# The main job: the channel at typical, drawn cells extracted. It fails unless every row of its
+# benches was measured; a missed row passes only while it stands in signoff/pending.
+SIM_BENCHES := ac trim thd noise power osc
+sim: kit netlist layout
+	@mkdir -p build
+	@signoff sim signoff/golwen.toml $(SIM_BENCHES) --corner tt --samples 0 --out build/sim 2>&1 | tee build/sim.log; true
+	@test -f build/sim/spec/table.md && cat build/sim/spec/table.md || true
+	@$(PYTHON) tools/sim_status.py build/sim.log signoff/pending signoff/golwen.toml $(SIM_BENCHES)
+
+# The kit and the tools that every target needs
+kit:
+	@test -d $(PDK_ROOT)/sky130A || { echo "PDK_ROOT=$(PDK_ROOT) holds no sky130A: set PDK_ROOT to the kit's root"; exit 1; }
+	@for t in signoff ngspice xschem magic; do command -v $$t >/dev/null || { echo "$$t is not on PATH"; exit 1; }; done
 
 unit:
 	$(PYTHON) -m pytest -q tests

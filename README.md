@@ -126,8 +126,23 @@ whose last line is SIGNOFF PASS is signed off; the channel's configuration ends 
 with every open item in `signoff/pending`. It also needs ngspice, xschem, Magic and the SKY130 kit under `$PDK_ROOT`
 (default /opt/pdk), and Python 3 with numpy, scipy, matplotlib and pytest.
 
+A new machine is set up in two commands, run from the project's root:
+
+```
+python3 -m pip install numpy scipy matplotlib pytest   # or inside a virtual environment
+make sim                                               # the channel at typical, its table
+```
+
+and `bash .ci/run` then passes the whole check. The Makefile stops with a message when
+`$PDK_ROOT` holds no `sky130A` or a tool is missing from PATH. `make png` also needs KLayout's
+Python module, found through `PYTHON_EXE` (a Python that imports `klayout.db`). A folder
+`../shared` beside the project, where the locked limits are kept, is optional: `signoff` compares
+the locked copy in `signoff/` with it when it is there, and the configurations of the drawn cells
+then print `lock N/A` without it.
+
 - `make sim`: the main job, the channel at typical with the core extracted: prints the table of
-  f0, Q, gain, THD, noise, power and the test mode.
+  f0, Q, gain, THD, noise, power and the test mode. It fails unless every row of its benches was
+  measured, and passes a missed row only while that row stands in `signoff/pending`.
 - `make test`: the whole check: netlists every schematic and draws every layout from source, runs
   the project's own tests (`tests/`), runs `signoff run` whole on each configuration in
   `signoff/` (the channel and the three drawn cells), and prints `signoff/pending`.
