@@ -21,8 +21,14 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 SCHEMATIC_ONLY = {"blk_bias", "blk_amp_loop"}
 
 
-def source(bench):
+# Figures that the model bench takes from its own transistor runs
+TRANSISTOR_FIGURES = {"model.cm_shift_mv", "model.dr_tran_db"}
+
+
+def source(bench, figure=""):
     """What a bench's figures were simulated from."""
+    if figure in TRANSISTOR_FIGURES:
+        return "extracted core"
     if bench == "model":
         return "model"
     return "schematic" if bench in SCHEMATIC_ONLY else "extracted core"
@@ -47,6 +53,14 @@ def fmt(v):
     return f"{v:.4g}"
 
 
+def spread(values):
+    """Range of a mismatch run with its mean and sample standard deviation."""
+    n = len(values)
+    mean = sum(values) / n
+    sigma = (sum((v - mean) ** 2 for v in values) / (n - 1)) ** 0.5
+    return f"{fmt(min(values))} .. {fmt(max(values))}, mean {fmt(mean)}, sigma {fmt(sigma)} ({n} samples)"
+
+
 def table(values_csv):
     vals = {}
     with open(values_csv, newline="") as f:
@@ -69,14 +83,14 @@ def table(values_csv):
             elif len(at) == 1:
                 cells.append(fmt(at[0]))
             else:
-                cells.append(f"{fmt(min(at))} .. {fmt(max(at))} ({len(at)} samples)")
+                cells.append(spread(at))
         if not got:
             met = "not measured"
         elif r.get("stretch"):
             met = "stretch: " + ("met" if all(ok(v) for _, v, _ in got) else "missed")
         else:
             met = "met" if all(ok(v) for _, v, _ in got) else "missed"
-        src = source(r["figure"].split(".")[0]) if got else "-"
+        src = source(r["figure"].split(".")[0], r["figure"]) if got else "-"
         lines.append(f"| {name} | {r['figure']} | {bound(r)} | " + " | ".join(cells)
                      + f" | {met} | {src} |")
     return "\n".join(lines)

@@ -1,0 +1,31 @@
+# ------------------------------------------------------------------------------------------
+# test_results_table.py: tests of the README results table
+# ------------------------------------------------------------------------------------------
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
+import results_table  # noqa: E402
+
+
+def test_spread_known():
+    text = results_table.spread([38.0, 40.0, 42.0])
+    assert text == "38 .. 42, mean 40, sigma 2 (3 samples)"
+
+
+def test_spread_order_does_not_matter():
+    assert results_table.spread([42.0, 38.0, 40.0]) == results_table.spread([38.0, 40.0, 42.0])
+
+
+def test_spread_needs_two_samples():
+    with pytest.raises(ZeroDivisionError):
+        results_table.spread([40.0])
+
+
+def test_sources():
+    assert results_table.source("model", "model.dr_db") == "model"
+    assert results_table.source("model", "model.cm_shift_mv") == "extracted core"
+    assert results_table.source("blk_bias") == "schematic"
+    assert results_table.source("ac") == "extracted core"
