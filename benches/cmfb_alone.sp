@@ -5,49 +5,41 @@
 * gates; the injection side (vg) drives the node's load gates through 1 F, and 1 GH closes the
 * loop at DC. T = -v(vfb)/v(vg); phase margin = 180 deg + phase(T) at |T| = 1.
 
-.param iu = {6.7n*ptat}
+.param b0=0 b1=0 b2=1
 
 vdd    vdd  0    {vdd}
 
-* ---- units, with the kit symbol's junction areas ---------------------------
-.subckt tail_unit d g s b
-xm d g s b sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-.ends
-.subckt tail_cascode d g s b
-xm d g s b sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-.ends
-.subckt input_unit cs g out b
-xm cs g out b sky130_fd_pr__pfet_01v8 L=4 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0
+* ---- bias cell at code 4, TEST low -----------------------------------------
+iref   vdd  iref {10n*ptat}
+vtr0   tr0s 0    {vdd*b0}
+vtr1   tr1s 0    {vdd*b1}
+vtr2   tr2s 0    {vdd*b2}
+vtst   tsts 0    0
+rtr0   tr0s tr0  1k
+rtr1   tr1s tr1  1k
+rtr2   tr2s tr2  1k
+rtst   tsts tst  1k
+xb     vdd  0    iref tr0 tr1 tr2 tst vcm vbpt vbpc vbnc vbg iamp bias
+
+* IAMP is off while TEST is low; the source only holds its pin.
+vamp   iamp 0    1.0
+
+* Bench buffer of VCM: the load drains below return their current here, never into the pin.
+ebuf   vcmb 0    vcm 0 1
+
+* ---- stand-in node: half of gm_int, three tail and load stacks a side, cint's 6 pF a side ----
+.subckt tail_stack out vbpt vbpc vdd
+xt     s    vbpt vdd  vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xc     out  vbpc s    vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 .ends
 .include $ROOT/benches/load_stack.spice
 
-* ---- stand-in bias lines ---------------------------------------------------
-* VBPT: tail-unit diode under its cascode, one tail unit
-xbt    bts  vbpt vdd  vdd tail_unit
-xbtc   vbpt vbpc bts  vdd tail_cascode
-ibt    vbpt 0    {iu}
-
-* VBPC: cascode diode with its source 0.23 V under VDD (the tail's V_SD)
-vbcs   vdd  bcs  0.23
-xbc    vbpc vbpc bcs  vdd tail_cascode
-ibc    vbpc 0    {iu}
-
-vcm    vcm  0    {vdd-0.52}
-
-* VBG: gm_int's input unit (1.5 tail units) with its source 0.2 V above its bulk on VCM
-vbgs   bgs  vcm  0.2
-xbg    bgs  vbg  vbg  vcm input_unit
-ibg    vbg  0    {1.5*iu}
-
-* VBNC: load-stack diode at a quarter tail unit
-ibn    vdd  vbnc {iu/4}
-xbnc   vbnc vbnc bn1  0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-xbna   bn1  bn1  bn2  0 sky130_fd_pr__nfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-xbnb   bn2  bn1  0    0 sky130_fd_pr__nfet_01v8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-
-* ---- stand-in node: gm_int's half tail and three load stacks a side, cint's 6 pF a side ----
-ipp    vdd  np   {3*iu}
-ipn    vdd  nn   {3*iu}
+xtp1   np   vbpt vbpc vdd tail_stack
+xtp2   np   vbpt vbpc vdd tail_stack
+xtp3   np   vbpt vbpc vdd tail_stack
+xtn1   nn   vbpt vbpc vdd tail_stack
+xtn2   nn   vbpt vbpc vdd tail_stack
+xtn3   nn   vbpt vbpc vdd tail_stack
 xlp1   np   vg   vbnc 0 load_stack
 xlp2   np   vg   vbnc 0 load_stack
 xlp3   np   vg   vbnc 0 load_stack
@@ -71,22 +63,23 @@ lbrk   vfb  vg   1e9
 cinj   vg   vac  1
 vac    vac  0    dc 0 ac 1
 
-* Return side: the six load stacks' gates again, drains at VCM.
-xrl1   vcm  vfb  vbnc 0 load_stack
-xrl2   vcm  vfb  vbnc 0 load_stack
-xrl3   vcm  vfb  vbnc 0 load_stack
-xrl4   vcm  vfb  vbnc 0 load_stack
-xrl5   vcm  vfb  vbnc 0 load_stack
-xrl6   vcm  vfb  vbnc 0 load_stack
+* Return side: the six load stacks' gates again, drains at the buffered VCM.
+xrl1   vcmb vfb  vbnc 0 load_stack
+xrl2   vcmb vfb  vbnc 0 load_stack
+xrl3   vcmb vfb  vbnc 0 load_stack
+xrl4   vcmb vfb  vbnc 0 load_stack
+xrl5   vcmb vfb  vbnc 0 load_stack
+xrl6   vcmb vfb  vbnc 0 load_stack
 
 .control
 set num_threads=1
-save vdd vcm np nn vfb vg vbg xdut.cs xdut.da
+save vdd vcm np nn vfb vg vbg vbpt vbpc xdut.cs1 xdut.cs2 xdut.da
 
 * ---- operating point ----
 op
 let cm_offset_mv = ((v(np) + v(nn))/2 - v(vcm))*1e3
-echo "op: vcm $&v(vcm) np $&v(np) nn $&v(nn) vcmfb $&v(vfb) vbg $&v(vbg) cs $&v(xdut.cs) da $&v(xdut.da)"
+echo "op: vcm $&v(vcm) vbpt $&v(vbpt) vbpc $&v(vbpc) vbg $&v(vbg) np $&v(np) nn $&v(nn) vcmfb $&v(vfb)"
+echo "op: cs1 $&v(xdut.cs1) cs2 $&v(xdut.cs2) da $&v(xdut.da)"
 echo "cm_offset_mv = $&cm_offset_mv"
 
 * ---- loop gain ----

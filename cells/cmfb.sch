@@ -16,62 +16,81 @@ C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=VCMFB}
 T {------------------------------------------------------------} -400 -760 0 0 0.2 0.2 {}
 T {cmfb.sch: common-mode feedback of one integrator node} -400 -738 0 0 0.2 0.2 {}
 T {------------------------------------------------------------} -400 -716 0 0 0.2 0.2 {}
-T {Side A senses the node (bulks INP, INN), side B the reference (bulks VCM); side B feeds the VCMFB diode.} -400 -694 0 0 0.2 0.2 {}
+T {Two pairs on their own tails, INP against VCM (A1, B1) and INN against VCM (A2, B2); the VCM sides feed the VCMFB diode.} -400 -694 0 0 0.2 0.2 {}
+T {The B sum goes as tanh(x + d) + tanh(x - d): a differential swing d leaves it unchanged at zero CM error x.} -400 -650 0 0 0.2 0.2 {}
 T {No sense current leaves VCMFB at 0 and the loads off, so the node is pulled up at power-up.} -400 -672 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 0 0 0 {name=MPT L=8.6 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -200 0 0 0 {name=MPT1 L=17.3 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -180 30 0 0 {name=l1 lab=st}
+C {devices/lab_pin.sym} -180 30 0 0 {name=l1 lab=st1}
 C {devices/lab_pin.sym} -220 0 0 0 {name=l2 lab=VBPT}
 C {devices/lab_pin.sym} -180 -30 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} -180 0 0 0 {name=l4 lab=VDD}
-T {tail unit: L=8.6 holds the cell under 8 nA} -155 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 220 0 0 0 {name=MPTC L=2 W=1 nf=1 mult=1
+T {tail of pair 1: about half the former L=8.6 tail, under 8 nA a cell; L=17.3 centres the CM error over corners} -155 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 0 0 0 {name=MPTC1 L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 240 30 0 0 {name=l5 lab=cs}
+C {devices/lab_pin.sym} 240 30 0 0 {name=l5 lab=cs1}
 C {devices/lab_pin.sym} 200 0 0 0 {name=l6 lab=VBPC}
-C {devices/lab_pin.sym} 240 -30 0 0 {name=l7 lab=st}
+C {devices/lab_pin.sym} 240 -30 0 0 {name=l7 lab=st1}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l8 lab=VDD}
-T {tail cascode} 265 -10 0 0 0.15 0.15 {}
+T {tail cascode, pair 1} 265 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -160 0 0 {name=MPT2 L=17.3 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -180 -130 0 0 {name=l105 lab=st2}
+C {devices/lab_pin.sym} -220 -160 0 0 {name=l106 lab=VBPT}
+C {devices/lab_pin.sym} -180 -190 0 0 {name=l107 lab=VDD}
+C {devices/lab_pin.sym} -180 -160 0 0 {name=l108 lab=VDD}
+T {tail of pair 2} -155 -170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -160 0 0 {name=MPTC2 L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 240 -130 0 0 {name=l109 lab=cs2}
+C {devices/lab_pin.sym} 200 -160 0 0 {name=l110 lab=VBPC}
+C {devices/lab_pin.sym} 240 -190 0 0 {name=l111 lab=st2}
+C {devices/lab_pin.sym} 240 -160 0 0 {name=l112 lab=VDD}
+T {tail cascode, pair 2} 265 -170 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=MPA1 L=4 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 30 0 0 {name=l9 lab=cs}
+C {devices/lab_pin.sym} 660 30 0 0 {name=l9 lab=cs1}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=VBG}
 C {devices/lab_pin.sym} 660 -30 0 0 {name=l11 lab=da}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l12 lab=INP}
-T {sense unit, side A: W=40 L=4 for flicker and g_ds} 685 -10 0 0 0.15 0.15 {}
+T {pair 1, node side: W=40 L=4 for flicker and g_ds} 685 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1060 0 0 0 {name=MPA2 L=4 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 30 0 0 {name=l13 lab=cs}
+C {devices/lab_pin.sym} 1080 30 0 0 {name=l13 lab=cs2}
 C {devices/lab_pin.sym} 1040 0 0 0 {name=l14 lab=VBG}
 C {devices/lab_pin.sym} 1080 -30 0 0 {name=l15 lab=da}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l16 lab=INN}
-T {sense unit, side A} 1105 -10 0 0 0.15 0.15 {}
+T {pair 2, node side} 1105 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 0 0 0 {name=MPB1 L=4 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 30 0 0 {name=l17 lab=cs}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l17 lab=cs1}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l18 lab=VBG}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l19 lab=VCMFB}
 C {devices/lab_pin.sym} 1500 0 0 0 {name=l20 lab=VCM}
-T {sense unit, side B} 1525 -10 0 0 0.15 0.15 {}
+T {pair 1, VCM side} 1525 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MPB2 L=4 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 30 0 0 {name=l21 lab=cs}
+C {devices/lab_pin.sym} 1920 30 0 0 {name=l21 lab=cs2}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=l22 lab=VBG}
 C {devices/lab_pin.sym} 1920 -30 0 0 {name=l23 lab=VCMFB}
 C {devices/lab_pin.sym} 1920 0 0 0 {name=l24 lab=VCM}
-T {sense unit, side B} 1945 -10 0 0 0.15 0.15 {}
+T {pair 2, VCM side} 1945 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 160 0 0 {name=MNDC L=2 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -107,7 +126,7 @@ C {devices/lab_pin.sym} 1080 130 0 0 {name=l37 lab=da}
 C {devices/lab_pin.sym} 1040 160 0 0 {name=l38 lab=da}
 C {devices/lab_pin.sym} 1080 190 0 0 {name=l39 lab=xm1}
 C {devices/lab_pin.sym} 1080 160 0 0 {name=l40 lab=VSS}
-T {dummy stack: side A sees side B V_SD} 1105 150 0 0 0.15 0.15 {}
+T {dummy stack: the node sides see the VCM sides' V_SD} 1105 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 160 0 0 {name=MNX1 L=20 W=1.86 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -4,8 +4,8 @@
 
 # ---- device sizes (generator w is one finger's width) ----------------------
 set sense_w  10  ;  set sense_l  4  ;  set sense_nf 4   ;# MPA1 MPA2 MPB1 MPB2
-set tail_w   1   ;  set tail_l   8.6                     ;# MPT
-set tcas_w   1   ;  set tcas_l   2                      ;# MPTC
+set tail_w   1   ;  set tail_l   17.3                    ;# MPT1 MPT2
+set tcas_w   1   ;  set tcas_l   2                      ;# MPTC1 MPTC2
 set chain_w  0.5 ;  set chain_l  20                     ;# MPK1..MPK3
 set crail_w  20  ;  set crail_l  1  ;  set crail_nf 4   ;# MPCR, W=80 in four fingers
 set clamp_w  0.5 ;  set clamp_l  20                     ;# MPCP MPCN
@@ -87,6 +87,16 @@ proc putcap {name w l cx cy} {
 }
 
 
+# Move a placed device east by dx (west if negative).
+proc shift {name dx} {
+    global dev
+    select cell $name
+    if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [expr {-$dx}]um }
+    lassign [select bbox] x0 y0 x1 y1
+    select clear
+    set dev($name) [lreplace $dev($name) 0 5 $x0 $y0 $x1 $y1 [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+}
+
 proc bb {name i} { global dev; return [lindex $dev($name) $i] }
 proc cx {name} { return [bb $name 4] }
 proc cy {name} { return [bb $name 5] }
@@ -132,30 +142,45 @@ set nhalf [expr {$nload_w / 2.0 + 0.995}]
 set yN1 $nhalf
 set yN2 [expr {$yN1 + 2 * $nhalf + 0.5}]
 set yC  [expr {$yN2 + $nhalf + $row_gap + $crail_w / 2.0 + 1.095}]
-set vhalf [expr {max($tail_w, $tcas_w, $chain_w) / 2.0 + 1.095}]
+set vhalf [expr {$chain_w / 2.0 + 1.095}]
+set thalf [expr {max($tail_w, $tcas_w) / 2.0 + 1.095}]
 set yV  [expr {$yC + $crail_w / 2.0 + 1.095 + $row_gap + $vhalf}]
-set yS  [expr {$yV + $vhalf + $row_gap + $sense_w / 2.0 + 1.095}]
+set yT  [expr {$yV + $vhalf + 2 * $row_gap + $thalf}]
+set yS  [expr {$yT + $thalf + $row_gap + $sense_w / 2.0 + 1.095}]
 
 # ---- sense units, common centroid A1 B1 B2 A2 ------------------------------
+# Pair 1 is A1 B1 (INP against VCM), pair 2 is B2 A2 (INN against VCM): the order is a mirror
+# image about the centre, so a linear gradient shifts the two pairs' offsets by opposite amounts.
 set x 0
 foreach name {MPA1 MPB1 MPB2 MPA2} {
     set x [expr {[put $name pfet $sense_w $sense_l $sense_nf {viagb 100} $x $yS] + $well_gap}]
 }
+set x_mid [expr {([bb MPB1 2] + [bb MPB2 0]) / 2.0}]
 
-# ---- VDD well: chain, tail, tail cascode -----------------------------------
+# ---- VDD well: clamp chain -------------------------------------------------
 set x 0
-foreach {name w l opts} [list MPK3 $chain_w $chain_l {} MPK2 $chain_w $chain_l {} \
-        MPK1 $chain_w $chain_l {viagr 100} MPT $tail_w $tail_l {viagl 100} MPTC $tcas_w $tcas_l {}] {
-    set x [expr {[put $name pfet $w $l 1 $opts $x $yV] + $dev_gap}]
+foreach {name opts} {MPK3 {} MPK2 {} MPK1 {viagr 100}} {
+    set x [expr {[put $name pfet $chain_w $chain_l 1 $opts $x $yV] + $dev_gap}]
 }
-paintbox nwell [bb MPK3 0] [expr {$yV - $vhalf}] [bb MPTC 2] [expr {$yV + $vhalf}]
+paintbox nwell [bb MPK3 0] [expr {$yV - $vhalf}] [bb MPK1 2] [expr {$yV + $vhalf}]
 
-# ---- scl well: rail clamp, node clamps -------------------------------------
-set x [put MPCR pfet $crail_w $crail_l $crail_nf {viagl 100} 0 $yC]
-set half [expr {$clamp_w / 2.0 + 1.095}]
-put MPCP pfet $clamp_w $clamp_l 1 {} [expr {$x + $dev_gap}] [expr {$yC + $half + 0.25}]
-put MPCN pfet $clamp_w $clamp_l 1 {} [expr {$x + $dev_gap}] [expr {$yC - $half - 0.25}]
-paintbox nwell [bb MPCR 0] [bb MPCR 1] [bb MPCP 2] [bb MPCR 3]
+# ---- VDD well: the two tails, mirrored about the centre --------------------
+set x 0
+foreach {name w l opts} [list MPTC1 $tcas_w $tcas_l {} MPT1 $tail_w $tail_l {viagr 100} \
+        MPT2 $tail_w $tail_l {viagl 100} MPTC2 $tcas_w $tcas_l {}] {
+    set x [expr {[put $name pfet $w $l 1 $opts $x $yT] + $dev_gap}]
+}
+set dx [g [expr {$x_mid - ([bb MPT1 2] + [bb MPT2 0]) / 2.0}]]
+foreach name {MPTC1 MPT1 MPT2 MPTC2} { shift $name $dx }
+paintbox nwell [bb MPTC1 0] [expr {$yT - $thalf}] [bb MPTC2 2] [expr {$yT + $thalf}]
+
+# ---- scl well: node clamps either side of the rail clamp -------------------
+put MPCR pfet $crail_w $crail_l $crail_nf {viagl 100} 0 $yC
+shift MPCR [g [expr {$x_mid - [cx MPCR]}]]
+put MPCP pfet $clamp_w $clamp_l 1 {} 0 $yC
+shift MPCP [g [expr {[bb MPCR 0] - $dev_gap - [bb MPCP 2]}]]
+put MPCN pfet $clamp_w $clamp_l 1 {} [expr {[bb MPCR 2] + $dev_gap}] $yC
+paintbox nwell [bb MPCP 0] [bb MPCR 1] [bb MPCN 2] [bb MPCR 3]
 
 # ---- nfet stacks, top gate pads aligned, VSS ends at the left ---------------
 set dcas [expr {($nload_w - $ncas_w) / 2.0}]
@@ -172,9 +197,11 @@ foreach {row y} [list X $yN1 D $yN2] {
 set x_inp [expr {[cx MPA1] + 2.145}]
 set x_inn [expr {[cx MPA2] - 2.145}]
 set x_da  [expr {[cx MPA2] + 2.145}]
-set x_vf  [expr {[cx MPB2] + 2.145}]
-set x_vcm [expr {([bb MPB1 2] + [bb MPB2 0]) / 2.0}]
-set x_cs  [expr {[sx MPTC 1] + 0.7}]
+set x_vf  [expr {$x_mid - 0.65}]
+set x_vcm [expr {$x_mid + 0.65}]
+set x_cs1 [expr {[sx MPTC1 0] - 0.7}]
+set x_cs2 [expr {[sx MPTC2 1] + 0.7}]
+set x_vb  [expr {([cx MPT1] + $x_mid) / 2.0}]
 set x_scl [expr {[sx MPK3 0] + 0.7}]
 set x_vss [expr {([sx MPCR 2] + [sx MPCR 3]) / 2.0}]
 
@@ -185,9 +212,11 @@ hwire m2 [padx MPA1 1] [padx MPA2 1] $y_bg
 tag VBG m2 [padx MPB1 1] [expr {$y_bg - 0.1}] [padx MPB2 1] [expr {$y_bg + 0.1}]
 
 set y_cs [expr {$yS + $sense_w / 4.0}]
-hwire m2 [sx MPA1 1] $x_cs $y_cs
+hwire m2 [expr {min([sx MPA1 1], $x_cs1)}] [expr {max([sx MPB1 3], $x_cs1)}] $y_cs
+hwire m2 [expr {min([sx MPB2 1], $x_cs2)}] [expr {max([sx MPA2 3], $x_cs2)}] $y_cs
 foreach name {MPA1 MPB1 MPB2 MPA2} { foreach i [strips $name 1] { v1 [sx $name $i] $y_cs } }
-v2 $x_cs $y_cs
+v2 $x_cs1 $y_cs
+v2 $x_cs2 $y_cs
 
 hwire m2 [sx MPA1 0] [sx MPA2 $sense_nf] $yS
 foreach name {MPA1 MPA2} { foreach i [strips $name 0] { v1 [sx $name $i] $yS } }
@@ -213,28 +242,56 @@ tag INN m2 $x_inn [expr {$y_ring - 0.1}] [cx MPA2] [expr {$y_ring + 0.1}]
 # ---- VDD row wiring --------------------------------------------------------
 jump MPK3 1 MPK2 0 $yV
 jump MPK2 1 MPK1 0 $yV
-jump MPK1 1 MPT  0 $yV
-jump MPT  1 MPTC 0 $yV
-foreach {a b} {MPK3 MPK2 MPK2 MPK1 MPK1 MPT MPT MPTC} { bridge $a $b [expr {$yV + 0.8}] }
-tag VDD m1 [expr {[sx MPK1 1] + 0.2}] [expr {$yV - 0.1}] [expr {[sx MPT 0] - 0.2}] [expr {$yV + 0.1}]
+foreach {a b} {MPK3 MPK2 MPK2 MPK1} { bridge $a $b [expr {$yV + 0.8}] }
+
+# Chain source to the ring's right metal1.
+set x_vk [expr {[sx MPK1 1] + 0.5}]
+paintbox m1 [expr {[sx MPK1 1] - 0.115}] [expr {$yV - 0.2}] [expr {[bb MPK1 2] - 0.05}] [expr {$yV + 0.2}]
+tag VDD m1 [expr {[sx MPK1 1] + 0.2}] [expr {$yV - 0.1}] [expr {[bb MPK1 2] - 0.3}] [expr {$yV + 0.1}]
 
 set ylo 1e9; set yhi -1e9
-foreach name {MPK3 MPK2 MPK1 MPT} {
+foreach name {MPK3 MPK2 MPK1} {
     set y [expr {[padlo $name] + 0.115}]
     v1 [cx $name] $y
     set ylo [expr {min($ylo, $y)}]; set yhi [expr {max($yhi, $y)}]
 }
-paintbox m2 [expr {[cx MPK3] - 0.13}] [expr {$ylo - 0.18}] [expr {[cx MPT] + 0.13}] [expr {$yhi + 0.18}]
+paintbox m2 [expr {[cx MPK3] - 0.13}] [expr {$ylo - 0.18}] [expr {[cx MPK1] + 0.13}] [expr {$yhi + 0.18}]
 tag VBPT m2 [cx MPK2] [expr {$ylo - 0.1}] [cx MPK1] [expr {$ylo + 0.1}]
 
-set y [expr {[padlo MPTC] + 0.115}]
-v1 [cx MPTC] $y
-tag VBPC m2 [expr {[cx MPTC] - 0.1}] [expr {$y - 0.1}] [expr {[cx MPTC] + 0.1}] [expr {$y + 0.1}]
+# ---- tail row wiring -------------------------------------------------------
+jump MPTC1 1 MPT1 0 $yT
+jump MPT1  1 MPT2 0 $yT
+jump MPT2  1 MPTC2 0 $yT
+foreach {a b} {MPTC1 MPT1 MPT1 MPT2 MPT2 MPTC2} { bridge $a $b [expr {$yT + 0.8}] }
 
-v1 [sx MPTC 1] $yV
-hwire m2 [sx MPTC 1] $x_cs $yV
-v2 $x_cs $yV
-vwire m3 $x_cs $yV $y_cs
+# VDD from the chain row: metal2 under the tail row to the tails' shared source.
+set y_gap [expr {$yT - $thalf - $row_gap}]
+v1 $x_vk $yV
+vwire m2 $x_vk $yV $y_gap
+hwire m2 $x_mid $x_vk $y_gap
+vwire m2 $x_mid $y_gap $yT
+v1 $x_mid $yT
+
+# VBPT to the tails, VBPC to the cascodes, above the gate pads.
+set y_tg [expr {[padlo MPT1] + 0.115}]
+foreach name {MPTC1 MPT1 MPT2 MPTC2} { v1 [cx $name] $y_tg }
+hwire m2 [cx MPT1] [cx MPT2] $y_tg
+v2 $x_vb $y_tg
+v2 $x_vb $ylo
+vwire m3 $x_vb $ylo $y_tg
+
+set y_pc [expr {$y_tg + 0.6}]
+hwire m2 [cx MPTC1] [cx MPTC2] $y_pc
+foreach name {MPTC1 MPTC2} { vwire m2 [cx $name] $y_tg $y_pc }
+tag VBPC m2 [expr {[cx MPTC1] + 0.5}] [expr {$y_pc - 0.1}] [expr {[cx MPTC1] + 1.5}] [expr {$y_pc + 0.1}]
+
+# Cascode drains up to each pair's common source.
+foreach {name i x_col} [list MPTC1 0 $x_cs1 MPTC2 1 $x_cs2] {
+    v1 [sx $name $i] $yT
+    hwire m2 [sx $name $i] $x_col $yT
+    v2 $x_col $yT
+    vwire m3 $x_col $yT $y_cs
+}
 
 v1 [sx MPK3 0] $yV
 hwire m2 [sx MPK3 0] $x_scl $yV
@@ -259,19 +316,19 @@ hwire m2 [padx MPCR 1] $x_vcm $y_cm
 v2 $x_vcm $y_cm
 vwire m3 $x_vcm $y_cm $y_ring
 
-# Node clamps: diodes from INP and INN to scl.
-foreach {name x_col} [list MPCP $x_inp MPCN $x_inn] {
-    set y [cy $name]
-    jump MPCR $crail_nf $name 0 $y
-    bridge MPCR $name [expr {$y + 0.6}]
-    set xs [sx $name 1]
+# Node clamps: diodes from INP and INN to scl, mirror images about the centre.
+jump MPCP 1 MPCR 0 $yC
+bridge MPCP MPCR [expr {$yC + 0.6}]
+jump MPCR $crail_nf MPCN 0 $yC
+bridge MPCR MPCN [expr {$yC + 0.6}]
+foreach {name i side x_col} [list MPCP 0 1 $x_inp MPCN 1 -1 $x_inn] {
+    set xs [sx $name $i]
     set y0 [padlo $name]
-    paintbox m1 [expr {$xs - 0.115}] $y [expr {$xs + 0.115}] [expr {$y0 + 0.23}]
-    paintbox m1 [expr {$xs - 0.4}] $y0 [expr {$xs + 0.115}] [expr {$y0 + 0.23}]
-    v1 $xs $y
-    hwire m2 $xs $x_col $y
-    v2 $x_col $y
-    vwire m3 $x_col $y $y_ring
+    paintbox m1 [expr {$xs - 0.115}] $yC [expr {$xs + 0.115}] [expr {$y0 + 0.23}]
+    paintbox m1 [expr {$xs - 0.115}] $y0 [expr {$xs + 0.115 + $side * 0.285}] [expr {$y0 + 0.23}]
+    v1 $xs $yC
+    v2 $x_col $yC
+    vwire m3 $x_col $yC $y_ring
 }
 
 # ---- nfet stack wiring -----------------------------------------------------
@@ -305,32 +362,42 @@ tag VSS m2 [expr {[bb MNX2B 0] + 0.5}] [expr {$yN1 - 0.1}] [expr {$x_vss - 0.3}]
 
 # ---- feed-forward capacitors over the node clamps ---------------------------
 # The generator's capm sits 0.2 from the plate's left edge and leaves a 1.66 margin of metal3
-# at the right, where the bottom plate's via2 goes. Unrelated metal3 must stay 1.34 from capm
-# (capm.11), which sets the pitch and keeps CFP clear of the INP column.
-set cap_pitch [expr {$ff_w + 3.05}]
-set x_cfp [expr {$x_inp + 8.44}]
-set x_cfn [expr {$x_cfp + $cap_pitch}]
-putcap CFP $ff_w $ff_l $x_cfp $yC
-putcap CFN $ff_w $ff_l $x_cfn $yC
+# at the right, where the bottom plate's via2 goes; CFN is flipped so that both margins face the
+# centre. Unrelated metal3 must stay 1.34 from capm (capm.11): the offset keeps the caps clear of
+# the VCMFB column at the centre and of the INP and INN columns outside.
+set cap_offset 12
+putcap CFP $ff_w $ff_l [expr {$x_mid - $cap_offset}] $yC
+putcap CFN $ff_w $ff_l [expr {$x_mid + $cap_offset}] $yC
+select cell CFN
+sideways
+lassign [select bbox] x0 y0 x1 y1
+select clear
+shift CFN [g [expr {$x_mid + $cap_offset - ($x0 + $x1) / 2.0}]]
 
-# Bottom plates: via2 in the right margin onto the clamps' m2 wires.
-v2 [expr {[bb CFP 2] - 1.105}] [cy MPCP]
-v2 [expr {[bb CFN 2] - 1.105}] [cy MPCN]
+# Bottom plates: via2 in the inner margin onto each node's m2 wire from its column.
+set x_bp [expr {[bb CFP 2] - 1.105}]
+set x_bn [expr {[bb CFN 0] + 1.105}]
+v2 $x_bp $yC
+v2 $x_bn $yC
+hwire m2 $x_inp $x_bp $yC
+hwire m2 $x_bn $x_inn $yC
 
 # Top plates: metal4 over the caps to the VCMFB column.
 set y_top [expr {[bb CFP 3] + 0.9}]
-foreach name {CFP CFN} {
-    set xt [expr {[cx $name] - 0.9}]
+foreach {name side} {CFP -1 CFN 1} {
+    set xt [expr {[cx $name] + $side * 0.9}]
     vwire m4 $xt [expr {[cy $name] + $ff_l / 2.0 - 0.6}] $y_top
 }
-hwire m4 [expr {[cx CFP] - 0.9}] $x_vf $y_top
+hwire m4 [expr {[cx CFP] - 0.9}] [expr {[cx CFN] + 0.9}] $y_top
 v3 $x_vf $y_top
 
 # Inner nets, for probes.
-tag cs  m2 [sx MPA1 1] [expr {$y_cs - 0.1}] [sx MPA1 3] [expr {$y_cs + 0.1}]
+tag cs1 m2 [sx MPA1 1] [expr {$y_cs - 0.1}] [sx MPA1 3] [expr {$y_cs + 0.1}]
+tag cs2 m2 [sx MPA2 1] [expr {$y_cs - 0.1}] [sx MPA2 3] [expr {$y_cs + 0.1}]
 tag da  m2 [sx MPA1 1] [expr {$yS - 0.1}] [sx MPA1 3] [expr {$yS + 0.1}]
 tag scl m2 [sx MPCR 0] [expr {$y_scl - 0.1}] [sx MPCR 2] [expr {$y_scl + 0.1}]
-tag st  m1 [expr {[sx MPT 1] + 0.2}] [expr {$yV - 0.1}] [expr {[sx MPTC 0] - 0.2}] [expr {$yV + 0.1}]
+tag st1 m1 [expr {[sx MPTC1 1] + 0.2}] [expr {$yT - 0.1}] [expr {[sx MPT1 0] - 0.2}] [expr {$yT + 0.1}]
+tag st2 m1 [expr {[sx MPT2 1] + 0.2}] [expr {$yT - 0.1}] [expr {[sx MPTC2 0] - 0.2}] [expr {$yT + 0.1}]
 
 # ---- write -----------------------------------------------------------------
 select top cell
