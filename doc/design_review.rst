@@ -20,10 +20,12 @@ schematics, the three locked corners) or a make target recorded in "Golwen: reco
    * - R1
      - Node losses against GQ: 13.0 / 11.7 / 15.2% at code 4, 17.5% at ff_hot code 1
      - serious
-     - Input units W=40 L=4 (4 fingers, source inside), loads of two W=2 L=20 in series, one
-       attempt: 6.0 / 6.2 / 8.6% at code 4, 9.2 to 9.6% at ff_hot with the codes the trim picks
-     - ``ac`` loss_pct (row ``node_loss``); ``q`` at every corner; ac at codes 0 and 7
-     - open, pending with its figure; Q met (2.09 to 2.18 over codes 0 to 7)
+     - Input units W=40 L=4 (4 fingers, source inside), loads of two W=2 L=20 in series: 6.0 /
+       6.2 / 8.6% at code 4. The drains' g_ds alone is 6% of GQ with the kit's best unit, so a
+       cross-coupled pair in gm_damp, on ten tail units in series, cancels 4.4% of GQ and follows
+       it (failure log, transconductors 9)
+     - ``ac`` loss_pct (row ``node_loss``); ``q`` at every corner and over 20 samples
+     - closed: 1.3 / 1.5 / 4.1% at code 4
    * - R2
      - Gate-driven CMFB sense pfets leave no headroom at ss_cold
      - serious

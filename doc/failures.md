@@ -124,6 +124,21 @@ unless a line says otherwise.
   current at VCM.
 - F22. blk_cmfb "no data saved for Noise analysis" once the save list named only nodes and
   branches. Fix: `save all` for the noise run, the short list restored for the ramp.
+- F23. The CMFB read a large differential swing as a low common mode (design review R29). At
+  0.25 V peak input, drawn core extracted, BP's common mode rose 19.1 / 19.1 / 17.0 mV and LP's
+  16.6 / 16.4 / 15.8 mV (tt / ss_cold / ff_hot), with 12 mV at 2 f0, and THD there was 0.73%.
+  Cause: the four sense units shared one tail with the node sides' drains tied, so the VCM side's
+  share went as the cosh of the swing. Fix: two pairs on their own tails (INP against VCM, INN
+  against VCM, W=1 L=17.3 each), the VCM sides summed into the VCMFB diode. Shifts of 1.0 to 1.6
+  mV at 0.25 V and at most 2.1 mV up to 0.35 V; THD 0.56 to 0.59% at 0.25 V; the transistors' 1%
+  level moved from 0.28 to 0.34 V; loop margins within 1 degree of before.
+- F24. With the tail split exactly in two (L = 17.2) the CM error moved to -2.7 / -7.6 / +2.6 mV
+  (blk_cmfb, extracted). Cause: the two tails ran 0.6% more current than the old one, and the
+  error moves about 3 mV per 1% of tail current. Fix: L = 17.3 (-1.2 / -6.1 / +4.3 mV).
+- F25. Over mismatch, blk_cmfb and cmfb_alone read CM errors up to 190 mV and settling of 10 to
+  19 ms, with the old cell and the new alike. Cause: their stand-in nodes have no differential
+  feedback, so the two sides part by 0.5 to 0.7 V. Fix: none in those benches; the CM offset over
+  mismatch is taken from the channel.
 
 ## Transconductors
 
@@ -189,6 +204,10 @@ unless a line says otherwise.
   circuit it meant to break. Fix: the patch swaps the sense sides in the schematic and in
   layout/cmfb.tcl alike; LVS still matches and the CM margin rows fail (cmfb_alone read 0 degrees
   with the patch applied).
+- L5. `signoff run signoff/cmfb.toml` (and gm_int, gm_damp) fails its row once the bias cell that
+  biases the bench is listed as a schematic cell: "bias has no layout yet; met on the schematic".
+  Cause: signoff holds every row to the layout of every listed cell. Fix: a pending row for each
+  cell's own row until bias is drawn; the configurations end SIGNOFF OPEN.
 
 ## Model
 
