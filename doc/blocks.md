@@ -32,15 +32,16 @@ together and the ratios hold over corners.
 
 | unit | device | where | why |
 |---|---|---|---|
-| tail unit | pfet_01v8 W=1 L=8, source at VDD, gate VBPT | every tail, the bias master (13 x 4 of them) | long L: matching and output resistance |
+| tail unit | pfet_01v8 W=1 L=8, source at VDD, gate VBPT | every tail, the bias master (539 of them) | long L: matching and output resistance |
 | tail cascode | pfet_01v8 W=1 L=2, gate VBPC, one above each tail unit | every tail | the tail unit and the cascode each keep V_SD >= 4 U_T at 70 C |
 | load unit | two nfet_01v8 W=2 L=20 in series, source at VSS, gate VCMFB or VLQ | every output load | flicker corner under 150 Hz against the gate load on VCMFB (CM loop margin) |
 | load cascode | nfet_01v8 W=1 L=2, gate VBNC, one above each load unit | every load | node conductance (R1) |
 | input unit | pfet_01v8 W=40 L=4 nf=4, gate VBG, driven at its bulk, own n-well, source on the two inner diffusions | gm_int, gm_damp, cmfb sense | g_ds and junctions for the node losses, gate area for flicker |
 
-The tail unit current follows the trim code in steps of 10.3 to 12.7%: 5.35, 6.02, 6.70, 7.39,
-8.22, 9.27, 10.33 and 11.41 nA for codes 0 to 7 at tt (blk_bias, schematic); the code that the
-trim picks is 4 at tt, 6 at ss_cold and 1 or 2 at ff_hot. Input units run at 1.5 tail units each.
+The tail unit current follows the trim code in geometric steps of 8.5 to 9.0%: 5.96, 6.48, 7.03,
+7.64, 8.32, 9.06, 9.83 and 10.71 nA for codes 0 to 7 at tt (blk_bias, schematic). TRIM0, TRIM1
+and TRIM2 multiply it by about 1.087, 1.087^2 and 1.087^4; the code that the trim picks is 4 at
+tt, 6 at ss_cold and 1 at ff_hot. Input units run at 1.5 tail units each.
 
 Quiescent currents at code 4: gm_int tail 6 tail units (about 40 nA), two input units a side;
 gm_damp 3 tail units a pair (two pairs), one input unit a side of each pair; cmfb at most 8 nA

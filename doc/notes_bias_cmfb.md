@@ -3,6 +3,60 @@
 Figures come from `signoff sim signoff/golwen.toml blk_bias|blk_cmfb --corner C --schematic`
 at code 4 unless a code is named.
 
+## Trim: every bit multiplies
+
+The tail current is I(0) r^code with r near 1.087 (f0 steps near 8.0%), because each trim bit
+acts on its own factor of the chain IREF, DAC, master, tail:
+
+| bit | factor | how | W/L or current ratio | tail ratio at tt |
+|---|---|---|---|---|
+| TRIM0 | DAC current | 13 fixed units, 1 more while TRIM0 = 1 (nfet switch MNS0) | 1 + 0.977/13 = 1.075 | 1.086 to 1.090 |
+| TRIM1 | master columns | a mesh 7 tail units wide and a 1-wide column; the column's switch MPMS opens while TRIM1 = 1 | (7 + 50/46)/7 = 1.155 | 1.179 to 1.185 |
+| TRIM2 | master rows | the first 18 of the mesh's 68 rows and 17 of the column's 63 are shorted while TRIM2 = 0 (MPBA, MPBB) | 1.361 | 1.397 |
+
+- The tail follows each ratio at about its 1.1 power (1.16 for the DAC): the stacked master runs
+  at a higher inversion level than the tail unit it feeds (it conducts about 0.71 of its ideal
+  W/L ratio, because the upper units see little V_SD). The counts were therefore set from
+  measured ratios, and every step lies within a point of the others.
+- The column has the mesh's proportion of shorted rows, so TRIM1 and TRIM2 multiply exactly.
+  TRIM2's shorts sit at the VDD end, where the rows carry 10 mV, so an open switch leaks nothing.
+- DAC unit: five nfet W=2 L=16.1 in series (the bit-0 unit L=16.5, which sets its 0.977). Against
+  the W=1 reference diode, W=2 units rise 3.5% at ss_cold and fall 1.4% at ff_hot, where W=1
+  units fall 0.5% and rise 1.0%. That narrows the f0 span from ss_cold to ff_hot by about 6%, to
+  4.4 codes, so that the best code stays inside 1..6 everywhere. L sets the centre of the trim.
+- Sizes for matching: one W=1 L=8 pfet unit varies 3.0% (sigma) and one W=1 L=8.6 nfet 3.4%, so
+  each bit's ratio carries about 0.07% (TRIM0), 0.09% (TRIM1) and 0.12% (TRIM2), and the step
+  from code 3 to 4 about 0.16%. The price is gate area: 539 master units and 14 DAC units, about
+  6,600 um^2 of gate, against 740 um^2 before.
+- Start-up: the master's gate capacitance (about 10 pF) slews from VDD at the DAC current, 0.2 V
+  per ms. MPSU (W=0.5 L=20 on VBPT) against a one-unit sink holds node su low while the tails are
+  off; an inverter (MPSI, MNSI) then turns on MNPD (W=0.5 L=20), which pulls VBPT down until a
+  third of a tail unit flows. In operation su sits 10 mV under VDD, MNPD's gate is at VSS and it
+  leaks 9 fA. The branch costs 0.49 nA.
+- The generator `cells/bias_trim.py` writes the DAC, master and switches at the end of
+  `bias.sch`; the rest of the schematic is drawn by hand.
+
+| figure (blk_bias, schematic, every code) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tail current, codes 0 / 4 / 7 (nA) | 5.96 / 8.32 / 10.71 | 5.74 / 8.06 / 10.39 | 6.66 / 9.16 / 11.77 |
+| trim step, least to greatest (%) | 8.50 to 8.99 | 8.63 to 9.04 | 7.80 to 8.80 |
+| step_max_pct over 20 samples: range, mean, sigma | 8.88 to 9.27, 9.04, 0.12 | 8.95 to 9.35, 9.12, 0.12 | 8.68 to 8.95, 8.81, 0.07 |
+| step_min_pct over 20 samples: range, mean, sigma | 8.27 to 8.62, 8.46, 0.10 | 8.38 to 8.77, 8.58, 0.11 | 7.50 to 8.03, 7.81, 0.13 |
+| tail unit V_SD, least (V) | 0.132 | 0.132 | 0.139 |
+| tail cascode V_SD, least (V) | 0.198 | 0.224 | 0.152 |
+| idd_na (IREF included, code 4) | 23.0 | 21.6 | 26.1 |
+
+TRIM2's ratio falls 1.2% at ff_hot against tt (the long stacks), so the step from code 3 to 4 is
+the least there. Over the 20 samples the tail unit's least V_SD falls to 0.125 V (mean 0.133 V)
+at tt and ss_cold, as it did before the change.
+
+The channel (core extracted) picks code 4 at tt, 6 at ss_cold and 1 at ff_hot, and 1 to 6 at
+the eight crossing corners (`make crossings` set). The best code's position between codes
+(ss_cold 5.80, ff_hot 1.35) leaves 0.7 and 0.85 codes to the ends of the range. Over 20
+mismatch samples a corner, f0 at each sample's best code spans 982.6 to 1023 Hz at tt (mean
+999.7, sigma 9.1), 966.6 to 1033 Hz at ss_cold (1014, 13.9) and 964.5 to 1036 Hz at ff_hot
+(979.8, 14.5), with codes 4, 5 to 6 and 1 to 2.
+
 ## Revision for the corners and the drawn core
 
 The sections after this one describe the first cut. The revision changed the following, from
@@ -10,17 +64,9 @@ The sections after this one describe the first cut. The revision changed the fol
 
 | figure (blk_bias, every code) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| tail current, codes 0 / 4 / 7 (nA) | 5.35 / 8.22 / 11.41 | 4.89 / 7.54 / 10.49 | 6.22 / 9.49 / 13.11 |
-| trim step, least to greatest (%) | 10.3 to 12.7 | 10.4 to 12.8 | 10.2 to 12.5 |
 | VDD - VCM (V) | 0.547 | 0.568 | 0.523 |
-| tail unit V_SD, least (V) | 0.130 | 0.132 | 0.133 |
-| tail cascode V_SD, least (V) | 0.197 | 0.223 | 0.152 |
-| pairs' source above VCM (V) | 0.186 to 0.214 | 0.180 to 0.208 | 0.201 to 0.229 |
+| pairs' source above VCM (V) | 0.190 to 0.211 | 0.186 to 0.208 | 0.203 to 0.224 |
 
-- Trim: the master is 13 tail units in series, 4 in parallel; a second column of 14 x 2 joins it
-  through a switch while TRIM2 = 0, which divides the tail current by about 1.54. The DAC has 9
-  fixed units (L = 8.6) and 1 + 2 switched ones. The stacked master conducts 0.71 of its ideal W/L
-  ratio at every corner, so the counts come from that measured ratio.
 - VCM, VBG and VBPC: their followers now run on hvt pfet sources mirrored from the fixed n1 diode,
   so none of them moves with the code. MNV W=2 L=4 sets VDD - VCM near 0.55 V; MPGB W=6 and
   MPGC W=10 set the forward bias near 0.2 V; MPHB W=10 L=10 sets VBPC.
