@@ -139,6 +139,29 @@ unless a line says otherwise.
   19 ms, with the old cell and the new alike. Cause: their stand-in nodes have no differential
   feedback, so the two sides part by 0.5 to 0.7 V. Fix: none in those benches; the CM offset over
   mismatch is taken from the channel.
+- F26. The first multiplying trim (DAC of 22 + 2 units W=1 L=20, master 6 wide with 17 of 24 rows
+  shorted) gave bit ratios 1.104 / 1.222 / 1.451 against 1.091 / 1.189 / 1.410 designed. Cause:
+  the tail follows the master's W/L and the DAC current at about the 1.1 power, because the
+  stacked master runs at a higher inversion level than the tail unit. Fix: counts set from the
+  measured ratios.
+- F27. The first generated DAC stacks gave a 20% step. Cause: generated labels landed on the
+  coordinates of MNDC's pins, and xschem joins labels by position, which tied a DAC source to
+  VBPT. Fix: the generated array sits in an empty region of the schematic.
+- F28. Resizing the DAC units changed their tracking against the W=1 L=8 reference diode: W=0.82
+  units moved -2.9% at ss_cold and +2.9% at ff_hot, and with W=1 units the f0 span from ss_cold
+  to ff_hot was 5.95 codes, so ff_hot picked code 0. Fix: W=2 units (+3.5 / -1.4%) narrow the
+  span to 4.4 codes; best codes 4 / 6 / 1. This tracking is the kit model's; without it the span
+  widens by about 6%.
+- F29. The start-up row went unmeasured ("the record ends before it settles"), and a start from
+  zero took over 20 ms. Cause: VBPT starts at VDD and slews at the DAC current (1.5 nA) against
+  about 10 pF of master gate, 0.2 V/ms; a regular-Vt pfet pull-down stalled at its own threshold
+  and still took 9.8 ms at ss_cold. Fix: an nfet pull-down (MNPD, W=0.5 L=20) driven by an
+  inverter from a weak VBPT sense, off in operation (9 fA, 0.49 nA for the branch): 3.7 / 6.0 /
+  4.6 ms.
+- F30. `blk_bias` idd_na read 20.5 nA while VBPT was still slewing (before F29); settled it is
+  23.0 nA.
+- F31. The largest trim step reached 9.42% at ss_cold over 20 samples (9.12% nominal). Fix: every
+  bit lowered by about 0.2% (bit-0 unit 2.5% longer, mesh 7 x 68, column 63 rows): at most 9.35%.
 
 ## Transconductors
 
