@@ -1,8 +1,9 @@
 Golwen: design review table
 ===========================
 
-The table below holds every finding of the three design reviews (R1 to R27) and case 1 of the
-second review of the plan, each with its failing case, its severity, the fix or the reason for
+The table below holds every finding of the design reviews (R1 to R27, and R28 to R36 from the
+review of the drawn core, the model and the datasheet) and case 1 of the second review of the
+plan, each with its failing case, its severity, the fix or the reason for
 none, and the test or run that shows it. "Run" names a bench of the whole
 ``signoff run signoff/golwen.toml`` (gm_int, gm_damp and cmfb extracted, the other cells as
 schematics, the three locked corners) or a make target recorded in "Golwen: recorded sweeps".
@@ -188,6 +189,74 @@ schematics, the three locked corners) or a make target recorded in "Golwen: reco
      - VDD - VCM 0.52 to 0.57 V, forward bias 0.18 to 0.23 V
      - ``blk_bias`` vcm_below_vdd and vs_minus_vcm
      - closed
+   * - R28
+     - Trim steps of 9 to 13%: half the largest (12.7% at tt, up to 1.13 in f0 over mismatch) is
+       wider than the 6% window
+     - serious
+     - Every bit multiplies its own factor of the chain from IREF to VBPT: TRIM0 the DAC current
+       (13 + 1 units), TRIM1 the master's columns, TRIM2 the master's rows (failure log F26 to
+       F31); steps 7.8 to 9.0% at the three corners
+     - ``blk_bias`` step_max_pct (rows ``trim_step``, ``trim_step_mismatch`` over 20 samples a
+       corner), ``trim`` (rows ``f0``, ``f0_mismatch`` at 20 samples, ``trim_code``)
+     - closed: RESULT_R28
+   * - R29
+     - The CMFB's shared-tail sense reads a large swing as a low common mode: BP's CM rises about
+       25 mV near the 1% level, costing about 1.6 dB of DR
+     - serious
+     - Each node side against VCM in its own pair on its own tail, the VCM sides summed into the
+       VCMFB diode (failure log F23, F24), in schematic and layout alike
+     - ``model`` cm_shift_mv (row ``cm_shift``), ``cmfb``, ``blk_cmfb``, ``startup``
+     - closed: RESULT_R29
+   * - R30
+     - The model holds every node's CM at VCM, so it is optimistic by the whole of R29
+     - serious
+     - The circuit fix of R29 removes the CM shift that the model could not see; a CM state in the
+       model is left to the model's own revision
+     - ``model`` (row ``model_agreement``)
+     - closed for the circuit: RESULT_R30
+   * - R31
+     - The drawn cells' own benches ran on a copy of the first-cut bias (gm_int 137 nS against 161
+       in the channel, cmfb 81.5 degrees against 72.3)
+     - serious
+     - ``gm_int_alone``, ``gm_damp_alone``, ``cmfb_alone`` and ``blk_amp_loop`` instantiate the real
+       bias cell (a schematic cell in each configuration); windows recentred on the real point
+     - the cells' own rows; the configurations end OPEN while bias is a schematic (failure log L5)
+     - closed: RESULT_R31
+   * - R32
+     - Test-mode amplitude over ten samples 36.1 to 45.3 mV, mean 42.0, sigma 3.0
+     - serious
+     - RESULT_R32_FIX
+     - ``osc`` (rows ``osc_amplitude_mismatch`` at 20 samples, ``osc_ripple``), ``make crossings``
+     - RESULT_R32
+   * - R33
+     - Drawn matching weaker than the datasheet says (centroids, dummies, rings, bus loads)
+     - moderate
+     - Left to the drawing of every leaf; cmfb's INP and INN wiring is now mirrored (68.40 against
+       68.15 fF)
+     - extraction per net
+     - open
+   * - R34
+     - ``thd`` settled 5 tau (0.016% floor); flicker fit on two points; ``make sim`` passed with no
+       bench run
+     - moderate
+     - ``thd`` settles 12 tau; the flicker corner is a least-squares fit at 100 Hz, 1 kHz and
+       10 kHz (``measure flicker``); ``make sim`` fails unless every row of its benches was
+       measured, a missed row passing only while it is pending. The drawn cells' AC rows are left
+       to the drawing of every leaf
+     - ``thd``, ``blk_gm_int``, ``blk_gm_damp``, ``make linearity``, tests of ``tools/sim_status.py``
+     - closed but the AC rows: RESULT_R34
+   * - R35
+     - The datasheet lacks the trim and production-test procedures; tt figures given as maxima
+     - moderate
+     - Left to the datasheet's revision; its tables are rewritten from the run named below
+     - ``make datasheet``
+     - open
+   * - R36
+     - The gate-driven comparison is not made at the same current
+     - moderate
+     - Left to the model's revision
+     - ``model`` gate_* figures
+     - open
    * - Case 1
      - Test-mode integrator's start value forces an overshoot
      - serious

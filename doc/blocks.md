@@ -44,8 +44,10 @@ and TRIM2 multiply it by about 1.087, 1.087^2 and 1.087^4; the code that the tri
 tt, 6 at ss_cold and 1 at ff_hot. Input units run at 1.5 tail units each.
 
 Quiescent currents at code 4: gm_int tail 6 tail units (about 40 nA), two input units a side;
-gm_damp 3 tail units a pair (two pairs), one input unit a side of each pair; cmfb at most 8 nA
-in all; bias at most 35 nA including IREF; amp_loop at most 1 nA in normal mode.
+gm_damp 3 tail units of L = 8.6 a pair (two pairs), one input unit a side of each pair, and a
+cross-coupled pair on BP on ten such units in series (about 1 nA); cmfb at most 8 nA in all, in
+two pairs of half a tail each; bias at most 35 nA including IREF; amp_loop at most 1 nA in normal
+mode.
 
 ## Bias lines
 
@@ -66,7 +68,8 @@ TRIM0..2 and TEST are static CMOS levels (0 or VDD), decoded by transistor switc
 ## Nodes
 
 BP (BPP, BPN): drains of G1 and of gm_damp (through the crossbar in `amp_loop`), inputs of G2,
-gm_damp's FB inputs, the BP CMFB, `cint` and the 1 pF output load. LP: drains of G2, inputs of G1,
+gm_damp's FB inputs and its cross-coupled pair (a negative conductance of 4.4% of GQ that cancels
+most of the drains' g_ds), the BP CMFB, `cint` and the 1 pF output load. LP: drains of G2, inputs of G1,
 the LP CMFB and `cint`. Each node has 24 pF a side (differential), of which 6 pF is grounded (the
 CMFB's dominant pole); BP has 1 pF more of load. Each cmfb adds a 0.2 pF MIM from each node to its
 VCMFB, a feed-forward zero of the CM loop. Common mode of both nodes: VCM.
