@@ -1,34 +1,41 @@
 * ----------------------------------------------------------------------------------------------
 * blk_amp_loop.sp: amp_loop on a behavioural resonator
 * ----------------------------------------------------------------------------------------------
-* The resonator is a bench model: ideal integrators, node loss gl, and GQ from three real tail
-* units on VTQ through a tanh-limited B-source.
-.param vcm = {vdd-0.5}
+* The real bias cell gives IAMP, VBPT and VCM. The resonator is a bench model: ideal
+* integrators (LP in quadrature with BP), node loss gl, and GQ from three real tail units on VTQ
+* through a tanh-limited B-source.
+.param code=4
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
 .param gint = 151n
 .param cnode = 24p
 .param gl = 1.5n
 .param gq0 = 75n
 .param vlin = 0.4
-.param iu = {6.71n*ptat}
 .param tton = 1m
 
 * supplies: the cell has its own VDD source so that its current is measured alone
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
-vcmsrc vcmn 0 {vcm}
+iref vdd iref {10n*ptat}
 
-* TEST: 0/VDD source through 1 kohm, 1 us edge
+* pins: 0/VDD through 1 kohm; TEST rises with a 1 us edge
+vtr0 tr0s 0 {vdd*b0}
+vtr1 tr1s 0 {vdd*b1}
+vtr2 tr2s 0 {vdd*b2}
+rtr0 tr0s trim0 1k
+rtr1 tr1s trim1 1k
+rtr2 tr2s trim2 1k
 vtest testsrc 0 pwl(0 0 {tton} 0 {tton+1u} {vdd})
 rtest testsrc test 1k
 
-* bias mimic: VBPT from a tail-unit diode carrying I_U;
-* IAMP = 5 nA x ptat sourced into the pin in test mode
-xmb vbpt vbpt vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-ibt vbpt 0 {iu}
-iamp vdd iamp pwl(0 0 {tton} 0 {tton+1u} {5n*ptat})
+* bias
+xb vdd 0 iref trim0 trim1 trim2 test vcm vbpt vbpc vbnc vbg iamp bias
+
+* resonator nodes sit at VCM through a bench buffer; nothing is drawn from the pin
+ebuf vcmn 0 vcm 0 1
 
 * the cell
-xdut vddc 0 test dqp dqn bpp bpn vbpt iamp vtq amp_loop
+xdut vddc 0 test dqp dqn bpp bpn lpp lpn vbpt iamp vtq amp_loop
 
 * GQ': three tail units on VTQ, drain held at 1.5 V; the pair current follows their sum
 xmt dtail vtq vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=3

@@ -7,7 +7,7 @@ FOLDER defaults to $SIGNOFF_DIR. The deck writes its waveforms (wrdata) and a pa
 import os
 import sys
 
-from .wave import MeasureError, read_wrdata, thd_pct, selectivity_db, oscillation, settle_time
+from .wave import MeasureError, read_wrdata, thd_pct, selectivity_db, oscillation, settle_time, lock_error
 
 # start-up tolerances: common mode within 10 mV, supply current within 5% of the operating point's
 STARTUP_CM_TOL_V = 0.010
@@ -92,6 +92,10 @@ def run(kind, folder):
         figures.update({k: r[k] for k in ("settle_ms", "fdev_pct", "ripple_pct", "amp_mv", "overshoot_pct", "drift_mv", "thd_pct")})
         figures["fosc_hz"] = r["freq_hz"]
         figures["f0_normal_hz"] = f0
+        e = lock_error(d["time"], column(d, "vd"), column(d, "idef"), t_on)
+        figures["deficit_na"] = 1e9 * e["deficit"]
+        figures["ripple_na"] = 1e9 * e["ripple"]
+        figures["ripple_ratio"] = e["ratio"]
     elif kind == "startup":
         figures.update(startup(p, {case: read_wrdata(j(f"startup_{case}.dat")) for case in ("zero", "vdd")}))
     else:

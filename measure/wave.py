@@ -143,6 +143,27 @@ the last cycles, at the oscillation's own frequency)."""
     }
 
 
+def lock_error(t, x, i_def, t_on, last=10):
+    """Deficit current of the amplitude loop at lock, over the last `last` cycles of the
+    differential output x: deficit (its mean, A), ripple (its peak-to-peak, A) and their ratio.
+    The deficit is a diode's current, so a mean at or below zero means a dead loop or a probe of
+    the wrong sign."""
+    sel = t >= t_on
+    ts, xs = t[sel], x[sel]
+    tc = rising_crossings(ts, xs - np.mean(xs[ts >= ts[0] + 0.75 * (ts[-1] - ts[0])]))
+    if tc.size < last + 1:
+        raise MeasureError(f"only {max(tc.size - 1, 0)} cycles after test mode began")
+    win = (t >= tc[-1 - last]) & (t <= tc[-1])
+    i = i_def[win]
+    if i.size < 4 * last:
+        raise MeasureError("too few samples of the deficit current in the last cycles")
+    deficit = float(np.mean(i))
+    if deficit <= 0:
+        raise MeasureError(f"deficit current at lock is {deficit:.3g} A, not positive")
+    ripple = float(i.max() - i.min())
+    return {"deficit": deficit, "ripple": ripple, "ratio": ripple / deficit}
+
+
 def settle_time(t, x, tol, final_span):
     """Last time at which x lies farther than tol from its final value (its mean over the last
     final_span seconds). Raises if the record ends unsettled: the final span wanders by more than

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from measure.wave import (MeasureError, read_wrdata, thd_pct, selectivity_db, oscillation,
-                          settle_time, tone_amplitude)
+                          settle_time, tone_amplitude, lock_error)
 from measure.__main__ import run, startup
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -145,6 +145,52 @@ def test_still_growing_fails():
 
 
 # ---- settling ----
+# ---- amplitude loop at lock ----
+def lock_record(deficit, ripple_pp, f=1000.0, drift=0.0):
+    t, x = osc_record(f, 0.040, 2e-3, 1e-3)
+    i = deficit + 0.5 * ripple_pp * np.sin(4 * np.pi * f * t + 0.7) + drift * t / t[-1]
+    return t, x, i
+
+
+@pytest.mark.parametrize("deficit,ripple", [(0.1e-9, 0.04e-9), (0.2e-9, 0.01e-9), (0.05e-9, 0.05e-9)])
+def test_lock_error_known(deficit, ripple):
+    t, x, i = lock_record(deficit, ripple)
+    e = lock_error(t, x, i, 1e-3)
+    assert e["deficit"] == pytest.approx(deficit, rel=0.01)
+    assert e["ripple"] == pytest.approx(ripple, rel=0.02)
+    assert e["ratio"] == pytest.approx(ripple / deficit, rel=0.02)
+
+
+def test_lock_error_reads_the_last_cycles_only():
+    t, x, i = lock_record(0.1e-9, 0.02e-9)
+    i = np.where(t < 20e-3, i + 2e-9, i)
+    assert lock_error(t, x, i, 1e-3)["deficit"] == pytest.approx(0.1e-9, rel=0.01)
+
+
+def test_lock_error_negative_deficit_fails():
+    t, x, i = lock_record(0.1e-9, 0.02e-9)
+    with pytest.raises(MeasureError):
+        lock_error(t, x, -i, 1e-3)
+
+
+def test_command_osc_prints_lock_figures(tmp_path):
+    t, x, i = lock_record(0.12e-9, 0.03e-9)
+    write_wrdata(str(tmp_path / "osc.dat"), ["vd", "idef"], [t, x, i])
+    (tmp_path / "params.txt").write_text("f0 1000\nt_on 1e-3\n")
+    figures = run("osc", str(tmp_path))
+    assert figures["deficit_na"] == pytest.approx(0.12, rel=0.01)
+    assert figures["ripple_na"] == pytest.approx(0.03, rel=0.02)
+    assert figures["ripple_ratio"] == pytest.approx(0.25, rel=0.02)
+
+
+def test_command_osc_without_deficit_column_fails(tmp_path):
+    t, x, _ = lock_record(0.12e-9, 0.03e-9)
+    write_wrdata(str(tmp_path / "osc.dat"), ["vd"], [t, x])
+    (tmp_path / "params.txt").write_text("f0 1000\nt_on 1e-3\n")
+    with pytest.raises(MeasureError):
+        run("osc", str(tmp_path))
+
+
 def test_settle_time_known_and_unsettled():
     t = uneven_time(20e-3, 20000)
     x = 1.2 - 0.5 * np.exp(-t / 1e-3)

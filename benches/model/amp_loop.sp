@@ -14,7 +14,7 @@ VBN outn bn 0
 VDP outp dp 0
 VDN outn dn 0
 
-XDUT vddd 0 test dp dn bp bn vbpt iamp vtq amp_loop
+XDUT vddd 0 test dp dn bp bn vcmb vcmb vbpt iamp vtq amp_loop
 
 .control
 set num_threads=1

@@ -1,12 +1,161 @@
 # amp_loop: design notes
 
 Schematic level, trim code 4. Channel figures come from `osc` (`signoff sim signoff/golwen.toml
-osc --corner C --schematic`, post script `python3 -m measure osc`); block figures from
-`blk_amp_loop`. Scratch runs are the `osc` run deck of each corner with `wrdata` of VA, VTQ, F, P
-and the currents of MTQ, MNQO, MA_1, MPP and MPF added; their figures come from the same
-`measure.wave.oscillation` on the same differential output.
+osc --corner C -j 2`, post script `python3 -m measure osc`); block figures from `blk_amp_loop`,
+which runs the cell on the real `bias` cell and a behavioural resonator. Scratch runs are the
+`osc` run decks of each corner with the cell's inner nodes and device currents written out.
 
 ## The loop
+
+In test mode the crossbar (MXN/MXP) reverses gm_damp's output, so the BP node sees
+g - GQ'(I_TQ), where I_TQ is the current of the VTQ diode MTQ (a tail-unit replica). The loop
+measures BP^2 + LP^2, which is flat over the cycle because LP is BP in quadrature, compares it
+with a reference current at node P and sets I_TQ from the difference:
+
+- proportional: I_P = min(k D, I_cl), D the deficit taken by the diode MPP, k = 3 (MPPO),
+  I_cl = 4.5 nA (MNQCL and MNQCL's copy MNPCL); while D is over I_b = 0.4 nA a 5 nA boost (MPBS,
+  MPBW) drives the clamp, so that growth runs at full rate;
+- integral: I_A from MA (L = 80) on C_A (10 pF, node VA); C_A takes a copy of D (MPPI) and gives
+  back I_x = 0.1 nA (MIX), but only while D is under I_th = 0.13 nA (window comparator MPPC,
+  MNTH), so C_A holds during growth and cannot wind up. At lock D = I_x exactly.
+
+Definitions used by the `osc` figures:
+
+- deficit: the current of the deficit diode MPP, I_ref - (I_DS - I_DR), averaged over the last
+  ten cycles of the run (`deficit_na`);
+- ripple: the peak-to-peak of that same current over the same ten cycles (`ripple_na`);
+  `ripple_ratio` is ripple over deficit.
+
+## Detector
+
+Each of BPP, BPN, LPP, LPN drives a high-pass node H (C_H = 0.45 pF MIM into the gate of one
+squarer unit; resistor to VBL). The four squarer units (nfet W = 2 L = 10) and four replica units
+of the same size share one tail (MST, 16 nA from IAMP). The signal units' drains go to the
+signal diode MPS, whose copy MPSC sources I_DS into P; the replica units' drains sink I_DR from P
+directly, so only one mirror carries the bias current. With the gate swing a = r A / 2 on each
+unit (A the differential peak, r the high-pass ratio), a unit's mean current grows by
+I0(a / n U_T) - 1, about (a / n U_T)^2 / 4, and the four sum to a constant times
+(BP^2 + LP^2), free of ripple to fourth order.
+
+Replica gates. Each replica unit has its own node HR1..HR4 with the same resistor and switch
+devices as the H nodes; HR1 and HR2 take 0.22 pF from each of BPP and BPN, HR3 and HR4 from each
+of LPP and LPN. They follow the common mode of BP or LP in the same ratio as the H nodes and see
+no differential signal, so a common-mode step or a common-mode swing at f0 on BP (from unequal
+BPP and BPN swings) cancels in I_DS - I_DR. The same devices on all eight nodes also make their
+junction currents alike: with the simulator's gmin those currents hold the H nodes 1 to 5 mV
+below VBL, which a replica gate on VBL itself would read as 3 to 15 % of the bias.
+
+Resistors. In test mode each H and HR node is tied to VBL by two nfets W = 0.5 L = 20 in series
+(MRT, about 1 Gohm), gate VRBT from the diode MRBT fed 0.15 nA from VPB. VBL is a tail-unit
+diode (MPBL) at IAMP, a local copy of VBPT, so no bias current enters VBPT itself (a first try
+returned 0.3 nA into VBPT through the diode MRB and moved the test-mode f0 by 7 %). In normal
+mode MRT is off and MRN (W = 0.5 L = 20, about 4 Gohm, gate VRBN from the diode MRBN fed from
+VBPT and taken back out by MNRN) holds the nodes at VBPT with a loss of about 0.2 nS a side; the
+switch MRNS opens MRN in test mode so that the two references do not fight.
+
+Exponential rectification. The nfet resistor conducts as exp(-V/U_T) in its source terminal, so
+the H node settles U_T ln I0(a/U_T) above VBL, about 2 mV at 40 mV. This shift raises the signal
+units' current as much again as the cosh term, with no device mismatch in it, but it builds up
+with the high-pass time constant (1 to 3 ms), so half the detector lags the amplitude. That lag
+sets the approach: the boost stops at D = I_b and the last part is made by the proportional
+path; in scratch runs a boost threshold of 0.3 nA overshot by 6 to 12 %, and k = 2 with 0.4 nA
+settled after more than 20 ms.
+
+Offset store. The squarer signal is about 5 % of each branch's bias, so a 1 % mismatch of the
+branches would move the amplitude by about 10 %. The cell stores that mismatch when TEST rises:
+during AZ (the first 1.3 ms; delay TD from MPD into CD, inverters and a NAND), the H and HR nodes
+are switched to VBL (no signal into the squarers), MPP and the reference are off, and the memory
+MCM, diode-connected through MCS, takes whatever current balances P with MNMB's 0.5 nA. When AZ
+falls, MCS opens and MCM keeps that current, MPP and the reference (MNPRS) come in, and D starts
+at exactly I_ref. MCS sits in its own well on CMG, and MCM's W/L is five times MPP's, to keep P at lock
+near its AZ value: a first version with the well at VDD lost 1.6 pA onto CMG through junction
+gmin and moved the amplitude by 10 mV over the run. At ff_hot P still sits 0.1 V above CMG (see
+Open).
+
+## Hand estimates and sizes
+
+| device | size | reason |
+|---|---|---|
+| MQ, MQR | nfet W = 2 L = 10, 8 units | weak inversion at 2 nA (IC about 0.03); gate 0.08 pF |
+| CH | MIM 15 x 15 um, 0.45 pF | r = 0.85 with the unit's gate; about 0.5 pF of load a side, equal on BP and LP |
+| CR | MIM 10.5 x 10.5 um, 0.22 pF, two on each HR | HR's common-mode ratio equal to H's |
+| MRT | 2 x nfet W = 0.5 L = 20 | about 1 Gohm at 0.15 nA in MRBT; nfet W = 0.42 L = 20 stopped the op at ss_cold |
+| MST | 2 x nfet W = 8 L = 16 | I_T = 16 nA from IAMP |
+| MPS, MPSC | 2 x pfet W = 20 L = 20 each | the bias mirror; its mismatch is stored with the rest |
+| MNPR | 10 x nfet W = 1.88 L = 19 | I_ref about 0.56 nA: sets the amplitude |
+| MCM, CMH | pfet W = 5 L = 8, MIM 5 pF | memory at 0.5 nA (MNMB); 5 pF holds it within 1 mV over 40 ms |
+| MIX, MNTH, MNTB | nfet L = 8, W = 1, 1.3, 4 on NS (0.1 nA) | I_x, I_th, I_b |
+| MPPO | pfet W = 1 L = 8, mult = 3 | k = 3 |
+| CA | MIM 71 x 71 um, 10 pF | integral time constant k n U_T C_A / I_A, 2 to 9 ms for I_A from 0.5 to 0.12 nA |
+
+Loop. The envelope obeys dA/dt = c (I_TQ - I_lock) A, c about 200 /s per nA (measured with the
+first cut). The detector's slope near lock is g_e = 2 I_sig / A, with I_sig = I_ref - I_x, about
+0.023 nA/mV, so the proportional crossover is c k A g_e, about 550 rad/s; the P node pole at
+D = 0.1 nA and 0.3 pF is near 9000 rad/s. Growth at the clamp: 1 / (c (I_cl - I_lock)), about
+1.2 ms.
+
+## Results
+
+All runs on the schematic of bias, amp_loop and cint, the other cells extracted, code 4.
+
+Channel `osc` (`signoff sim signoff/golwen.toml osc --corner tt,ss_cold,ff_hot --samples 0
+-j 2`):
+
+| corner | settle_ms | fdev_pct | ripple_pct | amp_mv | overshoot_pct | thd_pct | deficit_na | ripple_na | ripple_ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.40 | 2.36 | 0.25 | 40.01 | 4.10 | 0.034 | 0.093 | 0.014 | 0.15 |
+| ss_cold | 8.53 | 2.16 | 0.74 | 39.91 | 4.27 | 0.043 | 0.087 | 0.019 | 0.21 |
+| ff_hot | 17.2 | 3.03 | 1.50 | 49.09 | 0.75 | 0.065 | 0.103 | 0.015 | 0.14 |
+
+The rectifier design gave thd_pct 1.47 at tt (its pulsed VTQ); the smooth VTQ brings it to 0.03
+to 0.07 %. ff_hot misses the amplitude row (see Open).
+
+Mismatch (`signoff sim signoff/golwen.toml osc --corner tt --samples 20 -j 2`): 19 samples give
+39.41 to 42.54 mV, mean 40.75, sigma 0.82 mV; sample 7 settles at 39.44 mV (read from its
+waveform) after 20 ms, too late for the post script's drift window, so the row reports it as not
+measured. Before: 36.1 to 45.3 mV, sigma 3.0, over 10 samples. Over the 19: overshoot 0.7 to 5.7 %
+(two samples over 5 %), settle 6.2 to 18.9 ms, ripple_ratio 0.14 to 0.75 (seven over 0.5: the
+squarer units' gain mismatch leaves a 2 f0 term of up to 0.08 nA).
+
+Crossings (`signoff sim signoff/sweeps/crossings.toml osc --corner ... --samples 0 -j 2`),
+amp_mv: x_ff_lv_hot 44.42, x_ss_hv_cold 38.54, x_ss_lv_hot 45.14, x_ff_hv_cold 37.59,
+x_tt_caps_high 39.97, x_tt_caps_low 40.26, x_sf 40.37, x_fs 39.72. x_ss_hv_cold and x_ss_lv_hot
+settle after 18.7 and 20.1 ms, so their post script stops at the drift check; their figures
+come from their waveforms with the same functions.
+
+`blk_amp_loop` (real bias cell, `--corner tt,ss_cold,ff_hot`): idd_normal_na 0.669 / 0.784 /
+0.732; amp_mv 40.6 / 39.3 / 53.2; overshoot_pct 5.7 / 4.6 / 0.7; settle_ms 16.4 / 15.4 / 20.4.
+
+Normal mode, channel at tt (`signoff sim signoff/golwen.toml ac thd noise power --corner tt
+--samples 0 -j 2`): q 2.147, f0 981.6 Hz, thd 0.065 %, noise 102.4 uVrms, power 348.8 nW (343.9
+before: MRR and MPRN draw 0.3 nA and the VBPT return leaves a small imbalance), ac loss_pct 6.77
+(6.0 before, a row already missed; MRN and the HR coupling caps add about 0.8 %).
+
+## Open
+
+- ff_hot and the hot crossings sit high (49.1, 44.4, 45.1 mV). Scratch runs split it: the memory
+  node CMG creeps 6 mV over the run at 70 C (leakage onto CMG while P sits 0.1 V above its AZ
+  value, since MCM is one wide device and MPP a narrow one), worth about 4 mV; I_ref / I_T is 8 %
+  higher at ff_hot (the reference is a ten-segment stack, the tail a two-segment one), about
+  2 mV; the rest is the PTAT scale of the detector. A scratch run with MCM as five W = 1 units
+  (P at lock 0.04 V from CMG) gave 39.8 mV at ff_hot, but moved tt to 34.7 mV (MCM's drain then
+  moves 0.07 V between AZ and lock); a cascode on MCM, holding its drain fixed, is the fix in view,
+  with the reference and the tail drawn from one unit device.
+- Without MRN the node loss and power return to their old values, and the AZ already sets the H
+  nodes when TEST rises; the normal-mode f0 then fell 1.5 % (the squarer gates rest near 0 V).
+- The detector lags by the high-pass time constant (its rectified half), which sets the overshoot
+  of 4 to 6 %; a faster high-pass in test mode costs node loss and frequency error (a 0.3 Gohm
+  resistor moved fdev to 7 %).
+- ripple_ratio under mismatch reaches 0.75: larger squarer units (W = 4 L = 20 halves the gain
+  mismatch) cost input load.
+
+
+## History: the rectifier detector
+
+The sections below record the earlier detectors (a full-wave rectifier of BP alone) and why they
+were replaced.
+
+### The loop
 
 In test mode the crossbar (MXN/MXP) reverses gm_damp's output, so the BP node sees
 g - GQ'(I_TQ), where I_TQ is the current of the VTQ diode MTQ (a tail-unit replica; each gm_damp
@@ -27,7 +176,7 @@ current; VTQ = VBPT through MVN/MVP; C_A is reset to VAR, a diode (MAR, 10 x MA'
 from VBPT (MRR), so I_A starts at about 0.06 nA. amp_loop draws 0.60 to 0.77 nA (`blk_amp_loop`
 idd_normal_na), within the 1 nA budget.
 
-## Hand estimates (weak inversion)
+### Hand estimates (weak inversion)
 
 Envelope. With GQ' proportional to its tail (bulk-driven pair in weak inversion,
 GQ' = kb I_tail / (2 n U_T) a side), the cycle amplitude obeys dA/dt = sigma A with
@@ -75,7 +224,7 @@ reset value (0.06 to 0.08 nA, below every lock tail) to zero, which moves the am
 I_A0 / (k g_d) = 0.4 mV over the 40 ms. V_A does not rise during growth (tt: 0.382 V at TEST
 rising, 0.377 V at the end of growth).
 
-## Why ff_hot missed (first cut)
+### Why ff_hot missed (first cut)
 
 Scratch run of the `osc` deck at ff_hot, first cut: the proportional path gave 1.73 nA at most
 (the soft clamp above, with I_def 1.28 nA at zero amplitude), I_A 0.07 nA, against a lock tail
@@ -86,7 +235,7 @@ ten cycles were still rising (28.3 to 30.4 mV): ripple 6.9%, settle 30.9 ms, amp
 and ss_cold the same slow growth (tau 4.5 to 5 ms) cost 23 ms of settle but the lock tail was
 small enough for the proportional path to hold it.
 
-## Attempts
+### Attempts
 
 All figures channel `osc`, code 4: settle_ms / ripple_pct / amp_mv / overshoot_pct (fdev_pct 1.8
 to 2.6% in every run). "signoff" rows are `signoff sim`; the others are scratch runs on the other
@@ -121,7 +270,7 @@ channel, 1.9 / 3.1 / 1.3% in the block bench, but amplitude 35.5 mV at ff_hot); 
 (block bench overshoot 1.5 / 2.8 / 1.1%, channel amplitude 37.6 / 41.7 / 45.2 mV before
 recentring, 7.6 mV spread).
 
-## Sizes after the ff_hot fix (attempts 1 to 3)
+### Sizes after the ff_hot fix (attempts 1 to 3)
 
 The proportional path as it stands; the detector and filter were replaced afterwards by attempt
 M1 (section "Amplitude under mismatch"), whose sizes are given there.
@@ -137,7 +286,7 @@ M1 (section "Amplitude under mismatch"), whose sizes are given there.
 Unchanged: detector, filter mirrors, OTA (20 pA tail, 1:4 up/down), MA (L = 80), the reset replica
 (I_A0 0.06 to 0.08 nA, below every lock tail), C_A 5 pF, switches.
 
-## Figures after the ff_hot fix (before M1)
+### Figures after the ff_hot fix (before M1)
 
 Channel `osc` (signoff, schematic): tt settle 4.95 ms, ripple 0.045%, fdev 2.22%, amp 40.0 mV,
 overshoot 1.44%; ss_cold 5.91 ms, 0.10%, 2.34%, 43.4 mV, 1.44%; ff_hot 4.00 ms, 0.048%, 1.99%,
@@ -153,7 +302,7 @@ Block `blk_amp_loop` (signoff, schematic), first cut -> final:
 
 (ss_cold first-cut figures from a scratch run of the same deck.)
 
-## Open
+### Open
 
 - The block bench's stand-in resonator (gl = 1.5 nS a node) locks at 0.16 nA, under the channel's
   0.27 to 0.78 nA. There the deficit at lock is 0.02 nA and the P node pole is near 0.6 ms, so the
@@ -170,12 +319,12 @@ Block `blk_amp_loop` (signoff, schematic), first cut -> final:
   would make a fixed current ratio give a PTAT amplitude (lowest at ss_cold); the long-L mirror
   ratios of the detector (L = 80 against L = 8) move with the corner.
 
-## Amplitude under mismatch (design review R9)
+### Amplitude under mismatch (design review R9)
 
 Figures: `make osc-mismatch` (10 fixed seeds, tt), `blk_amp_loop` with the same seeds, and scratch
 runs of the signoff run decks with a new amp_loop netlist (tools in /tmp, not kept).
 
-### Where the old spread came from
+#### Where the old spread came from
 
 sky130 sigma(Vth) = 3.356 mV (nfet), 5.856 mV (pfet) over sqrt(W L mult); in weak inversion a
 current error of sigma(Vth) / (n U_T), n U_T about 34 mV: W = 1 L = 8 is 3.5 % (nfet), 6.1 %
@@ -194,7 +343,7 @@ sigma (the old detector's slope: 0.045 nA/mV of half-wave sum):
 Root sum 12.6 mV against 15.3 measured. Two halves with separate thresholds are first-order in
 each threshold error, and the class-A bias reached P through an x8 mirror.
 
-### Attempt M1: one full-wave node, no class-A bias, matched devices
+#### Attempt M1: one full-wave node, no class-A bias, matched devices
 
 MD1/MD2 (tail 4 nA) with diode loads; MPL1B copies I1 into Y, MPL2B/MNL2/MNL2B take a copy of I2
 out of Y, so Y receives I1 - I2, a zero-mean current. Y is held by two splitters with a dead zone:
@@ -242,7 +391,7 @@ I_def = (I_lock - I_A) / k; the waveform's harmonics).
 Normal mode: the detector, splitter bias (MBS from VPB, held high) and filter carry no current;
 VPB, unused before, now feeds MBS.
 
-## Amplitude spread under mismatch: what sets it (lock tail, IAMP and the F ripple)
+### Amplitude spread under mismatch: what sets it (lock tail, IAMP and the F ripple)
 
 Runs: `signoff sim signoff/golwen.toml osc --corner tt --schematic --samples 10` (the row
 osc_amplitude_mismatch) and scratch copies of its run decks (same seeds, same cells, the
@@ -296,7 +445,7 @@ What the runs show:
   (C_F 5 pF, 3.21 nA), 26.8 mV (C_F 9.8 pF, 1.75 nA). In normal mode VTQ is DC. The path inside
   gm_damp (its loads follow the tail through the VLQ replica, slow at 0.02 nA) was not probed.
 
-### Scratch sweeps (nominal tt, amp_mv / overshoot_pct, and amp_mv with IAMP +26 %)
+#### Scratch sweeps (nominal tt, amp_mv / overshoot_pct, and amp_mv with IAMP +26 %)
 
 | change from the design above | amp / overshoot | amp at IAMP +26 % |
 |---|---|---|
@@ -318,7 +467,7 @@ I_B on F (MNFB, taken back out at P by the matched MNPB) starts F at its operati
 cuts most of that lag, but speeds the pole (more ripple). No point of this trade is linear: with
 C_F 12.2 pF the deficit still comes in pulses (I_TQ 0.03 to 2.8 nA within a cycle).
 
-### Attempts (figures: settle_ms / fdev_pct / ripple_pct / amp_mv / overshoot_pct)
+#### Attempts (figures: settle_ms / fdev_pct / ripple_pct / amp_mv / overshoot_pct)
 
 | attempt | change | tt | ss_cold | ff_hot | 10 seeds, tt |
 |---|---|---|---|---|---|
@@ -342,7 +491,7 @@ settle 3.3 to 9.4 ms, ripple under 0.5 %, overshoot 1.4 to 9.0 % (seeds 5 and 9:
 / 47.2 / 20.7 % (1.0 / 1.2 / 0.5 % before): the block bench's lock tail of 0.16 nA meets the
 slower F pole much as M2-2 did.
 
-### Open
+#### Open
 
 - Still out: 2 of 10 seeds under 36 mV (sigma 3.0 mV against 4.6). The remaining terms: the lock
   tail (-11.5 mV/nA, pulsed lock) and IAMP through the F ripple. Neither goes away while the
@@ -359,7 +508,7 @@ slower F pole much as M2-2 did.
   until that is solved. Not adopted: cells/amp_loop.sch stays at attempt M1 (nominal rows met at
   the three corners, 4 of 10 seeds out of 36 to 44 mV), and M2's devices are not in it.
 
-## Start value of C_A
+### Start value of C_A
 
 The plan resets the amplitude loop's capacitor C_A to a start value chosen for a
 growth time of 1 to 2 ms. That start is a reversed GQ' of about 32 nS on 24 pF, while the lock
