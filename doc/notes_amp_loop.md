@@ -13,8 +13,8 @@ measures BP^2 + LP^2, which is flat over the cycle because LP is BP in quadratur
 with a reference current at node P and sets I_TQ from the difference:
 
 - proportional: I_P = min(k D, I_cl), D the deficit taken by the diode MPP, k = 3 (MPPO),
-  I_cl = 4.5 nA (MNQCL and MNQCL's copy MNPCL); while D is over I_b = 0.4 nA a 5 nA boost (MPBS,
-  MPBW) drives the clamp, so that growth runs at full rate;
+  I_cl = 4.5 nA (MNQCL and MNQCL's copy MNPCL); while D is over I_b = 0.38 nA a 5 nA boost
+  (MPBS, MPBW) drives the clamp, so that growth runs at full rate;
 - integral: I_A from MA (L = 80) on C_A (10 pF, node VA); C_A takes a copy of D (MPPI) and gives
   back I_x = 0.1 nA (MIX), but only while D is under I_th = 0.13 nA (window comparator MPPC,
   MNTH), so C_A holds during growth and cannot wind up. At lock D = I_x exactly.
@@ -67,10 +67,14 @@ during AZ (the first 1.3 ms; delay TD from MPD into CD, inverters and a NAND), t
 are switched to VBL (no signal into the squarers), MPP and the reference are off, and the memory
 MCM, diode-connected through MCS, takes whatever current balances P with MNMB's 0.5 nA. When AZ
 falls, MCS opens and MCM keeps that current, MPP and the reference (MNPRS) come in, and D starts
-at exactly I_ref. MCS sits in its own well on CMG, and MCM's W/L is five times MPP's, to keep P at lock
-near its AZ value: a first version with the well at VDD lost 1.6 pA onto CMG through junction
-gmin and moved the amplitude by 10 mV over the run. At ff_hot P still sits 0.1 V above CMG (see
-Open).
+at exactly I_ref. Two details hold the stored current over the 40 ms. MCS sits in its own well
+on CMG, so that no junction on CMG is biased (a first version with the well at VDD lost 1.6 pA
+onto CMG through junction gmin and moved the amplitude by 10 mV over the run). MCM is five units
+of MPP's size under a cascode MCC (gate VPB): its drain stays put when P moves from its AZ value
+to its value at lock, and P at lock sits within about 0.05 V of CMG. Without the cascode, a
+single wide MCM (W = 5 L = 8) left P 0.1 V above CMG and CMG crept 6 mV over the run at ff_hot
+(49 mV there against 40 mV at tt); five units without the cascode moved tt to 35 mV, because
+MCM's drain then moved 0.07 V after AZ.
 
 ## Hand estimates and sizes
 
@@ -82,15 +86,15 @@ Open).
 | MRT | 2 x nfet W = 0.5 L = 20 | about 1 Gohm at 0.15 nA in MRBT; nfet W = 0.42 L = 20 stopped the op at ss_cold |
 | MST | 2 x nfet W = 8 L = 16 | I_T = 16 nA from IAMP |
 | MPS, MPSC | 2 x pfet W = 20 L = 20 each | the bias mirror; its mismatch is stored with the rest |
-| MNPR | 10 x nfet W = 1.88 L = 19 | I_ref about 0.56 nA: sets the amplitude |
-| MCM, CMH | pfet W = 5 L = 8, MIM 5 pF | memory at 0.5 nA (MNMB); 5 pF holds it within 1 mV over 40 ms |
-| MIX, MNTH, MNTB | nfet L = 8, W = 1, 1.3, 4 on NS (0.1 nA) | I_x, I_th, I_b |
+| MNPR | 10 x nfet W = 2.09 L = 19 | I_ref about 0.65 nA: sets the amplitude |
+| MCM, MCC, CMH | pfet W = 1 L = 8, 5 units each, MIM 5 pF | memory at 0.5 nA (MNMB) with its cascode; 5 pF holds it within 1 mV over 40 ms |
+| MIX, MNTH, MNTB | nfet L = 8, W = 1, 1.3, 3.8 on NS (0.1 nA) | I_x, I_th, I_b |
 | MPPO | pfet W = 1 L = 8, mult = 3 | k = 3 |
 | CA | MIM 71 x 71 um, 10 pF | integral time constant k n U_T C_A / I_A, 2 to 9 ms for I_A from 0.5 to 0.12 nA |
 
 Loop. The envelope obeys dA/dt = c (I_TQ - I_lock) A, c about 200 /s per nA (measured with the
 first cut). The detector's slope near lock is g_e = 2 I_sig / A, with I_sig = I_ref - I_x, about
-0.023 nA/mV, so the proportional crossover is c k A g_e, about 550 rad/s; the P node pole at
+0.028 nA/mV, so the proportional crossover is c k A g_e, about 670 rad/s; the P node pole at
 D = 0.1 nA and 0.3 pF is near 9000 rad/s. Growth at the clamp: 1 / (c (I_cl - I_lock)), about
 1.2 ms.
 
@@ -103,52 +107,51 @@ Channel `osc` (`signoff sim signoff/golwen.toml osc --corner tt,ss_cold,ff_hot -
 
 | corner | settle_ms | fdev_pct | ripple_pct | amp_mv | overshoot_pct | thd_pct | deficit_na | ripple_na | ripple_ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9.40 | 2.36 | 0.25 | 40.01 | 4.10 | 0.034 | 0.093 | 0.014 | 0.15 |
-| ss_cold | 8.53 | 2.16 | 0.74 | 39.91 | 4.27 | 0.043 | 0.087 | 0.019 | 0.21 |
-| ff_hot | 17.2 | 3.03 | 1.50 | 49.09 | 0.75 | 0.065 | 0.103 | 0.015 | 0.14 |
+| tt | 16.7 | 2.28 | 0.74 | 37.49 | 5.01 | 0.028 | 0.092 | 0.014 | 0.15 |
+| ss_cold | 11.0 | 2.14 | 1.16 | 40.06 | 4.25 | 0.044 | 0.086 | 0.022 | 0.26 |
+| ff_hot | 13.1 | 2.89 | 0.35 | 43.72 | 1.76 | 0.038 | 0.104 | 0.011 | 0.11 |
 
 The rectifier design gave thd_pct 1.47 at tt (its pulsed VTQ); the smooth VTQ brings it to 0.03
-to 0.07 %. ff_hot misses the amplitude row (see Open).
+to 0.04 %. tt misses the overshoot row by 0.01 % (see Open).
 
-Mismatch (`signoff sim signoff/golwen.toml osc --corner tt --samples 20 -j 2`): 19 samples give
-39.41 to 42.54 mV, mean 40.75, sigma 0.82 mV; sample 7 settles at 39.44 mV (read from its
-waveform) after 20 ms, too late for the post script's drift window, so the row reports it as not
-measured. Before: 36.1 to 45.3 mV, sigma 3.0, over 10 samples. Over the 19: overshoot 0.7 to 5.7 %
-(two samples over 5 %), settle 6.2 to 18.9 ms, ripple_ratio 0.14 to 0.75 (seven over 0.5: the
-squarer units' gain mismatch leaves a 2 f0 term of up to 0.08 nA).
+Mismatch (`signoff sim signoff/golwen.toml osc --corner tt --samples 20 -j 2`): 20 samples from
+36.41 to 39.91 mV, mean 38.17, sigma 0.82 mV (nominal 37.49). Four samples (1, 2, 7, 17) settle
+after about 20 ms, too late for the post script's drift window, so the row reports them as not
+measured; their amplitudes (39.10, 37.88, 36.41, 36.98 mV) come from their waveforms with the
+same cycle measurement. Before: 36.1 to 45.3 mV, mean 42.0, sigma 3.0, over 10 samples. Over the
+16 measured: overshoot 1.9 to 6.6 % (six over 5 %), settle 8.5 to 18.1 ms, ripple_ratio 0.17 to
+0.68 (five over 0.5: the squarer units' gain mismatch leaves a 2 f0 term).
+
+`blk_amp_loop` (real bias cell, `--corner tt,ss_cold,ff_hot`): idd_normal_na 0.665 / 0.781 /
+0.731; amp_mv 38.1 / 39.3 / 46.5; overshoot_pct 6.9 / 4.8 / 6.4; settle_ms 20.5 / 15.4 / 14.3.
 
 Crossings (`signoff sim signoff/sweeps/crossings.toml osc --corner ... --samples 0 -j 2`),
-amp_mv: x_ff_lv_hot 44.42, x_ss_hv_cold 38.54, x_ss_lv_hot 45.14, x_ff_hv_cold 37.59,
-x_tt_caps_high 39.97, x_tt_caps_low 40.26, x_sf 40.37, x_fs 39.72. x_ss_hv_cold and x_ss_lv_hot
-settle after 18.7 and 20.1 ms, so their post script stops at the drift check; their figures
-come from their waveforms with the same functions.
-
-`blk_amp_loop` (real bias cell, `--corner tt,ss_cold,ff_hot`): idd_normal_na 0.669 / 0.784 /
-0.732; amp_mv 40.6 / 39.3 / 53.2; overshoot_pct 5.7 / 4.6 / 0.7; settle_ms 16.4 / 15.4 / 20.4.
+amp_mv: x_ff_lv_hot 39.80, x_ss_hv_cold 36.52, x_ss_lv_hot 41.86, x_ff_hv_cold 35.36,
+x_tt_caps_high 37.27, x_tt_caps_low 37.97, x_sf 38.12, x_fs 37.09. x_ff_hv_cold is under 36 mV.
+x_ss_hv_cold, x_ss_lv_hot and x_ff_hv_cold settle after 20 to 24 ms, so their post script stops
+at the drift check; their figures come from their waveforms with the same functions (overshoot
+6.9, 0.3, 6.9 %; x_fs overshoots 7.2 %, x_tt_caps_low 5.6 %).
 
 Normal mode, channel at tt (`signoff sim signoff/golwen.toml ac thd noise power --corner tt
---samples 0 -j 2`): q 2.147, f0 981.6 Hz, thd 0.065 %, noise 102.4 uVrms, power 348.8 nW (343.9
-before: MRR and MPRN draw 0.3 nA and the VBPT return leaves a small imbalance), ac loss_pct 6.77
-(6.0 before, a row already missed; MRN and the HR coupling caps add about 0.8 %).
+--samples 0 -j 2`): q 2.147, f0 981.3 Hz (984.8 before), thd 0.065 %, noise 102.4 uVrms, power
+348.7 nW (343.9 before: MRR and MPRN draw 0.3 nA and the VBPT return leaves a small imbalance),
+ac loss_pct 6.77 (6.0 before, a row already missed; MRN and the HR coupling caps add about
+0.8 %).
 
 ## Open
 
-- ff_hot and the hot crossings sit high (49.1, 44.4, 45.1 mV). Scratch runs split it: the memory
-  node CMG creeps 6 mV over the run at 70 C (leakage onto CMG while P sits 0.1 V above its AZ
-  value, since MCM is one wide device and MPP a narrow one), worth about 4 mV; I_ref / I_T is 8 %
-  higher at ff_hot (the reference is a ten-segment stack, the tail a two-segment one), about
-  2 mV; the rest is the PTAT scale of the detector. A scratch run with MCM as five W = 1 units
-  (P at lock 0.04 V from CMG) gave 39.8 mV at ff_hot, but moved tt to 34.7 mV (MCM's drain then
-  moves 0.07 V between AZ and lock); a cascode on MCM, holding its drain fixed, is the fix in view,
-  with the reference and the tail drawn from one unit device.
+- Overshoot. The detector lags by the high-pass time constant (its rectified half), and the
+  integrator then trims the last few percent down: tt overshoots 5.01 % and single mismatch
+  samples more. A faster high-pass in test mode costs node loss and frequency error (a
+  0.3 Gohm resistor moved fdev to 7 %); a boost threshold that follows I_ref, rather than a
+  fixed 0.38 nA, would let the approach be set per die.
+- The amplitude still rises with temperature (37.5 mV at tt, 43.7 at ff_hot): the detector
+  scales with U_T, and I_ref / I_T is 8 % higher at ff_hot (the reference is a ten-segment stack,
+  the tail a two-segment one). Drawing both from one unit device would take out the second part.
 - Without MRN the node loss and power return to their old values, and the AZ already sets the H
   nodes when TEST rises; the normal-mode f0 then fell 1.5 % (the squarer gates rest near 0 V).
-- The detector lags by the high-pass time constant (its rectified half), which sets the overshoot
-  of 4 to 6 %; a faster high-pass in test mode costs node loss and frequency error (a 0.3 Gohm
-  resistor moved fdev to 7 %).
-- ripple_ratio under mismatch reaches 0.75: larger squarer units (W = 4 L = 20 halves the gain
-  mismatch) cost input load.
-
+- ripple_ratio under mismatch: the squarer units' gain mismatch (W = 2 L = 10) leaves a 2 f0 term;
+  larger units cost input load.
 
 ## History: the rectifier detector
 
