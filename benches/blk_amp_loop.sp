@@ -35,7 +35,7 @@ xb vdd 0 iref trim0 trim1 trim2 test vcm vbpt vbpc vbnc vbg iamp bias
 ebuf vcmn 0 vcm 0 1
 
 * the cell
-xdut vddc 0 test dqp dqn bpp bpn lpp lpn vbpt iamp vtq amp_loop
+xdut vddc 0 test dqp dqn bpp bpn lpp lpn vbpt iamp vtq vcm amp_loop
 
 * GQ': three tail units on VTQ, drain held at 1.5 V; the pair current follows their sum
 xmt dtail vtq vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=3

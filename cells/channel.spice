@@ -11,7 +11,7 @@ xg1 VDD VSS LPN LPP BPP BPN VBPT VBPC VBG VBNC VCMBP gm_int
 * GQ, through the crossbar to BP
 xgq VDD VSS INP INN BPP BPN DQP DQN VTQ VBPC VBG VBNC gm_damp
 * crossbar and amplitude loop
-xamp VDD VSS TEST DQP DQN BPP BPN LPP LPN VBPT IAMP VTQ amp_loop
+xamp VDD VSS TEST DQP DQN BPP BPN LPP LPN VBPT IAMP VTQ VCM amp_loop
 * common-mode feedback
 xcmbp VDD VSS BPP BPN VCM VBPT VBPC VBG VCMBP cmfb
 xcmlp VDD VSS LPP LPN VCM VBPT VBPC VBG VCMLP cmfb

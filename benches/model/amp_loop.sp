@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------------------------
 * amp_loop.sp: the load that amp_loop puts on BP in normal mode
 * ----------------------------------------------------------------------------------------------
-* DQP/DQN sit on BP as through the crossbar; the rectifier inputs and the crossbar's pins are
+* DQP/DQN sit on BP as through the crossbar; the detector inputs and the crossbar's pins are
 * measured together. TEST low, so IAMP is off and VTQ = VBPT.
 .include $ROOT/benches/model/bias_pins.spice
 VDDD vddd 0 {vdd}
@@ -14,7 +14,7 @@ VBN outn bn 0
 VDP outp dp 0
 VDN outn dn 0
 
-XDUT vddd 0 test dp dn bp bn vcmb vcmb vbpt iamp vtq amp_loop
+XDUT vddd 0 test dp dn bp bn vcmb vcmb vbpt iamp vtq vcmb amp_loop
 
 .control
 set num_threads=1
