@@ -14,7 +14,7 @@ benches and the channel benches measure them.
 | `gm_int` | VDD VSS INP INN OUTP OUTN VBPT VBPC VBG VBNC VCMFB |
 | `gm_damp` | VDD VSS INP INN FBP FBN OUTP OUTN VTQ VBPC VBG VBNC |
 | `cmfb` | VDD VSS INP INN VCM VBPT VBPC VBG VCMFB |
-| `amp_loop` | VDD VSS TEST DQP DQN BPP BPN LPP LPN VBPT IAMP VTQ |
+| `amp_loop` | VDD VSS TEST DQP DQN BPP BPN LPP LPN VBPT IAMP VTQ VCM |
 | `cint` | P N VSS |
 
 `gm_damp` has no VCMFB port: its loads mirror a replica of its own tail unit on VTQ, so that BP's
