@@ -1,9 +1,10 @@
 # amp_loop: design notes
 
 Schematic level, trim code 4. Channel figures come from `osc` (`signoff sim signoff/golwen.toml
-osc --corner C -j 2`, post script `python3 -m measure osc`); block figures from `blk_amp_loop`,
-which runs the cell on the real `bias` cell and a behavioural resonator. Scratch runs are the
-`osc` run decks of each corner with the cell's inner nodes and device currents written out.
+osc --corner C --samples 0 -j 3`, post script `python3 -m measure osc`); block figures from
+`blk_amp_loop`, which runs the cell on the real `bias` cell and a behavioural resonator. Scratch
+runs are the `osc` run decks of each corner with the cell's inner nodes and device currents
+written out.
 
 ## The loop
 
@@ -12,12 +13,18 @@ g - GQ'(I_TQ), where I_TQ is the current of the VTQ diode MTQ (a tail-unit repli
 measures BP^2 + LP^2, which is flat over the cycle because LP is BP in quadrature, compares it
 with a reference current at node P and sets I_TQ from the difference:
 
-- proportional: I_P = min(k D, I_cl), D the deficit taken by the diode MPP, k = 3 (MPPO),
+- proportional: I_P = min(k D, I_cl), D the deficit taken by the diode MPP, k = 6 (MPPO),
   I_cl = 4.5 nA (MNQCL and MNQCL's copy MNPCL); while D is over I_b = 0.38 nA a 5 nA boost
   (MPBS, MPBW) drives the clamp, so that growth runs at full rate;
 - integral: I_A from MA (L = 80) on C_A (10 pF, node VA); C_A takes a copy of D (MPPI) and gives
   back I_x = 0.1 nA (MIX), but only while D is under I_th = 0.13 nA (window comparator MPPC,
-  MNTH), so C_A holds during growth and cannot wind up. At lock D = I_x exactly.
+  MNTH), so C_A holds during growth and cannot wind up.
+
+The proportional path carries the lock. At tt and ss_cold the lock tail (0.37 to 0.40 nA) is under
+k I_x, so D settles at I_TQ / k (about 0.06 nA) and C_A runs down from its start value of 0.03 nA;
+at ff_hot the lock tail (0.7 nA) is over k I_x, D rises to I_x and C_A supplies the rest. Either
+way the integral moves I_TQ by a few hundredths of a nA after the amplitude arrives, which moves
+the amplitude by under 0.3 mV.
 
 Definitions used by the `osc` figures:
 
@@ -48,18 +55,32 @@ below VBL, which a replica gate on VBL itself would read as 3 to 15 % of the bia
 Resistors. In test mode each H and HR node is tied to VBL by two nfets W = 0.5 L = 20 in series
 (MRT, about 1 Gohm), gate VRBT from the diode MRBT fed 0.15 nA from VPB. VBL is a tail-unit
 diode (MPBL) at IAMP, a local copy of VBPT, so no bias current enters VBPT itself (a first try
-returned 0.3 nA into VBPT through the diode MRB and moved the test-mode f0 by 7 %). In normal
-mode MRT is off and MRN (W = 0.5 L = 20, about 4 Gohm, gate VRBN from the diode MRBN fed from
-VBPT and taken back out by MNRN) holds the nodes at VBPT with a loss of about 0.2 nS a side; the
-switch MRNS opens MRN in test mode so that the two references do not fight.
+returned 0.3 nA into VBPT through the diode MRB and moved the test-mode f0 by 7 %).
+
+Normal mode. Each input reaches its three caps (C_H and two C_R) through a pfet switch MCS that
+is open while TEST = 0; the common plate node (XBP, XBN, XLP, XLN) is then parked at VCM by MCP.
+BP sees only MCS's junction: 9 pS and 13 fF in `benches/model/amp_loop.sp` at tt, against 8 pS
+and 19 fF for the rectifier cell and 308 pS and 507 fF for the first quadrature version. The
+switches are pfets because the plates sit at VCM, 0.55 V below VDD, where an nfet gated from VDD
+would not conduct at ff_hot.
+
+The H and HR nodes stay on VBL in normal mode (MHS, gate PLB = NAND(TEST, AZB), so also during AZ),
+and VBL is kept alive by MNBK, a copy of the reset replica's current (MRR, gates on VBPT, so nothing
+flows into VBPT). VBL then sits 0.19 V (1.087 against 0.900 V at tt) above its test-mode value, and
+when TEST rises each input gives 0.9 pF times that step to its H nodes. With the H nodes floating
+instead, they rested near 0 V and their step to VBL at TEST's rise threw 0.8 pC a pin onto BP, LP
+and VCM: VCM rose 209 mV and LP's common mode 125 mV at ff_hot. Now the start transient is the
+loop's own (`osc` at ff_hot, 1 to 3 ms: VCM -16 to +19 mV, BP's common mode -49 to +61 mV, LP's -7
+to +17 mV, against -16 to +20, -45 to +66 and -6 to +20 mV with the first quadrature version, whose
+H nodes MRN held at VBPT). In normal mode amp_loop's only connection to VBPT is the VTQ switch (MVN,
+MVP), whose junctions carry 2.8 pA at tt with the simulator's gmin.
 
 Exponential rectification. The nfet resistor conducts as exp(-V/U_T) in its source terminal, so
 the H node settles U_T ln I0(a/U_T) above VBL, about 2 mV at 40 mV. This shift raises the signal
 units' current as much again as the cosh term, with no device mismatch in it, but it builds up
-with the high-pass time constant (1 to 3 ms), so half the detector lags the amplitude. That lag
-sets the approach: the boost stops at D = I_b and the last part is made by the proportional
-path; in scratch runs a boost threshold of 0.3 nA overshot by 6 to 12 %, and k = 2 with 0.4 nA
-settled after more than 20 ms.
+with the high-pass time constant (1 to 3 ms), so half the detector lags the amplitude. With
+k = 6 the amplitude arrives within 2 ms of the boost's end and the lag costs 1 to 2 % of
+overshoot; a symmetric pseudo-resistor was not needed.
 
 Offset store. The squarer signal is about 5 % of each branch's bias, so a 1 % mismatch of the
 branches would move the amplitude by about 10 %. The cell stores that mismatch when TEST rises:
@@ -81,77 +102,124 @@ MCM's drain then moved 0.07 V after AZ.
 | device | size | reason |
 |---|---|---|
 | MQ, MQR | nfet W = 2 L = 10, 8 units | weak inversion at 2 nA (IC about 0.03); gate 0.08 pF |
-| CH | MIM 15 x 15 um, 0.45 pF | r = 0.85 with the unit's gate; about 0.5 pF of load a side, equal on BP and LP |
+| CH | MIM 15 x 15 um, 0.45 pF | r = 0.85 with the unit's gate; about 0.5 pF of load a side in test mode, equal on BP and LP |
 | CR | MIM 10.5 x 10.5 um, 0.22 pF, two on each HR | HR's common-mode ratio equal to H's |
+| MCS, MCP | pfet W = 0.42 L = 0.5, one each per input | about 30 kohm on at VCM, a pole near 5 MHz with 0.9 pF |
+| MNBK | 2 x nfet W = 2 L = 20 on VAR | half of MAR's W/L, 0.07 nA by hand; the cell's normal-mode current rose by 0.16 to 0.18 nA with it (not traced) |
 | MRT | 2 x nfet W = 0.5 L = 20 | about 1 Gohm at 0.15 nA in MRBT; nfet W = 0.42 L = 20 stopped the op at ss_cold |
 | MST | 2 x nfet W = 8 L = 16 | I_T = 16 nA from IAMP |
 | MPS, MPSC | 2 x pfet W = 20 L = 20 each | the bias mirror; its mismatch is stored with the rest |
-| MNPR | 10 x nfet W = 2.09 L = 19 | I_ref about 0.65 nA: sets the amplitude |
+| MNPR | 10 x nfet W = 2.15 L = 19 | I_ref about 0.67 nA: sets the amplitude |
 | MCM, MCC, CMH | pfet W = 1 L = 8, 5 units each, MIM 5 pF | memory at 0.5 nA (MNMB) with its cascode; 5 pF holds it within 1 mV over 40 ms |
 | MIX, MNTH, MNTB | nfet L = 8, W = 1, 1.3, 3.8 on NS (0.1 nA) | I_x, I_th, I_b |
-| MPPO | pfet W = 1 L = 8, mult = 3 | k = 3 |
-| CA | MIM 71 x 71 um, 10 pF | integral time constant k n U_T C_A / I_A, 2 to 9 ms for I_A from 0.5 to 0.12 nA |
+| MPPO | pfet W = 1 L = 8, mult = 6 | k = 6 (6.6 measured, I_P over D) |
+| MAR | 2 x nfet W = 4 L = 20 | reset replica at 8 x MA's W/L: I_A starts at 1/8 of MRR's 0.15 nA |
+| CA | MIM 71 x 71 um, 10 pF | integral time constant n U_T C_A / I_A, 4 to 40 ms over the lock's I_A |
 
 Loop. The envelope obeys dA/dt = c (I_TQ - I_lock) A, c about 200 /s per nA (measured with the
-first cut). The detector's slope near lock is g_e = 2 I_sig / A, with I_sig = I_ref - I_x, about
-0.028 nA/mV, so the proportional crossover is c k A g_e, about 670 rad/s; the P node pole at
-D = 0.1 nA and 0.3 pF is near 9000 rad/s. Growth at the clamp: 1 / (c (I_cl - I_lock)), about
-1.2 ms.
+first cut). The detector's slope near lock is g_e = 2 I_sig / A, about 0.028 nA/mV, so the
+proportional crossover is c k A g_e = 200 x 6.6 x 40 x 0.028, about 1500 rad/s; the P node pole
+at D = 0.06 nA and 0.3 pF is near 5500 rad/s. Growth at the clamp: 1 / (c (I_cl - I_lock)),
+about 1.2 ms.
+
+Start value of the integral. With k = 3 the lock needed I_A = I_lock - k I_x, 0.09 nA at tt,
+while C_A started at 0.22 nA. The amplitude then overshot by (0.22 - 0.09) / (k g_e), about
+1.5 mV (2.3 mV simulated, 6.1 %), and came down only as fast as C_A unwound, over some 20 ms,
+which put the slow mismatch samples past the post script's window. With I_A starting at 0.03 nA,
+under the lock value at every corner, and k = 6, the start error is at most 0.03 / (k g_e) =
+0.2 mV. At ff_hot I_A must rise to about 0.05 nA; D sits at I_x, inside the window, and the
+amplitude is low by at most (I_lock - k I_x) / (k g_e), 0.3 mV, while it does.
+
+Lock deficit. In the proportional lock D = (I_lock - I_A) / k = (0.40 - 0.02) / 6.6 = 0.058 nA
+at tt (0.058 simulated). The amplitude is then above the integral lock point by
+(I_x - D) / g_e = 1.5 mV (2.1 mV simulated). The ratio of ripple to deficit grows with k, since
+the ripple comes from the squarer units and the deficit falls as 1 / k.
 
 ## Results
 
 All runs on the schematic of bias, amp_loop and cint, the other cells extracted, code 4.
 
-Channel `osc` (`signoff sim signoff/golwen.toml osc --corner tt,ss_cold,ff_hot --samples 0
--j 2`):
+Channel `osc` (`signoff sim signoff/golwen.toml osc --corner tt,ss_cold,ff_hot --samples 0 -j 3`):
 
 | corner | settle_ms | fdev_pct | ripple_pct | amp_mv | overshoot_pct | thd_pct | deficit_na | ripple_na | ripple_ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 16.7 | 2.28 | 0.74 | 37.49 | 5.01 | 0.028 | 0.092 | 0.014 | 0.15 |
-| ss_cold | 11.0 | 2.14 | 1.16 | 40.06 | 4.25 | 0.044 | 0.086 | 0.022 | 0.26 |
-| ff_hot | 13.1 | 2.89 | 0.35 | 43.72 | 1.76 | 0.038 | 0.104 | 0.011 | 0.11 |
+| tt | 7.36 | 2.85 | 0.06 | 39.10 | 1.44 | 0.0192 | 0.0583 | 0.00722 | 0.124 |
+| ss_cold | 9.78 | 2.94 | 0.06 | 40.85 | 1.47 | 0.0319 | 0.0561 | 0.0101 | 0.179 |
+| ff_hot | 6.64 | 3.14 | 0.31 | 43.02 | 0.17 | 0.0302 | 0.0976 | 0.00999 | 0.102 |
 
-The rectifier design gave thd_pct 1.47 at tt (its pulsed VTQ); the smooth VTQ brings it to 0.03
-to 0.04 %. tt misses the overshoot row by 0.01 % (see Open).
+Mismatch (`signoff sim signoff/golwen.toml osc --corner tt --samples 20 -j 3`): every one of the
+20 samples gives figures.
 
-Mismatch (`signoff sim signoff/golwen.toml osc --corner tt --samples 20 -j 2`): 20 samples from
-36.41 to 39.91 mV, mean 38.17, sigma 0.82 mV (nominal 37.49). Four samples (1, 2, 7, 17) settle
-after about 20 ms, too late for the post script's drift window, so the row reports them as not
-measured; their amplitudes (39.10, 37.88, 36.41, 36.98 mV) come from their waveforms with the
-same cycle measurement. Before: 36.1 to 45.3 mV, mean 42.0, sigma 3.0, over 10 samples. Over the
-16 measured: overshoot 1.9 to 6.6 % (six over 5 %), settle 8.5 to 18.1 ms, ripple_ratio 0.17 to
-0.68 (five over 0.5: the squarer units' gain mismatch leaves a 2 f0 term).
+| figure | min | max | mean | sigma |
+|---|---|---|---|---|
+| amp_mv | 37.3 | 41.1 | 39.2 | 1.01 |
+| overshoot_pct | 0.851 | 2.57 | 1.57 | 0.386 |
+| ripple_ratio | 0.147 | 0.675 | 0.366 | 0.144 |
 
-`blk_amp_loop` (real bias cell, `--corner tt,ss_cold,ff_hot`): idd_normal_na 0.665 / 0.781 /
-0.731; amp_mv 38.1 / 39.3 / 46.5; overshoot_pct 6.9 / 4.8 / 6.4; settle_ms 20.5 / 15.4 / 14.3.
+The three samples whose ripple_ratio is over 0.5 have a deficit of 0.056 to 0.066 nA and a ripple of
+0.030 to 0.042 nA (see Open). The first quadrature version gave 36.41 to 39.91 mV with four samples
+unmeasured, overshoot up to 6.6 %.
 
-Crossings (`signoff sim signoff/sweeps/crossings.toml osc --corner ... --samples 0 -j 2`),
-amp_mv: x_ff_lv_hot 39.80, x_ss_hv_cold 36.52, x_ss_lv_hot 41.86, x_ff_hv_cold 35.36,
-x_tt_caps_high 37.27, x_tt_caps_low 37.97, x_sf 38.12, x_fs 37.09. x_ff_hv_cold is under 36 mV.
-x_ss_hv_cold, x_ss_lv_hot and x_ff_hv_cold settle after 20 to 24 ms, so their post script stops
-at the drift check; their figures come from their waveforms with the same functions (overshoot
-6.9, 0.3, 6.9 %; x_fs overshoots 7.2 %, x_tt_caps_low 5.6 %).
+Crossings (`signoff sim signoff/sweeps/crossings.toml osc --corner x_ff_lv_hot,...,x_fs
+--samples 0 -j 3`):
+
+| crossing | amp_mv | overshoot_pct | settle_ms | ripple_ratio |
+|---|---|---|---|---|
+| x_ff_lv_hot | 42.87 | 0.64 | 5.8 | 0.096 |
+| x_ss_hv_cold | 37.63 | 0.97 | 10.0 | 0.158 |
+| x_ss_lv_hot | 41.22 | 3.05 | 11.6 | 0.118 |
+| x_ff_hv_cold | 37.16 | 1.07 | 8.3 | 0.125 |
+| x_tt_caps_high | 38.71 | 1.38 | 8.3 | 0.131 |
+| x_tt_caps_low | 39.66 | 1.47 | 6.6 | 0.124 |
+| x_sf | 39.96 | 1.23 | 7.6 | 0.121 |
+| x_fs | 38.51 | 1.87 | 6.2 | 0.133 |
 
 Normal mode, channel at tt (`signoff sim signoff/golwen.toml ac thd noise power --corner tt
---samples 0 -j 2`): q 2.147, f0 981.3 Hz (984.8 before), thd 0.065 %, noise 102.4 uVrms, power
-348.7 nW (343.9 before: MRR and MPRN draw 0.3 nA and the VBPT return leaves a small imbalance),
-ac loss_pct 6.77 (6.0 before, a row already missed; MRN and the HR coupling caps add about
-0.8 %).
+--samples 0 -j 3`): f0 982.5 Hz, q 2.170, loss_pct 1.28, thd 0.067 %, noise 99.6 uVrms, power 349.5
+nW. The rectifier cell gave f0 982.5 Hz, q 2.171, loss_pct 1.29 and 350.0 nW on the same core. The
+first quadrature version drew 4.8 nW more and added 0.8 % of GQ to the node loss. `model --corner
+tt`: every row met (dr 67.2 dB, model_agreement 0.46 dB, model_q 2.156, model_thd 0.066 %, cm_shift
+2.56 mV).
+
+`blk_amp_loop` (`--corner tt,ss_cold,ff_hot --samples 0`): idd_normal_na 0.539 / 0.607 / 0.612 (0.60
+to 0.77 with the rectifier cell); amp_mv 39.9 / 40.0 / 48.8, overshoot_pct 1.8 / 3.3 / 4.9,
+settle_ms 5.1 / 6.2 / 10.2.
 
 ## Open
 
-- Overshoot. The detector lags by the high-pass time constant (its rectified half), and the
-  integrator then trims the last few percent down: tt overshoots 5.01 % and single mismatch
-  samples more. A faster high-pass in test mode costs node loss and frequency error (a
-  0.3 Gohm resistor moved fdev to 7 %); a boost threshold that follows I_ref, rather than a
-  fixed 0.38 nA, would let the approach be set per die.
-- The amplitude still rises with temperature (37.5 mV at tt, 43.7 at ff_hot): the detector
-  scales with U_T, and I_ref / I_T is 8 % higher at ff_hot (the reference is a ten-segment stack,
-  the tail a two-segment one). Drawing both from one unit device would take out the second part.
-- Without MRN the node loss and power return to their old values, and the AZ already sets the H
-  nodes when TEST rises; the normal-mode f0 then fell 1.5 % (the squarer gates rest near 0 V).
-- ripple_ratio under mismatch: the squarer units' gain mismatch (W = 2 L = 10) leaves a 2 f0 term;
-  larger units cost input load.
+- ripple_ratio under mismatch: the squarer units' gain mismatch (W = 2 L = 10) leaves a 2 f0 term
+  of 0.007 to 0.035 nA, against a deficit of about 0.06 nA in the proportional lock. Larger units
+  cost input load; a smaller k raises the deficit but gives back the overshoot margin.
+- The amplitude still rises with temperature: the detector scales with U_T, and I_ref / I_T is
+  8 % higher at ff_hot (the reference is a ten-segment stack, the tail a two-segment one).
+  Drawing both from one unit device would take out the second part.
+- `blk_amp_loop` locks at 48 mV at ff_hot (no row): its resonator has no temperature-dependent
+  node loss, so its lock tail stays at 0.37 nA and the loop locks on the proportional path there
+  too.
+
+
+## History: first quadrature version (k = 3)
+
+The first cut of this detector had k = 3 and C_A reset to 0.22 nA, and in normal mode a resistor
+MRN (W = 0.5 L = 20, about 4 Gohm) held the H nodes at VBPT, its gate from a diode MRBN fed from
+VBPT and taken back out by MNRN. After the merge of gm_damp's cross-coupled pair and the odd CM
+sense it gave, in `osc` (schematic amp_loop, bias and cint, `--samples 0`): amp 37.59 / no figure
+/ 43.71 mV and overshoot 6.15 / - / 0.54 % at tt / ss_cold / ff_hot, settle 17.8 / - / 9.9 ms;
+ss_cold settled too late for the post script (18 cycles after settling). In normal mode MRN and
+the caps loaded BP with 308 pS and 507 fF, and VBPT carried MRBN's current. Scratch runs from
+there (amp_mv / overshoot_pct):
+
+| change | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| normal-mode switches and parked plates, MRN removed | 36.40 / 6.10 | no figure | 42.37 / 0.43 |
+| and C_A reset to 0.11 nA, I_th = 0.25 nA | 36.42 / 9.02 | 38.99 / 4.56 | 42.40 / 0.16 |
+| and k = 6, C_A reset to 0.03 nA, I_th = 0.13 nA | 38.49 / 1.32 | 40.80 / 1.49 | 42.29 / 0.20 |
+| and MNPR W = 2.15 | 39.09 / 1.42 | 41.32 / 1.85 | 42.99 / 0.30 |
+
+The wider window of the second row let C_A wind up from 0.18 to 0.32 nA while the amplitude was
+still arriving. In the last two rows the H nodes floated in normal mode, which gave the start
+transient described under Normal mode; closing the input switches only after AZ sent that charge
+into VCM instead (VCM 560 mV above BP's common mode at tt) and was not kept.
 
 ## History: the rectifier detector
 
