@@ -8,7 +8,7 @@ import os
 import sys
 
 from .wave import (MeasureError, read_wrdata, thd_pct, selectivity_db, oscillation, settle_time,
-                   mean_shift, flicker_corner)
+                   mean_shift, flicker_corner, lock_error)
 
 # start-up tolerances: common mode within 10 mV, supply current within 5% of the operating point's
 STARTUP_CM_TOL_V = 0.010
@@ -104,6 +104,10 @@ def run(kind, folder):
         figures.update({k: r[k] for k in ("settle_ms", "fdev_pct", "ripple_pct", "amp_mv", "overshoot_pct", "drift_mv", "thd_pct")})
         figures["fosc_hz"] = r["freq_hz"]
         figures["f0_normal_hz"] = f0
+        e = lock_error(d["time"], column(d, "vd"), column(d, "idef"), t_on)
+        figures["deficit_na"] = 1e9 * e["deficit"]
+        figures["ripple_na"] = 1e9 * e["ripple"]
+        figures["ripple_ratio"] = e["ratio"]
     elif kind == "flicker":
         d = read_wrdata(j("noise.dat"))
         figures["fc_hz"], _, _ = flicker_corner(d["time"], column(d, "vn"))

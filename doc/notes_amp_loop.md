@@ -1,12 +1,232 @@
 # amp_loop: design notes
 
 Schematic level, trim code 4. Channel figures come from `osc` (`signoff sim signoff/golwen.toml
-osc --corner C --schematic`, post script `python3 -m measure osc`); block figures from
-`blk_amp_loop`. Scratch runs are the `osc` run deck of each corner with `wrdata` of VA, VTQ, F, P
-and the currents of MTQ, MNQO, MA_1, MPP and MPF added; their figures come from the same
-`measure.wave.oscillation` on the same differential output.
+osc --corner C --samples 0 -j 3`, post script `python3 -m measure osc`); block figures from
+`blk_amp_loop`, which runs the cell on the real `bias` cell and a behavioural resonator. Scratch
+runs are the `osc` run decks of each corner with the cell's inner nodes and device currents
+written out.
 
 ## The loop
+
+In test mode the crossbar (MXN/MXP) reverses gm_damp's output, so the BP node sees
+g - GQ'(I_TQ), where I_TQ is the current of the VTQ diode MTQ (a tail-unit replica). The loop
+measures BP^2 + LP^2, which is flat over the cycle because LP is BP in quadrature, compares it
+with a reference current at node P and sets I_TQ from the difference:
+
+- proportional: I_P = min(k D, I_cl), D the deficit taken by the diode MPP, k = 6 (MPPO),
+  I_cl = 4.5 nA (MNQCL and MNQCL's copy MNPCL); while D is over I_b = 0.38 nA a 5 nA boost
+  (MPBS, MPBW) drives the clamp, so that growth runs at full rate;
+- integral: I_A from MA (L = 80) on C_A (10 pF, node VA); C_A takes a copy of D (MPPI) and gives
+  back I_x = 0.1 nA (MIX), but only while D is under I_th = 0.13 nA (window comparator MPPC,
+  MNTH), so C_A holds during growth and cannot wind up.
+
+The proportional path carries the lock. At tt and ss_cold the lock tail (0.37 to 0.40 nA) is under
+k I_x, so D settles at I_TQ / k (about 0.06 nA) and C_A runs down from its start value of 0.03 nA;
+at ff_hot the lock tail (0.7 nA) is over k I_x, D rises to I_x and C_A supplies the rest. Either
+way the integral moves I_TQ by a few hundredths of a nA after the amplitude arrives, which moves
+the amplitude by under 0.3 mV.
+
+Definitions used by the `osc` figures:
+
+- deficit: the current of the deficit diode MPP, I_ref - (I_DS - I_DR), averaged over the last
+  ten cycles of the run (`deficit_na`);
+- ripple: the peak-to-peak of that same current over the same ten cycles (`ripple_na`);
+  `ripple_ratio` is ripple over deficit.
+
+## Detector
+
+Each of BPP, BPN, LPP, LPN drives a high-pass node H (C_H = 0.45 pF MIM into the gate of one
+squarer unit; resistor to VBL). The four squarer units (nfet W = 2 L = 10) and four replica units
+of the same size share one tail (MST, 16 nA from IAMP). The signal units' drains go to the
+signal diode MPS, whose copy MPSC sources I_DS into P; the replica units' drains sink I_DR from P
+directly, so only one mirror carries the bias current. With the gate swing a = r A / 2 on each
+unit (A the differential peak, r the high-pass ratio), a unit's mean current grows by
+I0(a / n U_T) - 1, about (a / n U_T)^2 / 4, and the four sum to a constant times
+(BP^2 + LP^2), free of ripple to fourth order.
+
+Replica gates. Each replica unit has its own node HR1..HR4 with the same resistor and switch
+devices as the H nodes; HR1 and HR2 take 0.22 pF from each of BPP and BPN, HR3 and HR4 from each
+of LPP and LPN. They follow the common mode of BP or LP in the same ratio as the H nodes and see
+no differential signal, so a common-mode step or a common-mode swing at f0 on BP (from unequal
+BPP and BPN swings) cancels in I_DS - I_DR. The same devices on all eight nodes also make their
+junction currents alike: with the simulator's gmin those currents hold the H nodes 1 to 5 mV
+below VBL, which a replica gate on VBL itself would read as 3 to 15 % of the bias.
+
+Resistors. In test mode each H and HR node is tied to VBL by two nfets W = 0.5 L = 20 in series
+(MRT, about 1 Gohm), gate VRBT from the diode MRBT fed 0.15 nA from VPB. VBL is a tail-unit
+diode (MPBL) at IAMP, a local copy of VBPT, so no bias current enters VBPT itself (a first try
+returned 0.3 nA into VBPT through the diode MRB and moved the test-mode f0 by 7 %).
+
+Normal mode. Each input reaches its three caps (C_H and two C_R) through a pfet switch MCS that
+is open while TEST = 0; the common plate node (XBP, XBN, XLP, XLN) is then parked at VCM by MCP.
+BP sees only MCS's junction: 9 pS and 13 fF in `benches/model/amp_loop.sp` at tt, against 8 pS
+and 19 fF for the rectifier cell and 308 pS and 507 fF for the first quadrature version. The
+switches are pfets because the plates sit at VCM, 0.55 V below VDD, where an nfet gated from VDD
+would not conduct at ff_hot.
+
+The H and HR nodes stay on VBL in normal mode (MHS, gate PLB = NAND(TEST, AZB), so also during AZ),
+and VBL is kept alive by MNBK, a copy of the reset replica's current (MRR, gates on VBPT, so nothing
+flows into VBPT). VBL then sits 0.19 V (1.087 against 0.900 V at tt) above its test-mode value, and
+when TEST rises each input gives 0.9 pF times that step to its H nodes. With the H nodes floating
+instead, they rested near 0 V and their step to VBL at TEST's rise threw 0.8 pC a pin onto BP, LP
+and VCM: VCM rose 209 mV and LP's common mode 125 mV at ff_hot. Now the start transient is the
+loop's own (`osc` at ff_hot, 1 to 3 ms: VCM -16 to +19 mV, BP's common mode -49 to +61 mV, LP's -7
+to +17 mV, against -16 to +20, -45 to +66 and -6 to +20 mV with the first quadrature version, whose
+H nodes MRN held at VBPT). In normal mode amp_loop's only connection to VBPT is the VTQ switch (MVN,
+MVP), whose junctions carry 2.8 pA at tt with the simulator's gmin.
+
+Exponential rectification. The nfet resistor conducts as exp(-V/U_T) in its source terminal, so
+the H node settles U_T ln I0(a/U_T) above VBL, about 2 mV at 40 mV. This shift raises the signal
+units' current as much again as the cosh term, with no device mismatch in it, but it builds up
+with the high-pass time constant (1 to 3 ms), so half the detector lags the amplitude. With
+k = 6 the amplitude arrives within 2 ms of the boost's end and the lag costs 1 to 2 % of
+overshoot; a symmetric pseudo-resistor was not needed.
+
+Offset store. The squarer signal is about 5 % of each branch's bias, so a 1 % mismatch of the
+branches would move the amplitude by about 10 %. The cell stores that mismatch when TEST rises:
+during AZ (the first 1.3 ms; delay TD from MPD into CD, inverters and a NAND), the H and HR nodes
+are switched to VBL (no signal into the squarers), MPP and the reference are off, and the memory
+MCM, diode-connected through MCS, takes whatever current balances P with MNMB's 0.5 nA. When AZ
+falls, MCS opens and MCM keeps that current, MPP and the reference (MNPRS) come in, and D starts
+at exactly I_ref. Two details hold the stored current over the 40 ms. MCS sits in its own well
+on CMG, so that no junction on CMG is biased (a first version with the well at VDD lost 1.6 pA
+onto CMG through junction gmin and moved the amplitude by 10 mV over the run). MCM is five units
+of MPP's size under a cascode MCC (gate VPB): its drain stays put when P moves from its AZ value
+to its value at lock, and P at lock sits within about 0.05 V of CMG. Without the cascode, a
+single wide MCM (W = 5 L = 8) left P 0.1 V above CMG and CMG crept 6 mV over the run at ff_hot
+(49 mV there against 40 mV at tt); five units without the cascode moved tt to 35 mV, because
+MCM's drain then moved 0.07 V after AZ.
+
+## Hand estimates and sizes
+
+| device | size | reason |
+|---|---|---|
+| MQ, MQR | nfet W = 2 L = 10, 8 units | weak inversion at 2 nA (IC about 0.03); gate 0.08 pF |
+| CH | MIM 15 x 15 um, 0.45 pF | r = 0.85 with the unit's gate; about 0.5 pF of load a side in test mode, equal on BP and LP |
+| CR | MIM 10.5 x 10.5 um, 0.22 pF, two on each HR | HR's common-mode ratio equal to H's |
+| MCS, MCP | pfet W = 0.42 L = 0.5, one each per input | about 30 kohm on at VCM, a pole near 5 MHz with 0.9 pF |
+| MNBK | 2 x nfet W = 2 L = 20 on VAR | half of MAR's W/L, 0.07 nA by hand; the cell's normal-mode current rose by 0.16 to 0.18 nA with it (not traced) |
+| MRT | 2 x nfet W = 0.5 L = 20 | about 1 Gohm at 0.15 nA in MRBT; nfet W = 0.42 L = 20 stopped the op at ss_cold |
+| MST | 2 x nfet W = 8 L = 16 | I_T = 16 nA from IAMP |
+| MPS, MPSC | 2 x pfet W = 20 L = 20 each | the bias mirror; its mismatch is stored with the rest |
+| MNPR | 10 x nfet W = 2.15 L = 19 | I_ref about 0.67 nA: sets the amplitude |
+| MCM, MCC, CMH | pfet W = 1 L = 8, 5 units each, MIM 5 pF | memory at 0.5 nA (MNMB) with its cascode; 5 pF holds it within 1 mV over 40 ms |
+| MIX, MNTH, MNTB | nfet L = 8, W = 1, 1.3, 3.8 on NS (0.1 nA) | I_x, I_th, I_b |
+| MPPO | pfet W = 1 L = 8, mult = 6 | k = 6 (6.6 measured, I_P over D) |
+| MAR | 2 x nfet W = 4 L = 20 | reset replica at 8 x MA's W/L: I_A starts at 1/8 of MRR's 0.15 nA |
+| CA | MIM 71 x 71 um, 10 pF | integral time constant n U_T C_A / I_A, 4 to 40 ms over the lock's I_A |
+
+Loop. The envelope obeys dA/dt = c (I_TQ - I_lock) A, c about 200 /s per nA (measured with the
+first cut). The detector's slope near lock is g_e = 2 I_sig / A, about 0.028 nA/mV, so the
+proportional crossover is c k A g_e = 200 x 6.6 x 40 x 0.028, about 1500 rad/s; the P node pole
+at D = 0.06 nA and 0.3 pF is near 5500 rad/s. Growth at the clamp: 1 / (c (I_cl - I_lock)),
+about 1.2 ms.
+
+Start value of the integral. With k = 3 the lock needed I_A = I_lock - k I_x, 0.09 nA at tt,
+while C_A started at 0.22 nA. The amplitude then overshot by (0.22 - 0.09) / (k g_e), about
+1.5 mV (2.3 mV simulated, 6.1 %), and came down only as fast as C_A unwound, over some 20 ms,
+which put the slow mismatch samples past the post script's window. With I_A starting at 0.03 nA,
+under the lock value at every corner, and k = 6, the start error is at most 0.03 / (k g_e) =
+0.2 mV. At ff_hot I_A must rise to about 0.05 nA; D sits at I_x, inside the window, and the
+amplitude is low by at most (I_lock - k I_x) / (k g_e), 0.3 mV, while it does.
+
+Lock deficit. In the proportional lock D = (I_lock - I_A) / k = (0.40 - 0.02) / 6.6 = 0.058 nA
+at tt (0.058 simulated). The amplitude is then above the integral lock point by
+(I_x - D) / g_e = 1.5 mV (2.1 mV simulated). The ratio of ripple to deficit grows with k, since
+the ripple comes from the squarer units and the deficit falls as 1 / k.
+
+## Results
+
+All runs on the schematic of bias, amp_loop and cint, the other cells extracted, code 4.
+
+Channel `osc` (`signoff sim signoff/golwen.toml osc --corner tt,ss_cold,ff_hot --samples 0 -j 3`):
+
+| corner | settle_ms | fdev_pct | ripple_pct | amp_mv | overshoot_pct | thd_pct | deficit_na | ripple_na | ripple_ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 7.36 | 2.85 | 0.06 | 39.10 | 1.44 | 0.0192 | 0.0583 | 0.00722 | 0.124 |
+| ss_cold | 9.78 | 2.94 | 0.06 | 40.85 | 1.47 | 0.0319 | 0.0561 | 0.0101 | 0.179 |
+| ff_hot | 6.64 | 3.14 | 0.31 | 43.02 | 0.17 | 0.0302 | 0.0976 | 0.00999 | 0.102 |
+
+Mismatch (`signoff sim signoff/golwen.toml osc --corner tt --samples 20 -j 3`): every one of the
+20 samples gives figures.
+
+| figure | min | max | mean | sigma |
+|---|---|---|---|---|
+| amp_mv | 37.3 | 41.1 | 39.2 | 1.01 |
+| overshoot_pct | 0.851 | 2.57 | 1.57 | 0.386 |
+| ripple_ratio | 0.147 | 0.675 | 0.366 | 0.144 |
+
+The three samples whose ripple_ratio is over 0.5 have a deficit of 0.056 to 0.066 nA and a ripple of
+0.030 to 0.042 nA (see Open). The first quadrature version gave 36.41 to 39.91 mV with four samples
+unmeasured, overshoot up to 6.6 %.
+
+Crossings (`signoff sim signoff/sweeps/crossings.toml osc --corner x_ff_lv_hot,...,x_fs
+--samples 0 -j 3`):
+
+| crossing | amp_mv | overshoot_pct | settle_ms | ripple_ratio |
+|---|---|---|---|---|
+| x_ff_lv_hot | 42.87 | 0.64 | 5.8 | 0.096 |
+| x_ss_hv_cold | 37.63 | 0.97 | 10.0 | 0.158 |
+| x_ss_lv_hot | 41.22 | 3.05 | 11.6 | 0.118 |
+| x_ff_hv_cold | 37.16 | 1.07 | 8.3 | 0.125 |
+| x_tt_caps_high | 38.71 | 1.38 | 8.3 | 0.131 |
+| x_tt_caps_low | 39.66 | 1.47 | 6.6 | 0.124 |
+| x_sf | 39.96 | 1.23 | 7.6 | 0.121 |
+| x_fs | 38.51 | 1.87 | 6.2 | 0.133 |
+
+Normal mode, channel at tt (`signoff sim signoff/golwen.toml ac thd noise power --corner tt
+--samples 0 -j 3`): f0 982.5 Hz, q 2.170, loss_pct 1.28, thd 0.067 %, noise 99.6 uVrms, power 349.5
+nW. The rectifier cell gave f0 982.5 Hz, q 2.171, loss_pct 1.29 and 350.0 nW on the same core. The
+first quadrature version drew 4.8 nW more and added 0.8 % of GQ to the node loss. `model --corner
+tt`: every row met (dr 67.2 dB, model_agreement 0.46 dB, model_q 2.156, model_thd 0.066 %, cm_shift
+2.56 mV).
+
+`blk_amp_loop` (`--corner tt,ss_cold,ff_hot --samples 0`): idd_normal_na 0.539 / 0.607 / 0.612 (0.60
+to 0.77 with the rectifier cell); amp_mv 39.9 / 40.0 / 48.8, overshoot_pct 1.8 / 3.3 / 4.9,
+settle_ms 5.1 / 6.2 / 10.2.
+
+## Open
+
+- ripple_ratio under mismatch: the squarer units' gain mismatch (W = 2 L = 10) leaves a 2 f0 term
+  of 0.007 to 0.035 nA, against a deficit of about 0.06 nA in the proportional lock. Larger units
+  cost input load; a smaller k raises the deficit but gives back the overshoot margin.
+- The amplitude still rises with temperature: the detector scales with U_T, and I_ref / I_T is
+  8 % higher at ff_hot (the reference is a ten-segment stack, the tail a two-segment one).
+  Drawing both from one unit device would take out the second part.
+- `blk_amp_loop` locks at 48 mV at ff_hot (no row): its resonator has no temperature-dependent
+  node loss, so its lock tail stays at 0.37 nA and the loop locks on the proportional path there
+  too.
+
+
+## History: first quadrature version (k = 3)
+
+The first cut of this detector had k = 3 and C_A reset to 0.22 nA, and in normal mode a resistor
+MRN (W = 0.5 L = 20, about 4 Gohm) held the H nodes at VBPT, its gate from a diode MRBN fed from
+VBPT and taken back out by MNRN. After the merge of gm_damp's cross-coupled pair and the odd CM
+sense it gave, in `osc` (schematic amp_loop, bias and cint, `--samples 0`): amp 37.59 / no figure
+/ 43.71 mV and overshoot 6.15 / - / 0.54 % at tt / ss_cold / ff_hot, settle 17.8 / - / 9.9 ms;
+ss_cold settled too late for the post script (18 cycles after settling). In normal mode MRN and
+the caps loaded BP with 308 pS and 507 fF, and VBPT carried MRBN's current. Scratch runs from
+there (amp_mv / overshoot_pct):
+
+| change | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| normal-mode switches and parked plates, MRN removed | 36.40 / 6.10 | no figure | 42.37 / 0.43 |
+| and C_A reset to 0.11 nA, I_th = 0.25 nA | 36.42 / 9.02 | 38.99 / 4.56 | 42.40 / 0.16 |
+| and k = 6, C_A reset to 0.03 nA, I_th = 0.13 nA | 38.49 / 1.32 | 40.80 / 1.49 | 42.29 / 0.20 |
+| and MNPR W = 2.15 | 39.09 / 1.42 | 41.32 / 1.85 | 42.99 / 0.30 |
+
+The wider window of the second row let C_A wind up from 0.18 to 0.32 nA while the amplitude was
+still arriving. In the last two rows the H nodes floated in normal mode, which gave the start
+transient described under Normal mode; closing the input switches only after AZ sent that charge
+into VCM instead (VCM 560 mV above BP's common mode at tt) and was not kept.
+
+## History: the rectifier detector
+
+The sections below record the earlier detectors (a full-wave rectifier of BP alone) and why they
+were replaced.
+
+### The loop
 
 In test mode the crossbar (MXN/MXP) reverses gm_damp's output, so the BP node sees
 g - GQ'(I_TQ), where I_TQ is the current of the VTQ diode MTQ (a tail-unit replica; each gm_damp
@@ -27,7 +247,7 @@ current; VTQ = VBPT through MVN/MVP; C_A is reset to VAR, a diode (MAR, 10 x MA'
 from VBPT (MRR), so I_A starts at about 0.06 nA. amp_loop draws 0.60 to 0.77 nA (`blk_amp_loop`
 idd_normal_na), within the 1 nA budget.
 
-## Hand estimates (weak inversion)
+### Hand estimates (weak inversion)
 
 Envelope. With GQ' proportional to its tail (bulk-driven pair in weak inversion,
 GQ' = kb I_tail / (2 n U_T) a side), the cycle amplitude obeys dA/dt = sigma A with
@@ -75,7 +295,7 @@ reset value (0.06 to 0.08 nA, below every lock tail) to zero, which moves the am
 I_A0 / (k g_d) = 0.4 mV over the 40 ms. V_A does not rise during growth (tt: 0.382 V at TEST
 rising, 0.377 V at the end of growth).
 
-## Why ff_hot missed (first cut)
+### Why ff_hot missed (first cut)
 
 Scratch run of the `osc` deck at ff_hot, first cut: the proportional path gave 1.73 nA at most
 (the soft clamp above, with I_def 1.28 nA at zero amplitude), I_A 0.07 nA, against a lock tail
@@ -86,7 +306,7 @@ ten cycles were still rising (28.3 to 30.4 mV): ripple 6.9%, settle 30.9 ms, amp
 and ss_cold the same slow growth (tau 4.5 to 5 ms) cost 23 ms of settle but the lock tail was
 small enough for the proportional path to hold it.
 
-## Attempts
+### Attempts
 
 All figures channel `osc`, code 4: settle_ms / ripple_pct / amp_mv / overshoot_pct (fdev_pct 1.8
 to 2.6% in every run). "signoff" rows are `signoff sim`; the others are scratch runs on the other
@@ -121,7 +341,7 @@ channel, 1.9 / 3.1 / 1.3% in the block bench, but amplitude 35.5 mV at ff_hot); 
 (block bench overshoot 1.5 / 2.8 / 1.1%, channel amplitude 37.6 / 41.7 / 45.2 mV before
 recentring, 7.6 mV spread).
 
-## Sizes after the ff_hot fix (attempts 1 to 3)
+### Sizes after the ff_hot fix (attempts 1 to 3)
 
 The proportional path as it stands; the detector and filter were replaced afterwards by attempt
 M1 (section "Amplitude under mismatch"), whose sizes are given there.
@@ -137,7 +357,7 @@ M1 (section "Amplitude under mismatch"), whose sizes are given there.
 Unchanged: detector, filter mirrors, OTA (20 pA tail, 1:4 up/down), MA (L = 80), the reset replica
 (I_A0 0.06 to 0.08 nA, below every lock tail), C_A 5 pF, switches.
 
-## Figures after the ff_hot fix (before M1)
+### Figures after the ff_hot fix (before M1)
 
 Channel `osc` (signoff, schematic): tt settle 4.95 ms, ripple 0.045%, fdev 2.22%, amp 40.0 mV,
 overshoot 1.44%; ss_cold 5.91 ms, 0.10%, 2.34%, 43.4 mV, 1.44%; ff_hot 4.00 ms, 0.048%, 1.99%,
@@ -153,7 +373,7 @@ Block `blk_amp_loop` (signoff, schematic), first cut -> final:
 
 (ss_cold first-cut figures from a scratch run of the same deck.)
 
-## Open
+### Open
 
 - The block bench's stand-in resonator (gl = 1.5 nS a node) locks at 0.16 nA, under the channel's
   0.27 to 0.78 nA. There the deficit at lock is 0.02 nA and the P node pole is near 0.6 ms, so the
@@ -170,12 +390,12 @@ Block `blk_amp_loop` (signoff, schematic), first cut -> final:
   would make a fixed current ratio give a PTAT amplitude (lowest at ss_cold); the long-L mirror
   ratios of the detector (L = 80 against L = 8) move with the corner.
 
-## Amplitude under mismatch (design review R9)
+### Amplitude under mismatch (design review R9)
 
 Figures: `make osc-mismatch` (10 fixed seeds, tt), `blk_amp_loop` with the same seeds, and scratch
 runs of the signoff run decks with a new amp_loop netlist (tools in /tmp, not kept).
 
-### Where the old spread came from
+#### Where the old spread came from
 
 sky130 sigma(Vth) = 3.356 mV (nfet), 5.856 mV (pfet) over sqrt(W L mult); in weak inversion a
 current error of sigma(Vth) / (n U_T), n U_T about 34 mV: W = 1 L = 8 is 3.5 % (nfet), 6.1 %
@@ -194,7 +414,7 @@ sigma (the old detector's slope: 0.045 nA/mV of half-wave sum):
 Root sum 12.6 mV against 15.3 measured. Two halves with separate thresholds are first-order in
 each threshold error, and the class-A bias reached P through an x8 mirror.
 
-### Attempt M1: one full-wave node, no class-A bias, matched devices
+#### Attempt M1: one full-wave node, no class-A bias, matched devices
 
 MD1/MD2 (tail 4 nA) with diode loads; MPL1B copies I1 into Y, MPL2B/MNL2/MNL2B take a copy of I2
 out of Y, so Y receives I1 - I2, a zero-mean current. Y is held by two splitters with a dead zone:
@@ -242,7 +462,7 @@ I_def = (I_lock - I_A) / k; the waveform's harmonics).
 Normal mode: the detector, splitter bias (MBS from VPB, held high) and filter carry no current;
 VPB, unused before, now feeds MBS.
 
-## Amplitude spread under mismatch: what sets it (lock tail, IAMP and the F ripple)
+### Amplitude spread under mismatch: what sets it (lock tail, IAMP and the F ripple)
 
 Runs: `signoff sim signoff/golwen.toml osc --corner tt --schematic --samples 10` (the row
 osc_amplitude_mismatch) and scratch copies of its run decks (same seeds, same cells, the
@@ -296,7 +516,7 @@ What the runs show:
   (C_F 5 pF, 3.21 nA), 26.8 mV (C_F 9.8 pF, 1.75 nA). In normal mode VTQ is DC. The path inside
   gm_damp (its loads follow the tail through the VLQ replica, slow at 0.02 nA) was not probed.
 
-### Scratch sweeps (nominal tt, amp_mv / overshoot_pct, and amp_mv with IAMP +26 %)
+#### Scratch sweeps (nominal tt, amp_mv / overshoot_pct, and amp_mv with IAMP +26 %)
 
 | change from the design above | amp / overshoot | amp at IAMP +26 % |
 |---|---|---|
@@ -318,7 +538,7 @@ I_B on F (MNFB, taken back out at P by the matched MNPB) starts F at its operati
 cuts most of that lag, but speeds the pole (more ripple). No point of this trade is linear: with
 C_F 12.2 pF the deficit still comes in pulses (I_TQ 0.03 to 2.8 nA within a cycle).
 
-### Attempts (figures: settle_ms / fdev_pct / ripple_pct / amp_mv / overshoot_pct)
+#### Attempts (figures: settle_ms / fdev_pct / ripple_pct / amp_mv / overshoot_pct)
 
 | attempt | change | tt | ss_cold | ff_hot | 10 seeds, tt |
 |---|---|---|---|---|---|
@@ -342,7 +562,7 @@ settle 3.3 to 9.4 ms, ripple under 0.5 %, overshoot 1.4 to 9.0 % (seeds 5 and 9:
 / 47.2 / 20.7 % (1.0 / 1.2 / 0.5 % before): the block bench's lock tail of 0.16 nA meets the
 slower F pole much as M2-2 did.
 
-### Open
+#### Open
 
 - Still out: 2 of 10 seeds under 36 mV (sigma 3.0 mV against 4.6). The remaining terms: the lock
   tail (-11.5 mV/nA, pulsed lock) and IAMP through the F ripple. Neither goes away while the
@@ -359,7 +579,7 @@ slower F pole much as M2-2 did.
   until that is solved. Not adopted: cells/amp_loop.sch stays at attempt M1 (nominal rows met at
   the three corners, 4 of 10 seeds out of 36 to 44 mV), and M2's devices are not in it.
 
-## Start value of C_A
+### Start value of C_A
 
 The plan resets the amplitude loop's capacitor C_A to a start value chosen for a
 growth time of 1 to 2 ms. That start is a reversed GQ' of about 32 nS on 24 pF, while the lock
