@@ -13,7 +13,7 @@ xbias vdd 0 iref trim0 trim1 trim2 test vcm vbpt vbpc vbnc vbg iamp bias
 xg2 vdd 0 bpp bpn lpp lpn vbpt vbpc vbg vbnc vcmlp_i gm_int
 xg1 vdd 0 lpn lpp bpp bpn vbpt vbpc vbg vbnc vcmbp_i gm_int
 xgq vdd 0 inp inn bpp bpn dqp dqn vtq vbpc vbg vbnc gm_damp
-xamp vdd 0 test dqp dqn bpp bpn vbpt iamp vtq amp_loop
+xamp vdd 0 test dqp dqn bpp bpn lpp lpn vbpt iamp vtq vcm amp_loop
 xcmbp vdd 0 bpp bpn vcm vbpt vbpc vbg vcmbp_r cmfb
 xcmlp vdd 0 lpp lpn vcm vbpt vbpc vbg vcmlp_r cmfb
 xcbp bpp bpn 0 cint

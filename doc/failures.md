@@ -58,6 +58,40 @@ unless a line says otherwise.
   a path MPF, MRN, MRP, MNP conducted 0.67 nA all the time at ff_hot (amplitude 25 mV, normal-mode
   current 2.1 nA). Fix: MRN's gate on its own 0.5 nA bias; normal-mode current 0.76 nA.
 
+- A5. The first quadrature detector (squarers on BP and LP behind MIM high-passes) put normal-mode
+  f0 14% low. Cause: the high-pass nodes were switched to VBPT in normal mode, so the caps loaded
+  BP and LP in full. Fix: TEST-gated pfet switches between the pins and the caps, the plates
+  parked at VCM while TEST = 0 (VCM added to amp_loop's ports).
+- A6. Test-mode frequency 7% low (913 Hz against 982). Cause: a resistor's gate-bias diode
+  returned 0.3 to 0.7 nA into VBPT, which rose 3 mV in test mode and weakened every tail. Fix: the
+  high-pass resistors are biased from a local tail-unit copy of VBPT (VBL); nothing in amp_loop
+  draws from VBPT.
+- A7. Amplitude 58 to 83 mV. Cause: with replica gates on a fixed voltage the detector read BP's
+  common-mode step at TEST, a common-mode swing at f0 and gmin junction currents on the 1 Gohm
+  nodes as signal. Fix: each replica gate on its own node with the same devices, coupled to the
+  common mode of BP or LP.
+- A8. Squarer mismatch: the signal is about 5% of each branch's bias, so 1% of mismatch moved the
+  amplitude about 10%. Fix: the branches' offset is stored on a memory transistor during the first
+  1.3 ms of test mode; sigma over 20 samples fell from 3.0 to 0.8 to 1.0 mV.
+- A9. The ss_cold operating point went to NaN. Cause: nfets of W = 0.42 L = 20 (as F1 for pfets).
+  Fix: W = 0.5.
+- A10. The stored offset drifted and moved the amplitude about 10 mV in a run (49 mV at ff_hot).
+  Cause: the memory switch's well at VDD put 1.6 pA of junction current on the hold node, and the
+  error node sat 0.1 V above the memory's gate. Fix: the switch's well on the hold node, a memory
+  of five units with a cascode (43.7 mV at ff_hot).
+- A11. The OTA integrator ran during growth and overshot 12 to 25%. Fix: an integrator window
+  that holds C_A while the deficit is large, and a growth boost of the proportional path.
+- A12. After the cross-coupled pair and the odd CM sense were merged, `osc` overshot 6.15% at tt
+  and ss_cold gave no figure (too few cycles after settling). Cause: the integrator started at
+  0.22 nA against a lock value of 0.09 nA and unwound over about 20 ms. A wider window with a
+  0.11 nA reset overshot 9.0%. Fix: proportional gain 6 and the integrator reset at 1/8 of before
+  (0.03 nA), so the loop locks on its proportional path and C_A only trims: overshoot 1.44 / 1.47 /
+  0.17%, settle 7 to 10 ms, every mismatch sample measured.
+- A13. With the plates switched off, the high-pass nodes floated near 0 V in normal mode, and
+  their step at TEST rise threw 0.8 pC per pin onto BP, LP and VCM (VCM +209 mV at ff_hot). Fix:
+  the nodes are held on VBL in normal mode, VBL biased from the reset replica (MNBK W = 2; W = 8
+  took amp_loop's normal-mode current to 1.05 to 1.26 nA).
+
 ## Bias, cint and CMFB
 
 - F1. pfet_01v8 W=0.42 L=20 aborts at ss ("Pclm is not positive", BSIM4 parameter check).
