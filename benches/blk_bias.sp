@@ -20,6 +20,10 @@ rtr2 tr2s tr2 1k
 rtst tsts tst 1k
 xb vddb 0 iref tr0 tr1 tr2 tst vcm vbpt vbpc vbnc vbg iamp bias
 
+* the kit's mismatch switch, read by the control block
+vmm mmflag 0 dc {MC_MM_SWITCH}
+rmm mmflag 0 1meg
+
 * IAMP pin held at 1.0 V; VCM through a bench buffer
 vamp iamp 0 1.0
 ebuf vcmb 0 vcm 0 1
@@ -123,6 +127,11 @@ echo "vs_minus_vcm_min_v = $&vs_minus_vcm_min_v"
 echo "vs_minus_vcm_max_v = $&vs_minus_vcm_max_v"
 echo "vds_load_min_v = $&vds_load_min_v"
 
+* ---- the corner's own figures: IAMP and the start from a supply ramp --------------------------------
+* A mismatch sample needs only the trim steps above, so it stops here.
+let sample = @vmm[dc]
+if sample < 0.5
+
 * ---- code 4, TEST = 1: IAMP --------------------------------------------------------------------
 alter vtr0 dc = 0
 alter vtr1 dc = 0
@@ -146,5 +155,6 @@ let vcm_settle_us = m_set * 1e6
 echo "idd_na = $&idd_na"
 echo "iamp_off_na = $&iamp_off_na"
 echo "vcm_settle_us = $&vcm_settle_us"
+end
 .endc
 .end

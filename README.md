@@ -3,13 +3,16 @@
 Golwen is one channel of a cochlear-implant analysis filter bank, as analog IP on SKY130: a fully
 differential second-order gm-C bandpass centred at 1 kHz with a Q of 2, drawing under 360 nW. Its
 transconductors are pfet_01v8 pairs driven at their bulks (each input device in its own n-well),
-which buys linear range at weak-inversion currents; each integrator node has its own common-mode
-feedback, a 3-bit trim on pins sets every tail current together, and a test mode turns the
-channel into an oscillator held at about 40 mV by an amplitude loop, so that a production tester
-reads f0 by counting. The core (gm_int, gm_damp, cmfb) is drawn in Magic and signed off
-extracted; the bias, amp_loop and cint cells are schematics. A Python model built from block
-benches at each corner predicts f0, Q, THD and dynamic range and compares the bulk-driven pairs
-with gate-driven ones. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+which buys linear range at weak-inversion currents. Each integrator node has its own common-mode
+feedback, whose sense holds each node side against VCM in its own pair so that a large swing
+does not move the node's common mode. A cross-coupled pair in the damping transconductor cancels
+most of the input units' drain conductance. A 3-bit trim on pins multiplies every tail current
+in even steps of about 8.7%, and a test mode turns the channel into an oscillator held at about
+40 mV by an amplitude loop that detects BP^2 + LP^2, so that a production tester reads f0 by
+counting. The core (gm_int, gm_damp, cmfb) is drawn in Magic and signed off extracted; the bias,
+amp_loop and cint cells are schematics. A Python model built from block benches at each corner
+predicts f0, Q, THD and dynamic range and compares the bulk-driven pairs with gate-driven ones.
+The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -23,7 +26,7 @@ with gate-driven ones. The datasheet is [doc/datasheet.md](doc/datasheet.md).
                                                           |
  INP,INN -->+-----------+  DQP,DQN   +--------------------v------+
             | gm_damp   |----------->| amp_loop: crossbar (TEST), |
-            | GQ(IN-BP) |<--- VTQ ---| rectifier, C_A, VTQ mux    |
+            | GQ(IN-BP) |<--- VTQ ---| BP^2+LP^2 squarers, C_A   |
             +-----^-----+            +-------------+--------------+
                   |                                | straight in normal mode, crossed in test
                   +------------- BPP,BPN <---------+------------------------> BPP,BPN (1 pF each)

@@ -7,10 +7,13 @@ of 2, drawing under 360 nW from 1.8 V. It is one channel of a cochlear-implant a
 bank. Its three transconductors are pfet_01v8 pairs driven at their bulks, each input device in
 its own n-well, with cascoded nfet_01v8 loads. Bulk drive gives a linear range of about 300 mV at
 weak-inversion currents, three times that of the same devices driven at their gates, which sets
-the channel's dynamic range: 65 to 66 dB on transistors and 67 to 68 dB in the model. Each integrator node has a common-mode feedback
-amplifier that senses at the bulk too. A 3-bit trim on pins scales every tail current together
-to centre f0, and a test mode turns the channel into an oscillator held at about 40 mV peak by an
-amplitude loop, so that a production tester reads f0 by counting.
+the channel's dynamic range (section 7). Each integrator node has a common-mode feedback
+amplifier that senses at the bulk too, each node side against VCM in its own pair, so that a
+large differential swing does not move the common mode. A cross-coupled pair in the damping
+transconductor cancels most of the input units' drain conductance. A 3-bit trim on pins
+multiplies every tail current together in even steps of about 8.7% to centre f0, and a test mode
+turns the channel into an oscillator held at about 40 mV peak by an amplitude loop that detects
+BP^2 + LP^2, so that a production tester reads f0 by counting.
 
 gm_int, gm_damp and cmfb are drawn in Magic with common-centroid input pairs and are simulated
 extracted. The bias cell, the amplitude loop and the integrating capacitors (cap_mim_m3_1) are
@@ -28,7 +31,7 @@ schematics.
                                                           |
  INP,INN -->+-----------+  DQP,DQN   +--------------------v------+
             | gm_damp   |----------->| amp_loop: crossbar (TEST), |
-            | GQ(IN-BP) |<--- VTQ ---| rectifier, C_A, VTQ mux    |
+            | GQ(IN-BP) |<--- VTQ ---| BP^2+LP^2 squarers, C_A   |
             +-----^-----+            +-------------+--------------+
                   |                                | straight in normal mode, crossed in test
                   +------------- BPP,BPN <---------+------------------------> BPP,BPN (1 pF each)
@@ -235,8 +238,8 @@ and starve the tail, so it would also need its own input level shift.
 ## 8. Layout
 
 gm_int, gm_damp and cmfb are drawn by one Magic script each (`layout/`), with the input units in a
-common-centroid row, each in its own n-well, dummies at both ends and a substrate ring. Each cell
-has zero DRC errors and an LVS match in its own configuration.
+common-centroid row, each in its own n-well. The rows have no dummy units at their ends and no
+substrate ring yet. Each cell has zero DRC errors and an LVS match in its own configuration.
 
 | cell | area (um^2) |
 |---|---|

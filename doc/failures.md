@@ -104,7 +104,7 @@ unless a line says otherwise.
 - F4. First VBPC loop (two hvt diodes stacked down, follower up) collapsed: the sink saw 0.03 V.
   Cause: two 0.9 V diodes and a sink do not fit under 1.8 V. Fix: diode down, follower up,
   diode down.
-- F5. VBG from a low-density pfet diode (the brief's option 1) needs a density ratio of
+- F5. VBG from a low-density pfet diode needs a density ratio of
   exp(0.2/U_T) = 2300. Fix: split over two diodes (48 x 48) with a follower between.
 - F6. First bias netlist never started in the bench (VBPT stuck at VDD, tail current 0), though
   `op` had found the right point. Cause: the DAC cascode's gate was VBNC, made by a source on
