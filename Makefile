@@ -87,9 +87,9 @@ crossings: netlist layout
 	  || echo "make crossings: a row was missed at a crossing (see the table)"
 	@cat build/crossings/spec/table.md
 
-# THD against input amplitude on transistors, 10 to 300 mV peak at the three corners (CI takes
+# THD against input amplitude on transistors, 10 to 350 mV peak at the three corners (CI takes
 # the curve from the model bench).
-LINEARITY_AMPS := 0.01,0.02,0.03,0.06,0.1,0.15,0.2,0.25,0.3
+LINEARITY_AMPS := 0.01,0.02,0.03,0.06,0.1,0.15,0.2,0.25,0.3,0.35
 linearity: netlist layout
 	@signoff sim signoff/golwen.toml thd --corner tt,ss_cold,ff_hot --samples 0 --at amp=$(LINEARITY_AMPS) \
 	  --out build/linearity >build/linearity.log 2>&1 || echo "make linearity: a run failed (see build/linearity.log)"

@@ -27,26 +27,29 @@ input wells' junctions are then forward-biased further; the `node_loss` row stay
 ## Crossing corners (design review R13, R20)
 
 `make crossings`: the `trim`, `ac`, `osc`, `cmfb`, `startup` and `blk_bias` benches at eight
-crossing corners (`signoff/sweeps/crossings.toml`), gm_int, gm_damp and cmfb extracted, no
-mismatch (run of 25 December 2026). ptat is T / 300.15 K at each corner.
+crossing corners (`signoff/sweeps/crossings.toml`), gm_int, gm_damp and cmfb extracted, the bias
+cell, amp_loop and cint as schematics, no mismatch (run of 25 December 2026 on the sources of
+commit 0ae434a: the multiplying trim DAC, the odd CM sense, gm_damp's cross-coupled pair and the
+quadrature amplitude detector). ptat is T / 300.15 K at each corner. The figures at code 4 are
+those of `ac`, `osc` and `cmfb`.
 
-| corner | best code | f0 (Hz) | Q | node loss (%) | osc amp (mV) | overshoot (%) | BP CM margin (deg) | startup (ms) |
-|---|---|---|---|---|---|---|---|---|
-| ff, 1.62 V, 70 C, caps low | 2 | 1038.8 | 2.119 | 8.6 | 43.2 | 3.66 | 67.3 | 5.68 |
-| ss, 1.98 V, 0 C, caps high | 6 | 1010.6 | 2.160 | 6.3 | 36.9 | 1.51 | 76.5 | 6.44 |
-| ss, 1.62 V, 70 C, caps high | 4 | 1016.0 | 2.104 | 8.9 | 48.5 | 2.04 | 71.8 | 5.99 |
-| ff, 1.98 V, 0 C, caps low | 4 | 1001.2 | 2.176 | 5.9 | 31.5 | 4.64 | 72.3 | 6.58 |
-| tt, caps high | 5 | 987.0 | 2.156 | 6.1 | 41.4 | 1.98 | 74.7 | 4.74 |
-| tt, caps low | 3 | 1000.4 | 2.173 | 5.9 | 39.1 | 2.69 | 69.8 | 4.48 |
-| sf | 4 | 979.7 | 2.154 | 6.2 | 37.0 | 3.37 | 72.0 | 5.80 |
-| fs | 4 | 989.6 | 2.173 | 5.8 | 44.2 | 1.49 | 72.6 | 6.66 |
+| corner | best code | f0 (Hz) | Q | node loss (%) | osc amp (mV) | overshoot (%) | ripple ratio | BP CM margin (deg) | startup (ms) | largest trim step (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff, 1.62 V, 70 C, caps low | 1 | 970.4 | 2.118 | 4.06 | 43.0 | 1.35 | 0.10 | 76.8 | 5.16 | 8.80 |
+| ss, 1.98 V, 0 C, caps high | 6 | 1015.9 | 2.167 | 1.50 | 37.2 | 1.05 | 0.16 | 82.7 | 5.66 | 9.09 |
+| ss, 1.62 V, 70 C, caps high | 2 | 997.9 | 2.105 | 4.23 | 40.7 | 2.50 | 0.11 | 81.0 | 5.54 | 8.94 |
+| ff, 1.98 V, 0 C, caps low | 6 | 1035.5 | 2.171 | 1.53 | 37.9 | 0.98 | 0.14 | 78.7 | 5.58 | 8.89 |
+| tt, caps high | 5 | 965.9 | 2.164 | 1.29 | 38.7 | 1.44 | 0.13 | 81.8 | 4.04 | 8.99 |
+| tt, caps low | 3 | 1029.9 | 2.178 | 1.20 | 39.6 | 1.33 | 0.12 | 77.4 | 3.82 | 8.99 |
+| sf | 5 | 975.4 | 2.155 | 1.79 | 40.4 | 1.13 | 0.13 | 79.5 | 5.77 | 8.83 |
+| fs | 3 | 1012.0 | 2.183 | 0.81 | 38.1 | 1.70 | 0.12 | 79.7 | 5.87 | 9.14 |
 
-The best code lies in 2 to 6 and f0 in 980 to 1039 Hz at every crossing. The test-mode amplitude
-misses 36 to 44 mV at three crossings (31.5, 48.5 and 44.2 mV): it follows the lock tail and IAMP,
-the same cause as its spread over mismatch, and stands in `signoff/pending`. Node losses miss
-their 5% budget everywhere, as at the locked corners. From `blk_bias` at every code, the tail unit
-and cascode keep V_SD of at least 0.131 V at the two 70 C crossings (4 U_T is 0.118 V) and at
-least 0.112 V at the 0 C and 27 C ones (fs, where VDD - VCM is 0.47 V; 4 U_T is 0.103 V at 27 C).
+Every row is met at every crossing. The best code lies in 1 to 6 and f0 in 966 to 1035 Hz; the
+two cold corners with caps high and ff at 1.98 V and 0 C use code 6, and ff at 1.62 V and 70 C
+uses code 1, so these three are the ends of the trim's reach. The test-mode amplitude holds 37.2
+to 43.0 mV (three crossings were outside 36 to 44 mV with the rectifier detector). From
+`blk_bias` at every code, the tail unit and cascode keep V_SD of at least 0.126 V and 0.114 V
+(sf and fs, at 27 C, where 4 U_T is 0.103 V).
 
 ## Test-mode amplitude over mismatch (design review R9)
 
