@@ -198,7 +198,7 @@ schematics, the three locked corners) or a make target recorded in "Golwen: reco
        F31); steps 7.8 to 9.0% at the three corners
      - ``blk_bias`` step_max_pct (rows ``trim_step``, ``trim_step_mismatch`` over 20 samples a
        corner), ``trim`` (rows ``f0``, ``f0_mismatch`` at 20 samples, ``trim_code``)
-     - closed: RESULT_R28
+     - closed: steps 8.5 to 9.0 / 8.6 to 9.0 / 7.8 to 8.8% at tt / ss_cold / ff_hot, at most STEPMM% over 20 samples a corner; best codes 4 / 6 / 1, and 1 to 6 at every crossing
    * - R29
      - The CMFB's shared-tail sense reads a large swing as a low common mode: BP's CM rises about
        25 mV near the 1% level, costing about 1.6 dB of DR
@@ -206,14 +206,14 @@ schematics, the three locked corners) or a make target recorded in "Golwen: reco
      - Each node side against VCM in its own pair on its own tail, the VCM sides summed into the
        VCMFB diode (failure log F23, F24), in schematic and layout alike
      - ``model`` cm_shift_mv (row ``cm_shift``), ``cmfb``, ``blk_cmfb``, ``startup``
-     - closed: RESULT_R29
+     - closed: the larger node CM shift at the transistors' 1% level CMSHIFT mV (19 to 25 mV before); the transistors' DR DRTRAN dB (65.4 to 66.3 before)
    * - R30
      - The model holds every node's CM at VCM, so it is optimistic by the whole of R29
      - serious
      - The circuit fix of R29 removes the CM shift that the model could not see; a CM state in the
        model is left to the model's own revision
      - ``model`` (row ``model_agreement``)
-     - closed for the circuit: RESULT_R30
+     - closed for the circuit: model_agreement AGREE dB (1.4 to 1.7 before)
    * - R31
      - The drawn cells' own benches ran on a copy of the first-cut bias (gm_int 137 nS against 161
        in the channel, cmfb 81.5 degrees against 72.3)
@@ -221,13 +221,13 @@ schematics, the three locked corners) or a make target recorded in "Golwen: reco
      - ``gm_int_alone``, ``gm_damp_alone``, ``cmfb_alone`` and ``blk_amp_loop`` instantiate the real
        bias cell (a schematic cell in each configuration); windows recentred on the real point
      - the cells' own rows; the configurations end OPEN while bias is a schematic (failure log L5)
-     - closed: RESULT_R31
+     - closed: gm_int 148 to 183 nS (window 130 to 200), gm_damp 69 to 86 nS (60 to 95), cmfb 66.3 to 76.5 degrees (at least 45)
    * - R32
      - Test-mode amplitude over ten samples 36.1 to 45.3 mV, mean 42.0, sigma 3.0
      - serious
-     - RESULT_R32_FIX
+     - A detector of BP^2 + LP^2: weak-inversion squarers behind equal MIM high-passes, replica units on nodes that follow BP's and LP's common mode, the branches' offset stored at TEST's rise, proportional gain 6 with a windowed integrator (failure log A5 to A13)
      - ``osc`` (rows ``osc_amplitude_mismatch`` at 20 samples, ``osc_ripple``), ``make crossings``
-     - RESULT_R32
+     - closed but the ripple over mismatch: AMPMM; 37.2 to 43.0 mV at the crossings; ripple 0.10 to 0.18 of the deficit at the corners, up to 0.68 over mismatch (pending)
    * - R33
      - Drawn matching weaker than the datasheet says (centroids, dummies, rings, bus loads)
      - moderate
@@ -244,7 +244,7 @@ schematics, the three locked corners) or a make target recorded in "Golwen: reco
        measured, a missed row passing only while it is pending. The drawn cells' AC rows are left
        to the drawing of every leaf
      - ``thd``, ``blk_gm_int``, ``blk_gm_damp``, ``make linearity``, tests of ``tools/sim_status.py``
-     - closed but the AC rows: RESULT_R34
+     - closed but the AC rows: the THD floor at 10 mV is now FLOOR% (0.016% before); flicker corners 83 and 75 Hz at tt
    * - R35
      - The datasheet lacks the trim and production-test procedures; tt figures given as maxima
      - moderate

@@ -104,8 +104,8 @@ at the three corners (same run):
 
 The planted faults are caught in the same run: two input units of opposite sides in one n-well
 (gm_int, by LVS), the CMFB's sense sides swapped in schematic and layout alike (the channel's
-`cmfb_bp_stability` row), and gm_damp's tail length typed 18 for 9 in schematic and layout alike
-(the model's `model_q` row).
+`cmfb_bp_stability` row), and gm_damp's tail length typed 18.6 for 8.6 in schematic and layout
+alike (the model's `model_q` row).
 
 ![gm_int layout](doc/img/gm_int_layout.png)
 ![gm_damp layout](doc/img/gm_damp_layout.png)
@@ -117,9 +117,9 @@ with at most 3.3% overshoot. Drawn from that run by `tools/plot_osc.py`.
 
 ![Test-mode start at tt, ss_cold and ff_hot](doc/img/osc_envelope.png)
 
-Open items, each in `signoff/pending` with its figure: the node losses are 6.0 to 8.6% of GQ
-against the 5% budget (Q is centred instead and met everywhere); the test-mode amplitude spreads
-beyond 40 mV +- 10% over mismatch and at three crossing corners.
+Open items, each in `signoff/pending` with its figure: the amplitude loop's error ripple at lock
+exceeds half the deficit in some mismatch samples (the corners hold 0.10 to 0.18 of it), and the
+drawn cells' own rows wait for the bias cell, which biases their benches, to be drawn.
 
 ## Tools and commands
 

@@ -223,12 +223,11 @@ The model's figures at the three corners, from the same run:
 | dynamic range, gate-driven | dB | 64.52 | 65.34 | 63.64 |
 <!-- model: end -->
 
-The model's 1% level lies 18 to 21% above the transistors'. The block decks hold each output's
-common mode at VCM, whereas in the channel the common mode of BP rose by 22 mV on average at
-300 mV input, with 15 mV at 2 f0 (one transient of `benches/thd.sp` at tt with the
-common modes probed, not part of the benches). That ripple moves the pairs' bias at 2 f0 and adds
-third harmonic that the model does not see. The difference stays within the 2 dB of the
-`model_agreement` row.
+The model's 1% level lies LEVELGAP the transistors'. The block decks hold each output's common
+mode at VCM. Before the CMFB's sense was made odd in the swing, the channel's common modes rose by
+about 20 mV near the 1% level with a ripple at 2 f0, which the model did not see, and its level
+lay 18 to 21% above the transistors'. The common modes now move by at most 2.8 mV up to 350 mV
+(the `cm_shift` row and "Golwen: recorded sweeps"), so the decks' assumption holds.
 
 The gate-driven pairs reach 1% THD at about a third of the bulk-driven level, and their noise is
 about half, so the channel would lose 2.5 to 3.2 dB of dynamic range. Note that such a channel cannot
@@ -253,14 +252,16 @@ substrate ring yet. Each cell has zero DRC errors and an LVS match in its own co
 
 ## 9. Verification and open items
 
-Every figure in sections 5 to 7 comes from one `.ci/run` on a clean clone with an empty HOME,
-25 December 2026 (364 s on 8 cores). The rows that it misses stand in `signoff/pending` with their figures:
+Every figure in sections 5 to 7 comes from the whole `signoff run signoff/golwen.toml` of one
+`.ci/run` on a clean clone with an empty HOME, of commit 4438fb0 (25 December 2026). Mismatch
+runs use signoff's fixed seeds, 20 samples a row. The rows that it misses stand in
+`signoff/pending` with their figures:
 
-- The node losses are 6.0 to 8.6% of GQ against the 5% budget. Q is centred instead and is met at
-  every corner and over mismatch.
-- The test-mode amplitude spreads beyond 40 mV +- 10% over a mismatch run and at three crossing
-  corners. The detector's 2 f0 ripple holds the loop in pulses; a ripple-free detector is the
-  mend.
+- The amplitude loop's error ripple at lock exceeds half the deficit in some of the 20 mismatch
+  samples at tt (row `osc_ripple_mismatch`); the three corners hold 0.10 to 0.18 of it, and the
+  amplitude stays in 36 to 44 mV in every sample.
+- The drawn cells' own rows are met on the bias cell's schematic, which biases their benches;
+  signoff holds them open until the bias cell is drawn.
 
 The longer sweeps (THD against amplitude on transistors, Q against input common mode, the
 crossing corners, the test mode over mismatch) are make targets recorded in "Golwen: recorded

@@ -67,28 +67,29 @@ With amp_loop's own mismatch switched off, two extreme samples of the run in the
 (33.1 and 42.6 mV); with only amp_loop's mismatch on, they gave 38.5 and 39.1 mV (scratch runs of
 the same decks): the spread comes from the other blocks.
 
-## THD against input amplitude (design review R26)
+## THD against input amplitude (design review R26, R34)
 
-`make linearity`: the `thd` bench with its amplitude `amp` swept, at trim code 4, each amplitude settled 5 tau and then
-10 periods at the channel's own f0, THD of BP over harmonics 2 to 9, the three corners, no
-mismatch, gm_int, gm_damp and cmfb extracted (run of 25 December 2026). Amplitudes are peak
-differential at the input.
+`make linearity`: the `thd` bench with its amplitude `amp` swept from 10 to 350 mV peak
+differential at the input, at trim code 4, each amplitude settled 12 tau and then 10 periods at
+the channel's own f0, THD of BP over harmonics 2 to 9, the three corners, no mismatch, gm_int,
+gm_damp and cmfb extracted (run of 25 December 2026 on the sources of commit 0ae434a). The larger
+common-mode shift of BP and LP over the same window is printed beside it.
 
-| amplitude (mV) | tt THD (%) | ss_cold THD (%) | ff_hot THD (%) |
-|---|---|---|---|
-| 10 | 0.0160 | 0.0159 | 0.0194 |
-| 20 | 0.0173 | 0.0173 | 0.0221 |
-| 30 | 0.0223 | 0.0224 | 0.0280 |
-| 60 | 0.0625 | 0.0636 | 0.0673 |
-| 100 | 0.155 | 0.158 | 0.154 |
-| 150 | 0.299 | 0.302 | 0.285 |
-| 200 | 0.463 | 0.466 | 0.427 |
-| 250 | 0.728 | 0.733 | 0.627 |
-| 300 | 1.26 | 1.30 | 0.968 |
+| amplitude (mV) | tt THD (%) | ss_cold THD (%) | ff_hot THD (%) | largest CM shift, tt / ss_cold / ff_hot (mV) |
+|---|---|---|---|---|
+| 10 | 0.0020 | 0.0020 | 0.0019 | 0.01 / 0.00 / 0.01 |
+| 20 | 0.0078 | 0.0078 | 0.0077 | 0.02 / 0.01 / 0.02 |
+| 30 | 0.0175 | 0.0175 | 0.0171 | 0.04 / 0.03 / 0.04 |
+| 60 | 0.0673 | 0.0675 | 0.0660 | 0.15 / 0.12 / 0.16 |
+| 100 | 0.171 | 0.171 | 0.168 | 0.39 / 0.33 / 0.43 |
+| 150 | 0.328 | 0.327 | 0.324 | 0.84 / 0.70 / 0.88 |
+| 200 | 0.486 | 0.480 | 0.483 | 1.37 / 1.15 / 1.34 |
+| 250 | 0.660 | 0.638 | 0.658 | 1.92 / 1.61 / 1.75 |
+| 300 | 0.939 | 0.882 | 0.898 | 2.41 / 2.05 / 2.03 |
+| 350 | 1.40 | 1.31 | 1.23 | 2.76 / 2.41 / 2.15 |
 
-THD crosses 1% between 250 and 300 mV at tt and ss_cold and just above 300 mV at ff_hot. Between
-100 and 200 mV it grows about as A^1.6, and near 1% as A^2.6 to A^3.1 (the model bench's bracket).
-Below 30 mV the points level off near 0.016%. The model shows the same floor as second harmonic
-(h2 / h1 about 1.4e-4 from 5 to 30 mV, from the tables of the extracted cells; its curve dips at
-16 mV where that harmonic passes through a minimum), so the floor is taken to be even-order
-distortion of the drawn cells, not the transient's. It was not investigated further.
+THD crosses 1% between 300 and 350 mV at the three corners; with the shared-tail CM sense it
+crossed between 250 and 300 mV (1.26% at 300 mV at tt). Below 100 mV it grows as A^2, second
+harmonic, down to 0.002% at 10 mV: the 0.016% floor of the earlier record, taken after a 5 tau
+settle, was the start-up transient left in the window. The node common modes move by at most
+2.8 mV up to 350 mV, against 19 to 25 mV at 250 to 300 mV before.
