@@ -206,14 +206,14 @@ schematics, the three locked corners) or a make target recorded in "Golwen: reco
      - Each node side against VCM in its own pair on its own tail, the VCM sides summed into the
        VCMFB diode (failure log F23, F24), in schematic and layout alike
      - ``model`` cm_shift_mv (row ``cm_shift``), ``cmfb``, ``blk_cmfb``, ``startup``
-     - closed: the larger node CM shift at the transistors' 1% level CMSHIFT mV (19 to 25 mV before); the transistors' DR DRTRAN dB (65.4 to 66.3 before)
+     - closed: the larger node CM shift at the transistors' 1% level 2.1 to 2.6 mV at the three corners (19 to 25 mV before); the transistors' DR 66.0 to 67.7 dB (65.4 to 66.3 before)
    * - R30
      - The model holds every node's CM at VCM, so it is optimistic by the whole of R29
      - serious
      - The circuit fix of R29 removes the CM shift that the model could not see; a CM state in the
        model is left to the model's own revision
      - ``model`` (row ``model_agreement``)
-     - closed for the circuit: model_agreement AGREE dB (1.4 to 1.7 before)
+     - closed for the circuit: model_agreement 0.09 to 0.45 dB (1.4 to 1.7 before)
    * - R31
      - The drawn cells' own benches ran on a copy of the first-cut bias (gm_int 137 nS against 161
        in the channel, cmfb 81.5 degrees against 72.3)
@@ -227,7 +227,7 @@ schematics, the three locked corners) or a make target recorded in "Golwen: reco
      - serious
      - A detector of BP^2 + LP^2: weak-inversion squarers behind equal MIM high-passes, replica units on nodes that follow BP's and LP's common mode, the branches' offset stored at TEST's rise, proportional gain 6 with a windowed integrator (failure log A5 to A13)
      - ``osc`` (rows ``osc_amplitude_mismatch`` at 20 samples, ``osc_ripple``), ``make crossings``
-     - closed but the ripple over mismatch: AMPMM; 37.2 to 43.0 mV at the crossings; ripple 0.10 to 0.18 of the deficit at the corners, up to 0.68 over mismatch (pending)
+     - closed but the ripple over mismatch: 37.7 to 40.7 mV over 20 samples at tt (mean 39.1, sigma 0.8), 37.2 to 43.0 mV at the crossings; ripple 0.11 to 0.16 of the deficit at the corners, 0.19 to 0.91 over mismatch, 7 samples over 0.5 (pending)
    * - R33
      - Drawn matching weaker than the datasheet says (centroids, dummies, rings, bus loads)
      - moderate
@@ -244,7 +244,7 @@ schematics, the three locked corners) or a make target recorded in "Golwen: reco
        measured, a missed row passing only while it is pending. The drawn cells' AC rows are left
        to the drawing of every leaf
      - ``thd``, ``blk_gm_int``, ``blk_gm_damp``, ``make linearity``, tests of ``tools/sim_status.py``
-     - closed but the AC rows: the THD floor at 10 mV is now FLOOR% (0.016% before); flicker corners 83 and 75 Hz at tt
+     - closed but the AC rows: THD at 10 mV is now 0.002% (a 0.016% floor before); flicker corners 83 and 75 Hz at tt
    * - R35
      - The datasheet lacks the trim and production-test procedures; tt figures given as maxima
      - moderate

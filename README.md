@@ -94,13 +94,14 @@ reason.
 <!-- results:end -->
 
 The drawn cells have their own configurations, each with DRC, LVS and one row on the cell alone
-at the three corners (same run):
+at the three corners (same run). Their benches take their bias lines from the bias cell's
+schematic, so signoff holds each row open until that cell is drawn; every row is met on it.
 
 | cell | DRC errors | LVS | row on the cell alone | tt | ss_cold | ff_hot | area (um^2) | wiring (fF) |
 |---|---|---|---|---|---|---|---|---|
-| gm_int | 0 | match | `gm_int_alone_g`, 110 to 175 nS | 137.4 | 125.3 | 154.4 | 4454 | 489 |
-| gm_damp | 0 | match | `gm_damp_alone_gq`, 45 to 85 nS | 61.3 | 55.9 | 68.6 | 3592 | 489 |
-| cmfb | 0 | match | `cmfb_alone_stability`, >= 45 deg | 81.5 | 84.7 | 78.0 | 4692 | 542 |
+| gm_int | 0 | match | `gm_int_alone_g`, 130 to 200 nS | 163.0 | 157.6 | 177.4 | 4454 | 489 |
+| gm_damp | 0 | match | `gm_damp_alone_gq`, 60 to 95 nS | 76.3 | 73.8 | 83.0 | 5673 | 648 |
+| cmfb | 0 | match | `cmfb_alone_stability`, >= 45 deg | 72.2 | 76.0 | 67.3 | 5224 | 637 |
 
 The planted faults are caught in the same run: two input units of opposite sides in one n-well
 (gm_int, by LVS), the CMFB's sense sides swapped in schematic and layout alike (the channel's
@@ -112,8 +113,9 @@ alike (the model's `model_q` row).
 ![cmfb layout](doc/img/cmfb_layout.png)
 
 The test mode's start at the three corners (`osc` bench of the same run, code 4; TEST rises at
-1 ms with a 5 mV input step): the amplitude grows from below on the proportional path and locks
-with at most 3.3% overshoot. Drawn from that run by `tools/plot_osc.py`.
+1 ms with a 5 mV input step): the amplitude grows from below on the proportional path, which the
+quadrature detector's flat error lets lock at 39.0 to 43.2 mV with at most 1.6% overshoot. Drawn
+from that run by `tools/plot_osc.py`.
 
 ![Test-mode start at tt, ss_cold and ff_hot](doc/img/osc_envelope.png)
 

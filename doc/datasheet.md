@@ -187,50 +187,50 @@ where it rests on such a device law rather than on a bench.
 
 The transistors' own dynamic range comes from the channel's THD at amplitudes bracketing the
 model's level, run in parallel and refined while the bracket is wider than 1.25, interpolated with the exponent the two nearest
-points show (2.6 to 3.1 near the level, not 2), and from the channel's `.noise`.
+points show (2.0 to 2.4 near the level), and from the channel's `.noise`.
 
 The model's figures at the three corners, from the same run:
 
 <!-- model: begin -->
 | figure | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 at code 4 | Hz | 983 | 809.1 | 1257 |
-| Q | - | 2.15 | 2.14 | 2.1 |
-| peak gain | dB | -0.56 | -0.56 | -0.8 |
-| G1 = G2 | nS | 161.2 | 147.7 | 184 |
-| GQ | nS | 72.4 | 66.4 | 82.6 |
-| BP node loss over GQ | % | 4.3 | 4.3 | 5.8 |
-| LP node loss over GQ (C1/C2 scaled) | % | 2.4 | 2.4 | 3.8 |
-| C1 (BP, per side) | pF | 26.87 | 29.83 | 24.1 |
-| C2 (LP, per side) | pF | 25.48 | 28.44 | 22.7 |
-| gm_int linear range V_L (tanh fit) | mV | 319 | 319 | 294 |
-| gm_int kb = 2 U_T / V_L | - | 0.162 | 0.148 | 0.201 |
-| THD at 60 mV, model | % | 0.0617 | 0.0622 | 0.0615 |
-| THD at 60 mV, transistors | % | 0.0625 | 0.0635 | 0.0673 |
-| 1% THD level, model | mV peak | 337 | 326.7 | 357.6 |
-| 1% THD level, transistors | mV peak | 278.7 | 277.7 | 303.7 |
-| THD exponent at the level, transistors | - | 3.03 | 3.09 | 2.6 |
-| input-referred noise, model | uVrms | 102.6 | 94.2 | 115.5 |
-| input-referred noise, transistors | uVrms | 102.9 | 95.01 | 115.1 |
-| dynamic range, model | dB | 67.32 | 67.79 | 66.81 |
-| dynamic range, transistors | dB | 65.65 | 66.31 | 65.42 |
-| model against transistors | dB | 1.7 | 1.5 | 1.4 |
-| gate-driven pair V_L (tanh fit) | mV | 98.5 | 97.9 | 99.8 |
-| gate-driven gm_int current over bulk-driven | - | 0.321 | 0.321 | 0.322 |
-| THD at 60 mV, gate-driven | % | 0.449 | 0.45 | 0.442 |
-| 1% THD level, gate-driven | mV peak | 117.9 | 117.9 | 119.3 |
-| input-referred noise, gate-driven | uVrms | 49.54 | 45.07 | 55.48 |
-| dynamic range, gate-driven | dB | 64.52 | 65.34 | 63.64 |
+| f0 at code 4 | Hz | 994.2 | 844.7 | 1240 |
+| Q | - | 2.16 | 2.15 | 2.1 |
+| peak gain | dB | -0.17 | -0.18 | -0.46 |
+| G1 = G2 | nS | 163.1 | 154.2 | 181.5 |
+| GQ | nS | 76.4 | 72.2 | 84.9 |
+| BP node loss over GQ | % | -0.25 | -0.18 | 1.8 |
+| LP node loss over GQ (C1/C2 scaled) | % | 2.3 | 2.2 | 3.6 |
+| C1 (BP, per side) | pF | 26.89 | 29.85 | 24.11 |
+| C2 (LP, per side) | pF | 25.47 | 28.43 | 22.69 |
+| gm_int linear range V_L (tanh fit) | mV | 319 | 321 | 294 |
+| gm_int kb = 2 U_T / V_L | - | 0.162 | 0.147 | 0.201 |
+| THD at 60 mV, model | % | 0.066 | 0.0661 | 0.0656 |
+| THD at 60 mV, transistors | % | 0.0673 | 0.0675 | 0.066 |
+| 1% THD level, model | mV peak | 321.3 | 314.8 | 332.1 |
+| 1% THD level, transistors | mV peak | 307.2 | 315.4 | 316.3 |
+| THD exponent at the level, transistors | - | 2.38 | 2.37 | 2.03 |
+| input-referred noise, model | uVrms | 98.96 | 90.97 | 111.6 |
+| input-referred noise, transistors | uVrms | 99.62 | 92.1 | 111.6 |
+| dynamic range, model | dB | 67.22 | 67.77 | 66.46 |
+| dynamic range, transistors | dB | 66.77 | 67.68 | 66.04 |
+| model against transistors | dB | 0.45 | 0.093 | 0.43 |
+| gate-driven pair V_L (tanh fit) | mV | 98.5 | 98.5 | 99.8 |
+| gate-driven gm_int current over bulk-driven | - | 0.321 | 0.321 | 0.321 |
+| THD at 60 mV, gate-driven | % | 0.448 | 0.448 | 0.443 |
+| 1% THD level, gate-driven | mV peak | 118.1 | 118.3 | 119.1 |
+| input-referred noise, gate-driven | uVrms | 49.64 | 45.2 | 55.43 |
+| dynamic range, gate-driven | dB | 64.52 | 65.35 | 63.63 |
 <!-- model: end -->
 
-The model's 1% level lies LEVELGAP the transistors'. The block decks hold each output's common
+The model's 1% level lies 0 to 5% above the transistors'. The block decks hold each output's common
 mode at VCM. Before the CMFB's sense was made odd in the swing, the channel's common modes rose by
 about 20 mV near the 1% level with a ripple at 2 f0, which the model did not see, and its level
 lay 18 to 21% above the transistors'. The common modes now move by at most 2.8 mV up to 350 mV
 (the `cm_shift` row and "Golwen: recorded sweeps"), so the decks' assumption holds.
 
 The gate-driven pairs reach 1% THD at about a third of the bulk-driven level, and their noise is
-about half, so the channel would lose 2.5 to 3.2 dB of dynamic range. Note that such a channel cannot
+about half, so the channel would lose 2.4 to 2.8 dB of dynamic range. Note that such a channel cannot
 take its input at VCM: with the gates at VCM the pairs' common source would sit about 0.6 V higher
 and starve the tail, so it would also need its own input level shift.
 
@@ -243,8 +243,8 @@ substrate ring yet. Each cell has zero DRC errors and an LVS match in its own co
 | cell | area (um^2) |
 |---|---|
 | gm_int | 4454 |
-| gm_damp | 3592 |
-| cmfb | 4692 |
+| gm_damp | 5673 |
+| cmfb | 5224 |
 
 ![gm_int layout](img/gm_int_layout.png)
 ![gm_damp layout](img/gm_damp_layout.png)
