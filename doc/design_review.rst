@@ -198,7 +198,7 @@ schematics, the three locked corners) or a make target recorded in "Golwen: reco
        F31); steps 7.8 to 9.0% at the three corners
      - ``blk_bias`` step_max_pct (rows ``trim_step``, ``trim_step_mismatch`` over 20 samples a
        corner), ``trim`` (rows ``f0``, ``f0_mismatch`` at 20 samples, ``trim_code``)
-     - closed: steps 8.5 to 9.0 / 8.6 to 9.0 / 7.8 to 8.8% at tt / ss_cold / ff_hot, at most STEPMM% over 20 samples a corner; best codes 4 / 6 / 1, and 1 to 6 at every crossing
+     - closed: steps 8.5 to 9.0 / 8.6 to 9.0 / 7.8 to 8.8% at tt / ss_cold / ff_hot, at most 9.35% over 20 samples a corner; best codes 4 / 6 / 1, and 1 to 6 at every crossing
    * - R29
      - The CMFB's shared-tail sense reads a large swing as a low common mode: BP's CM rises about
        25 mV near the 1% level, costing about 1.6 dB of DR

@@ -47,8 +47,12 @@ w0 = sqrt(G1 G2 / (C1 C2)), Q = w0 C1 / (GQ + g), peak gain GQ / (GQ + g). Cells
 
 ## Results
 
-The table below comes from the whole `signoff run signoff/golwen.toml` that `make test` runs
-(the run of 25 December 2026 on these sources, on a clean clone with an empty HOME), written by `tools/results_table.py`. Trim code 4 unless the row says otherwise.
+The table below is written by `tools/results_table.py` from the benches of the whole `signoff run
+signoff/golwen.toml` that `make test` ran in the `.ci/run` of commit 4438fb0 (a clean clone with
+an empty HOME, 25 December 2026). Its figures were read from each bench's own output while that
+run was still going: the two flicker rows (`blk_gm_int`, `blk_gm_damp`) had not finished and
+read "not measured", and `trim_step_mismatch` holds the samples done by then. Trim code 4 unless
+the row says otherwise. Mismatch rows give their range, mean and sample standard deviation.
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, caps high), ff_hot (ff, 1.98 V, 70 C, caps
 low). "Extracted core" means gm_int, gm_damp and cmfb simulated from their extracted layouts and
 bias, amp_loop and cint from their schematics; signoff's own report calls such a run "schematic"
@@ -59,38 +63,43 @@ reason.
 <!-- results:begin -->
 | row | figure | limit | tt | ss_cold | ff_hot | met | from |
 |---|---|---|---|---|---|---|---|
-| f0 | trim.f0_hz | 940 to 1060 Hz | 984.7 | 1010 | 1039 | met | extracted core |
-| q | ac.q | 1.7 to 2.3 | 2.163 | 2.163 | 2.119 | met | extracted core |
-| q_mismatch | ac.q | 1.7 to 2.3 | 2.082 .. 2.252 (20 samples) | - | - | met | extracted core |
-| noise | noise.vn_in_uvrms | <= 150 uVrms | 102.9 | - | - | met | extracted core |
-| thd | thd.thd_pct | <= 1 % | 0.06251 | 0.06355 | 0.06727 | met | extracted core |
-| osc_settle | osc.settle_ms | <= 30 ms | 7.217 | 9.893 | 4.928 | met | extracted core |
-| osc_freq | osc.fdev_pct | <= 5 % | 0.8755 | 0.6811 | 1.17 | met | extracted core |
-| power | power.p_nw | <= 360 nW | 343.9 | - | - | met | extracted core |
-| dr | model.dr_db | >= 45 dB | 67.32 | 67.79 | 66.81 | met | model |
-| dr_stretch | model.dr_db | >= 52 dB | 67.32 | - | - | stretch: met | model |
-| noise_stretch | noise.vn_in_uvrms | <= 110 uVrms | 102.9 | - | - | stretch: met | extracted core |
-| model_agreement | model.dr_err_db | <= 2 dB | 1.676 | 1.486 | 1.393 | met | model |
-| function_tt | tone.select_db | >= 15 dB | 18.39 | - | - | met | extracted core |
-| function | tone.select_db | >= 12 dB | 18.39 | 17.65 | 13.01 | met | extracted core |
-| cmfb_bp_stability | cmfb.pm_bp_deg | >= 45 deg | 72.31 | 76.38 | 67.31 | met | extracted core |
-| cmfb_lp_stability | cmfb.pm_lp_deg | >= 45 deg | 74.48 | 78.41 | 69.91 | met | extracted core |
-| amp_loop_stability | osc.ripple_pct | <= 5 % | 0.2037 | 0.7715 | 0.04105 | met | extracted core |
-| startup | startup.settle_ms | <= 10 ms | 4.608 | 5.976 | 6.307 | met | extracted core |
-| node_loss | ac.loss_pct | <= 5 % | 6.001 | 6.169 | 8.602 | missed | extracted core |
-| f0_mismatch | trim.f0_hz | 940 to 1060 Hz | 955 .. 1006 (10 samples) | 974.6 .. 1042 (10 samples) | 951.9 .. 1040 (10 samples) | met | extracted core |
-| trim_code | trim.code | 1 to 6 | 4 | 6 | 2 | met | extracted core |
-| osc_amplitude | osc.amp_mv | 36 to 44 mV | 40.39 | 37.98 | 41.98 | met | extracted core |
-| osc_amplitude_mismatch | osc.amp_mv | 36 to 44 mV | 36.08 .. 45.28 (10 samples) | - | - | missed | extracted core |
-| osc_overshoot | osc.overshoot_pct | <= 5 % | 2.317 | 1.631 | 3.253 | met | extracted core |
-| gm_int_flicker | blk_gm_int.fc_hz | <= 150 Hz | 110.1 | 123.8 | 96.27 | met | extracted core |
-| gm_damp_flicker | blk_gm_damp.fc_hz | <= 150 Hz | 99.86 | 112.4 | 87.5 | met | extracted core |
-| cmfb_block_stability | blk_cmfb.pm_deg | >= 45 deg | 72.72 | 76.75 | 66.74 | met | extracted core |
-| cmfb_current | blk_cmfb.idd_na | <= 8 nA | 7.881 | - | - | met | extracted core |
-| bias_current | blk_bias.idd_na | <= 35 nA | 24.48 | - | - | met | schematic |
-| amp_loop_idle | blk_amp_loop.idd_normal_na | <= 1 nA | 0.6524 | 0.5852 | 0.7604 | met | schematic |
-| model_q | model.q | 1.7 to 2.3 | 2.149 | 2.142 | 2.103 | met | model |
-| model_thd | model.thd60_pct | <= 1 % | 0.06169 | 0.06216 | 0.06146 | met | model |
+| f0 | trim.f0_hz | 940 to 1060 Hz | 995 | 1014 | 971.6 | met | extracted core |
+| q | ac.q | 1.7 to 2.3 | 2.17 | 2.169 | 2.117 | met | extracted core |
+| q_mismatch | ac.q | 1.7 to 2.3 | 2.12 .. 2.234, mean 2.17, sigma 0.03453 (20 samples) | - | - | met | extracted core |
+| noise | noise.vn_in_uvrms | <= 150 uVrms | 99.62 | - | - | met | extracted core |
+| thd | thd.thd_pct | <= 1 % | 0.06732 | 0.06749 | 0.06599 | met | extracted core |
+| osc_settle | osc.settle_ms | <= 30 ms | 8.322 | 9.316 | 6.002 | met | extracted core |
+| osc_freq | osc.fdev_pct | <= 5 % | 2.961 | 2.964 | 3.394 | met | extracted core |
+| power | power.p_nw | <= 360 nW | 351 | - | - | met | extracted core |
+| dr | model.dr_db | >= 45 dB | 67.22 | 67.77 | 66.46 | met | model |
+| dr_stretch | model.dr_db | >= 52 dB | 67.22 | - | - | stretch: met | model |
+| noise_stretch | noise.vn_in_uvrms | <= 110 uVrms | 99.62 | - | - | stretch: met | extracted core |
+| model_agreement | model.dr_err_db | <= 2 dB | 0.4472 | 0.09298 | 0.4272 | met | model |
+| function_tt | tone.select_db | >= 15 dB | 18.33 | - | - | met | extracted core |
+| function | tone.select_db | >= 12 dB | 18.33 | 18.21 | 13.95 | met | extracted core |
+| cmfb_bp_stability | cmfb.pm_bp_deg | >= 45 deg | 79.68 | 82.85 | 76.55 | met | extracted core |
+| cmfb_lp_stability | cmfb.pm_lp_deg | >= 45 deg | 80.15 | 83.4 | 77 | met | extracted core |
+| amp_loop_stability | osc.ripple_pct | <= 5 % | 0.06369 | 0.03815 | 0.309 | met | extracted core |
+| startup | startup.settle_ms | <= 10 ms | 3.91 | 7.135 | 4.849 | met | extracted core |
+| node_loss | ac.loss_pct | <= 5 % | 1.251 | 1.419 | 4.104 | met | extracted core |
+| f0_mismatch | trim.f0_hz | 940 to 1060 Hz | 967.8 .. 1013, mean 997.1, sigma 11.04 (20 samples) | 983.4 .. 1034, mean 1016, sigma 12.4 (20 samples) | 963.9 .. 1035, mean 980.8, sigma 17.39 (20 samples) | met | extracted core |
+| trim_code | trim.code | 1 to 6 | 4 | 6 | 1 | met | extracted core |
+| osc_amplitude | osc.amp_mv | 36 to 44 mV | 39.05 | 40.47 | 43.21 | met | extracted core |
+| osc_amplitude_mismatch | osc.amp_mv | 36 to 44 mV | 37.72 .. 40.67, mean 39.12, sigma 0.8167 (20 samples) | - | - | met | extracted core |
+| osc_ripple | osc.ripple_ratio | <= 0.5 | 0.125 | 0.1649 | 0.108 | met | extracted core |
+| osc_ripple_mismatch | osc.ripple_ratio | <= 0.5 | 0.1852 .. 0.9087, mean 0.4376, sigma 0.1793 (20 samples) | - | - | missed | extracted core |
+| osc_overshoot | osc.overshoot_pct | <= 5 % | 1.411 | 1.55 | 0.173 | met | extracted core |
+| gm_int_flicker | blk_gm_int.fc_hz | <= 150 Hz | - | - | - | not measured | - |
+| gm_damp_flicker | blk_gm_damp.fc_hz | <= 150 Hz | - | - | - | not measured | - |
+| cmfb_block_stability | blk_cmfb.pm_deg | >= 45 deg | 73.02 | 76.75 | 67.32 | met | extracted core |
+| cmfb_current | blk_cmfb.idd_na | <= 8 nA | 7.961 | - | - | met | extracted core |
+| bias_current | blk_bias.idd_na | <= 35 nA | 23.01 | - | - | met | schematic |
+| amp_loop_idle | blk_amp_loop.idd_normal_na | <= 1 nA | 0.5433 | 0.6338 | 0.6002 | met | schematic |
+| model_q | model.q | 1.7 to 2.3 | 2.156 | 2.149 | 2.099 | met | model |
+| model_thd | model.thd60_pct | <= 1 % | 0.06596 | 0.0661 | 0.06557 | met | model |
+| trim_step | blk_bias.step_max_pct | <= 9.5 % | 8.991 | 9.042 | 8.798 | met | schematic |
+| trim_step_mismatch | blk_bias.step_max_pct | <= 9.5 % | 8.883 .. 9.268, mean 9.036, sigma 0.1201 (20 samples) | 8.954 .. 9.35, mean 9.117, sigma 0.1293 (13 samples) | - | met | schematic |
+| cm_shift | model.cm_shift_mv | <= 5 mV | 2.578 | 2.258 | 2.129 | met | extracted core |
 <!-- results:end -->
 
 The drawn cells have their own configurations, each with DRC, LVS and one row on the cell alone
@@ -158,8 +167,11 @@ then print `lock N/A` without it.
   this page's results table from that run.
 - `make layout`, `make png`: the three layouts, and their pictures for this page.
 
-One whole `.ci/run` on this machine's 8 cores took 364 s (about 6 min wall, on a clean clone with an
-empty HOME, 25 December 2026); the aim is 30 minutes.
+A whole `.ci/run` now takes over an hour on this machine's 8 cores, against an aim of 30 minutes
+(the `.ci/run` of commit 4438fb0 had run 36 minutes when these tables were taken, its sign-off
+not finished). The 539 tail units of the trim master slow every channel bench about threefold,
+and `blk_gm_int` and `blk_gm_damp` fall to gmin stepping at each point of their dc sweeps with
+the bias cell in them (over 12 minutes each); the mismatch rows run 20 samples.
 
 ## Where things are
 

@@ -89,46 +89,52 @@ seeds at tt.
 
 The table below holds every row of the specification and the project's own rows, with the
 minimum, the typical (tt) and the maximum figure over the corners where the row is run. It is
-written by `tools/datasheet_table.py` from the whole `signoff run signoff/golwen.toml` of the
-`.ci/run` named in section 9. "Extracted core" means gm_int, gm_damp and cmfb were simulated from
+written by `tools/datasheet_table.py` from the benches of the whole `signoff run
+signoff/golwen.toml` of the `.ci/run` named in section 9, read while that run was still going
+(the two flicker rows had not finished and read "not measured"). "Extracted core" means gm_int, gm_damp and cmfb were simulated from
 their extracted layouts with the other cells as schematics; "model" means the channel model of
 section 7; "schematic" means a bench of the bias cell or the amplitude loop alone.
 
 <!-- characteristics: begin -->
 | Parameter | Description | Min | Typ (tt) | Max | Limit | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| f0 | centre frequency with the best of the eight trim codes; transistors, core extracted once drawn | 984.7 | 984.7 | 1039 | 940 to 1060 | Hz | met | extracted core |
-| q | quality factor of the bandpass at the nominal trim code; transistors | 2.119 | 2.163 | 2.163 | 1.7 to 2.3 | - | met | extracted core |
-| q_mismatch | quality factor over a fixed-seed mismatch run, every sample; transistors (20 samples, typ is their mean at tt) | 2.082 | 2.171 | 2.252 | 1.7 to 2.3 | - | met | extracted core |
-| noise | output noise 100 Hz to 10 kHz divided by peak passband gain; transistors, core extracted once drawn | 102.9 | 102.9 | 102.9 | <= 150 | uVrms | met | extracted core |
-| thd | THD at 60 mV peak differential input at the channel's own f0; transistors | 0.06251 | 0.06251 | 0.06727 | <= 1 | % | met | extracted core |
-| osc_settle | test mode from the settled normal state with a 5 mV differential step: time to steady amplitude; transistors | 4.928 | 7.217 | 9.893 | <= 30 | ms | met | extracted core |
-| osc_freq | test-mode oscillation frequency against the same circuit's normal-mode f0, absolute; transistors | 0.6811 | 0.8755 | 1.17 | <= 5 | % | met | extracted core |
-| power | normal-mode power, supply plus the reference current, taken from a settled transient; transistors | 343.9 | 343.9 | 343.9 | <= 360 | nW | met | extracted core |
-| dr | dynamic range, 1% THD input level over the input-referred noise, at every corner (so at the worst); model | 66.81 | 67.32 | 67.79 | >= 45 | dB | met | model |
-| dr_stretch | dynamic range at typical; model | 67.32 | 67.32 | 67.32 | >= 52 | dB | stretch: met | model |
-| noise_stretch | output noise 100 Hz to 10 kHz divided by peak passband gain; transistors, core extracted once drawn | 102.9 | 102.9 | 102.9 | <= 110 | uVrms | stretch: met | extracted core |
-| model_agreement | model dynamic range against the transistors' own at the same corner, absolute difference | 1.393 | 1.676 | 1.676 | <= 2 | dB | met | model |
-| function_tt | whole channel in transient, normal mode: gain at 1 kHz over gain at 4 kHz; transistors | 18.39 | 18.39 | 18.39 | >= 15 | dB | met | extracted core |
-| function | whole channel in transient, normal mode: gain at 1 kHz over gain at 4 kHz; transistors | 13.01 | 18.39 | 18.39 | >= 12 | dB | met | extracted core |
-| cmfb_bp_stability | phase margin of the common-mode loop of the bandpass node; transistors | 67.31 | 72.31 | 76.38 | >= 45 | deg | met | extracted core |
-| cmfb_lp_stability | phase margin of the common-mode loop of the lowpass node; transistors | 69.91 | 74.48 | 78.41 | >= 45 | deg | met | extracted core |
-| amp_loop_stability | test mode: peak-to-peak spread of the last ten cycle amplitudes over their mean; transistors | 0.04105 | 0.2037 | 0.7715 | <= 5 | % | met | extracted core |
-| startup | from a supply ramp: both integrator common modes and the supply current settled; transistors | 4.608 | 4.608 | 6.307 | <= 10 | ms | met | extracted core |
-| node_loss | node losses as a share of GQ, from the peak gain (1/gain - 1); the budget of design review R1 | 6.001 | 6.001 | 8.602 | <= 5 | % | missed | extracted core |
-| f0_mismatch | centre frequency with each sample's own best code over a fixed-seed mismatch run, every sample (30 samples, typ is their mean at tt) | 951.9 | 979.6 | 1042 | 940 to 1060 | Hz | met | extracted core |
-| trim_code | the best trim code lies inside the range, never at code 0 or 7 (design review R6) | 2 | 4 | 6 | 1 to 6 | - | met | extracted core |
-| osc_amplitude | test-mode amplitude, 40 mV +- 10% from the PTAT reference (design review R5) | 37.98 | 40.39 | 41.98 | 36 to 44 | mV | met | extracted core |
-| osc_amplitude_mismatch | test-mode amplitude over a fixed-seed mismatch run at tt, every sample: the rectifier blind to BP's offset (design review R9) (10 samples, typ is their mean at tt) | 36.08 | 41.95 | 45.28 | 36 to 44 | mV | missed | extracted core |
-| osc_overshoot | test mode approaches its amplitude from below: largest cycle amplitude over the final one, less 1 (design review R4) | 1.631 | 2.317 | 3.253 | <= 5 | % | met | extracted core |
-| gm_int_flicker | flicker corner of gm_int's differential noise, input units and loads (design review R10) | 96.27 | 110.1 | 123.8 | <= 150 | Hz | met | extracted core |
-| gm_damp_flicker | flicker corner of gm_damp's differential noise (design review R10) | 87.5 | 99.86 | 112.4 | <= 150 | Hz | met | extracted core |
-| cmfb_block_stability | phase margin of the worse common-mode loop, cmfb alone on stand-in nodes | 66.74 | 72.72 | 76.75 | >= 45 | deg | met | extracted core |
-| cmfb_current | supply current of one cmfb, its budget in the plan | 7.881 | 7.881 | 7.881 | <= 8 | nA | met | extracted core |
-| bias_current | supply current of the bias cell, IREF included, its budget in the plan | 24.48 | 24.48 | 24.48 | <= 35 | nA | met | schematic |
-| amp_loop_idle | amp_loop's supply current in normal mode: the rectifier unbiased | 0.5852 | 0.6524 | 0.7604 | <= 1 | nA | met | schematic |
-| model_q | Q from the node equations with the block benches' G, g and C, held to the specification's window; model | 2.103 | 2.149 | 2.149 | 1.7 to 2.3 | - | met | model |
-| model_thd | THD at 60 mV peak at the model's f0, harmonic balance of the node equations, held to the specification's 1%; model | 0.06146 | 0.06169 | 0.06216 | <= 1 | % | met | model |
+| f0 | centre frequency with the best of the eight trim codes; transistors, core extracted once drawn | 971.6 | 995 | 1014 | 940 to 1060 | Hz | met | extracted core |
+| q | quality factor of the bandpass at the nominal trim code; transistors | 2.117 | 2.17 | 2.17 | 1.7 to 2.3 | - | met | extracted core |
+| q_mismatch | quality factor over a fixed-seed mismatch run, every sample; transistors (20 samples, typ is their mean at tt) | 2.12 | 2.17 | 2.234 | 1.7 to 2.3 | - | met | extracted core |
+| noise | output noise 100 Hz to 10 kHz divided by peak passband gain; transistors, core extracted once drawn | 99.62 | 99.62 | 99.62 | <= 150 | uVrms | met | extracted core |
+| thd | THD at 60 mV peak differential input at the channel's own f0; transistors | 0.06599 | 0.06732 | 0.06749 | <= 1 | % | met | extracted core |
+| osc_settle | test mode from the settled normal state with a 5 mV differential step: time to steady amplitude; transistors | 6.002 | 8.322 | 9.316 | <= 30 | ms | met | extracted core |
+| osc_freq | test-mode oscillation frequency against the same circuit's normal-mode f0, absolute; transistors | 2.961 | 2.961 | 3.394 | <= 5 | % | met | extracted core |
+| power | normal-mode power, supply plus the reference current, taken from a settled transient; transistors | 351 | 351 | 351 | <= 360 | nW | met | extracted core |
+| dr | dynamic range, 1% THD input level over the input-referred noise, at every corner (so at the worst); model | 66.46 | 67.22 | 67.77 | >= 45 | dB | met | model |
+| dr_stretch | dynamic range at typical; model | 67.22 | 67.22 | 67.22 | >= 52 | dB | stretch: met | model |
+| noise_stretch | output noise 100 Hz to 10 kHz divided by peak passband gain; transistors, core extracted once drawn | 99.62 | 99.62 | 99.62 | <= 110 | uVrms | stretch: met | extracted core |
+| model_agreement | model dynamic range against the transistors' own at the same corner, absolute difference | 0.09298 | 0.4472 | 0.4472 | <= 2 | dB | met | model |
+| function_tt | whole channel in transient, normal mode: gain at 1 kHz over gain at 4 kHz; transistors | 18.33 | 18.33 | 18.33 | >= 15 | dB | met | extracted core |
+| function | whole channel in transient, normal mode: gain at 1 kHz over gain at 4 kHz; transistors | 13.95 | 18.33 | 18.33 | >= 12 | dB | met | extracted core |
+| cmfb_bp_stability | phase margin of the common-mode loop of the bandpass node; transistors | 76.55 | 79.68 | 82.85 | >= 45 | deg | met | extracted core |
+| cmfb_lp_stability | phase margin of the common-mode loop of the lowpass node; transistors | 77 | 80.15 | 83.4 | >= 45 | deg | met | extracted core |
+| amp_loop_stability | test mode: peak-to-peak spread of the last ten cycle amplitudes over their mean; transistors | 0.03815 | 0.06369 | 0.309 | <= 5 | % | met | extracted core |
+| startup | from a supply ramp: both integrator common modes and the supply current settled; transistors | 3.91 | 3.91 | 7.135 | <= 10 | ms | met | extracted core |
+| node_loss | node losses as a share of GQ, from the peak gain (1/gain - 1); the budget of design review R1 | 1.251 | 1.251 | 4.104 | <= 5 | % | met | extracted core |
+| f0_mismatch | centre frequency with each sample's own best code over a fixed-seed mismatch run, every sample (60 samples, typ is their mean at tt) | 963.9 | 997.1 | 1035 | 940 to 1060 | Hz | met | extracted core |
+| trim_code | the best trim code lies inside the range, never at code 0 or 7 (design review R6) | 1 | 4 | 6 | 1 to 6 | - | met | extracted core |
+| osc_amplitude | test-mode amplitude, 40 mV +- 10% from the PTAT reference (design review R5) | 39.05 | 39.05 | 43.21 | 36 to 44 | mV | met | extracted core |
+| osc_amplitude_mismatch | test-mode amplitude over a fixed-seed mismatch run at tt, every sample: the detector blind to BP's and LP's offsets (design review R9, R32) (20 samples, typ is their mean at tt) | 37.72 | 39.12 | 40.67 | 36 to 44 | mV | met | extracted core |
+| osc_ripple | test mode at lock: peak-to-peak ripple of the amplitude loop's error current over its mean, the deficit (design review R39) | 0.108 | 0.125 | 0.1649 | <= 0.5 | - | met | extracted core |
+| osc_ripple_mismatch | the same ratio over the fixed-seed mismatch run of osc_amplitude_mismatch, every sample (design review R39) (20 samples, typ is their mean at tt) | 0.1852 | 0.4376 | 0.9087 | <= 0.5 | - | missed | extracted core |
+| osc_overshoot | test mode approaches its amplitude from below: largest cycle amplitude over the final one, less 1 (design review R4) | 0.173 | 1.411 | 1.55 | <= 5 | % | met | extracted core |
+| gm_int_flicker | flicker corner of gm_int's differential noise, input units and loads (design review R10) | - | - | - | <= 150 | Hz | not run | - |
+| gm_damp_flicker | flicker corner of gm_damp's differential noise (design review R10) | - | - | - | <= 150 | Hz | not run | - |
+| cmfb_block_stability | phase margin of the worse common-mode loop, cmfb alone on stand-in nodes | 67.32 | 73.02 | 76.75 | >= 45 | deg | met | extracted core |
+| cmfb_current | supply current of one cmfb, its budget in the plan | 7.961 | 7.961 | 7.961 | <= 8 | nA | met | extracted core |
+| bias_current | supply current of the bias cell, IREF included, its budget in the plan | 23.01 | 23.01 | 23.01 | <= 35 | nA | met | schematic |
+| amp_loop_idle | amp_loop's supply current in normal mode: the rectifier unbiased | 0.5433 | 0.5433 | 0.6338 | <= 1 | nA | met | schematic |
+| model_q | Q from the node equations with the block benches' G, g and C, held to the specification's window; model | 2.099 | 2.156 | 2.156 | 1.7 to 2.3 | - | met | model |
+| model_thd | THD at 60 mV peak at the model's f0, harmonic balance of the node equations, held to the specification's 1%; model | 0.06557 | 0.06596 | 0.0661 | <= 1 | % | met | model |
+| trim_step | largest ratio between adjacent trim codes, less 1: half of it with its mismatch, plus the code search's error, stays inside the 6% window (design review R28, R37) | 8.798 | 8.991 | 9.042 | <= 9.5 | % | met | schematic |
+| trim_step_mismatch | largest adjacent trim step over a fixed-seed mismatch run, every sample (33 samples, typ is their mean at tt) | 8.883 | 9.036 | 9.35 | <= 9.5 | % | met | schematic |
+| cm_shift | larger of BP's and LP's common-mode shift in the two transistor runs that bracket the 1% THD level (design review R29) | 2.129 | 2.578 | 2.578 | <= 5 | mV | met | model |
 <!-- characteristics: end -->
 
 ## 6. Typical characteristics
@@ -252,8 +258,9 @@ substrate ring yet. Each cell has zero DRC errors and an LVS match in its own co
 
 ## 9. Verification and open items
 
-Every figure in sections 5 to 7 comes from the whole `signoff run signoff/golwen.toml` of one
-`.ci/run` on a clean clone with an empty HOME, of commit 4438fb0 (25 December 2026). Mismatch
+Every figure in sections 5 to 7 comes from the benches of the whole `signoff run
+signoff/golwen.toml` of one `.ci/run` on a clean clone with an empty HOME, of commit 4438fb0
+(25 December 2026), read from each bench's own output before that run had finished. Mismatch
 runs use signoff's fixed seeds, 20 samples a row. The rows that it misses stand in
 `signoff/pending` with their figures:
 
