@@ -98,7 +98,7 @@ set vsd_casc_s = "$&vsd_casc"
 set ut_s = "$&ut"
 
 * ---- large signal: differential sweep on the bulks ----
-dc Vdm -0.301 0.301 0.002
+dc Vdm -0.305 0.305 0.01
 let vdv = v(vd)
 let idf = i(VSP)-i(VSN)
 let n = length(vdv)
