@@ -1,8 +1,9 @@
 Golwen: design review table
 ===========================
 
-The table below holds every finding of the design reviews (R1 to R27, and R28 to R36 from the
-review of the drawn core, the model and the datasheet) and case 1 of the second review of the
+The table below holds every finding of the design reviews (R1 to R27, R28 to R36 from the
+review of the drawn core, the model and the datasheet, and R37 to R41 from the review of the
+plan's next stages) and case 1 of the second review of the
 plan, each with its failing case, its severity, the fix or the reason for
 none, and the test or run that shows it. "Run" names a bench of the whole
 ``signoff run signoff/golwen.toml`` (gm_int, gm_damp and cmfb extracted, the other cells as
@@ -256,6 +257,37 @@ schematics, the three locked corners) or a make target recorded in "Golwen: reco
      - moderate
      - Left to the model's revision
      - ``model`` gate_* figures
+     - open
+   * - R37
+     - The code search by counting has its own error (0.7 to 0.9%), outside the trim's budget
+     - serious
+     - The trim step is now at most 9.35% over mismatch, so half a step plus that error stays
+       under 6%; the search itself comes with the self-trim controller
+     - ``blk_bias`` (rows ``trim_step``, ``trim_step_mismatch``); the self-trim row when built
+     - open for the search; the step half closed
+   * - R38
+     - No additive 3-bit DAC has even steps
+     - serious
+     - Every bit multiplies its own factor (R28), no extra mirror stage; power 351.0 nW at tt
+     - ``blk_bias`` step_max_pct, ``power``
+     - closed
+   * - R39
+     - \|BP\| + \|LP\| leaves ripple, and LP carries G1's offset
+     - serious
+     - BP^2 + LP^2 behind equal high-passes, replica units, the branches' offset stored (R32)
+     - ``osc`` ripple_ratio (rows ``osc_ripple``, ``osc_ripple_mismatch``)
+     - open over mismatch: 0.11 to 0.16 at the corners, up to 0.91 over 20 samples (pending)
+   * - R40
+     - The self-trim can hang and its co-simulation never starts
+     - serious
+     - Left to the self-trim controller, which is not built
+     - its logic bench and co-simulation, when built
+     - open
+   * - R41
+     - Standard-cell leakage when hot; OSC floats in normal mode
+     - serious
+     - Left to the self-trim controller and osc_comp, which are not built
+     - the flow's leakage report and osc_comp's bench, when built
      - open
    * - Case 1
      - Test-mode integrator's start value forces an overshoot
