@@ -55,7 +55,9 @@ xlrq vlq vlq vbnc 0 load_stack
 xcbp bpp bpn 0 cint
 clbp bpp 0 1p
 clbn bpn 0 1p
-* loop break at the sense inputs: DC through 1 GH, AC common mode injected through 1 F
+* loop break at the sense inputs: DC through the inductors, AC common mode injected through 1 F.
+* The integrator node is about 10 GOhm (g_node 0.08 nS), so the AC run sets 1e15 H: at 0.1 Hz
+* that is 6e14 Ohm, and the break holds over the whole sweep (1 GH let T rise 20 dB/dec there)
 lbp bpp bpps 1G
 lbn bpn bpns 1G
 cbp bpps vinj 1
@@ -171,42 +173,41 @@ echo "cm_err_mv = $&cm_err_mv"
 echo "idd_na = $&idd_na"
 echo "settle_ms = $&settle_ms"
 * ---- AC loop gain: operating point of the same circuit (closed at DC), loop broken for AC
-alter lbp = 1G
-alter lbn = 1G
-alter llp = 1G
-alter lln = 1G
+* (1e15 H: see the break above)
+alter lbp = 1e15
+alter lbn = 1e15
+alter llp = 1e15
+alter lln = 1e15
 alter cbp = 1
 alter cbn = 1
 alter clp = 1
 alter cln = 1
-let ugf_bp_hz = -1
-let pm_bp_deg = -1
 let cm_gain_bp_db = -1
-let ugf_lp_hz = -1
-let pm_lp_deg = -1
 let cm_gain_lp_db = -1
 let g_node_bp_ns = -1
 let g_node_lp_ns = -1
 op
+let cm_err = ((v(bpp)+v(bpn))/2 - v(vcm))*1e3
+echo "op_cm_bp_mv $&cm_err" > params.txt
+let cm_err = ((v(lpp)+v(lpn))/2 - v(vcm))*1e3
+echo "op_cm_lp_mv $&cm_err" >> params.txt
 ac dec 20 0.1 1meg
+* the margins come from the loop gains written here (python3 -m measure loop_cm), the node CMs
+* at their operating point from params.txt
 let tbp = -((v(bpp)+v(bpn))/2)/((v(bpps)+v(bpns))/2)
 let tlp = -((v(lpp)+v(lpn))/2)/((v(lpps)+v(lpns))/2)
+set wr_singlescale
+set wr_vecnames
+let tr = real(tbp)
+let ti = imag(tbp)
+wrdata loop_bp.dat tr ti
+let tr = real(tlp)
+let ti = imag(tlp)
+wrdata loop_lp.dat tr ti
+unset wr_singlescale
+unset wr_vecnames
 let tbpm = db(tbp)
 let tlpm = db(tlp)
-let tbpp = 180 + 180/pi*cph(tbp)
-let tlpp = 180 + 180/pi*cph(tlp)
-meas ac m_ugb when tbpm=0 fall=1
-meas ac m_ugl when tlpm=0 fall=1
-if m_ugb > 0
-  meas ac m_pmb find tbpp at=m_ugb
-  let ugf_bp_hz = m_ugb
-  let pm_bp_deg = m_pmb
-end
-if m_ugl > 0
-  meas ac m_pml find tlpp at=m_ugl
-  let ugf_lp_hz = m_ugl
-  let pm_lp_deg = m_pml
-end
 meas ac m_gb find tbpm at=1
 meas ac m_gl find tlpm at=1
 let cm_gain_bp_db = m_gb
@@ -217,18 +218,10 @@ meas ac m_gnb find gbp at=1
 meas ac m_gnl find glp at=1
 let g_node_bp_ns = m_gnb*1e9
 let g_node_lp_ns = m_gnl*1e9
-let ugf_hz = min(ugf_bp_hz, ugf_lp_hz)
-let pm_deg = min(pm_bp_deg, pm_lp_deg)
 let cm_gain_db = min(cm_gain_bp_db, cm_gain_lp_db)
 let g_node_ns = max(g_node_bp_ns, g_node_lp_ns)
-echo "ugf_bp_hz = $&ugf_bp_hz"
-echo "pm_bp_deg = $&pm_bp_deg"
 echo "cm_gain_bp_db = $&cm_gain_bp_db"
-echo "ugf_lp_hz = $&ugf_lp_hz"
-echo "pm_lp_deg = $&pm_lp_deg"
 echo "cm_gain_lp_db = $&cm_gain_lp_db"
-echo "ugf_hz = $&ugf_hz"
-echo "pm_deg = $&pm_deg"
 echo "cm_gain_db = $&cm_gain_db"
 echo "g_node_bp_ns = $&g_node_bp_ns"
 echo "g_node_lp_ns = $&g_node_lp_ns"

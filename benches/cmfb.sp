@@ -43,52 +43,36 @@ lbrk_lp vcmlp_r vcmlp_i {1e9*brk_lp + 1e-12}
 cinj_lp vcmlp_i ac_lp {1*brk_lp + 1e-18}
 vac_lp ac_lp 0 dc 0 ac 1
 .control
-save v(vcmbp_r) v(vcmbp_i) v(vcmlp_r) v(vcmlp_i)
+* the margins come from the loop gains written here (python3 -m measure loop_cm): T > 0 at low
+* frequency is negative feedback; a negative T there latches, whatever its phase does later. The
+* node's CM at the operating point of each run goes to params.txt: a loop that holds it far from
+* VCM is latched or railed, and its small-signal gain says nothing.
+set wr_singlescale
+set wr_vecnames
+save v(vcmbp_r) v(vcmbp_i) v(vcmlp_r) v(vcmlp_i) v(bpp) v(bpn) v(lpp) v(lpn) v(vcm)
 alterparam brk_bp = 1
 alterparam brk_lp = 0
 reset
+op
+let cm_err = ((v(bpp) + v(bpn))/2 - v(vcm))*1e3
+echo "op_cm_bp_mv $&cm_err" > params.txt
 ac dec 50 1 10meg
 let tl = -v(vcmbp_r) / v(vcmbp_i)
-let tdb = vdb(tl)
-let ph = 180 / pi * cph(tl)
-if ph[0] > 90
-  let ph = ph - 360
-end
-let gdc = tdb[0]
-echo "dcgain_bp_db = $&gdc"
-if gdc > 0
-  meas ac ugf when tdb=0 fall=1
-  meas ac phu find ph at=ugf
-  let pm = 180 + phu
-  echo "ugf_bp_hz = $&ugf"
-  echo "pm_bp_deg = $&pm"
-else
-  echo "note: the bp common-mode loop gain stays below 1: no margin to show"
-  echo "pm_bp_deg = 0"
-end
+let tr = real(tl)
+let ti = imag(tl)
+wrdata loop_bp.dat tr ti
 destroy all
 alterparam brk_lp = 1
 alterparam brk_bp = 0
 reset
+op
+let cm_err = ((v(lpp) + v(lpn))/2 - v(vcm))*1e3
+echo "op_cm_lp_mv $&cm_err" >> params.txt
 ac dec 50 1 10meg
 let tl = -v(vcmlp_r) / v(vcmlp_i)
-let tdb = vdb(tl)
-let ph = 180 / pi * cph(tl)
-if ph[0] > 90
-  let ph = ph - 360
-end
-let gdc = tdb[0]
-echo "dcgain_lp_db = $&gdc"
-if gdc > 0
-  meas ac ugf when tdb=0 fall=1
-  meas ac phu find ph at=ugf
-  let pm = 180 + phu
-  echo "ugf_lp_hz = $&ugf"
-  echo "pm_lp_deg = $&pm"
-else
-  echo "note: the lp common-mode loop gain stays below 1: no margin to show"
-  echo "pm_lp_deg = 0"
-end
+let tr = real(tl)
+let ti = imag(tl)
+wrdata loop_lp.dat tr ti
 destroy all
 .endc
 .end

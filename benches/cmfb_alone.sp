@@ -81,26 +81,15 @@ let cm_offset_mv = ((v(np) + v(nn))/2 - v(vcm))*1e3
 echo "op: vcm $&v(vcm) vbpt $&v(vbpt) vbpc $&v(vbpc) vbg $&v(vbg) np $&v(np) nn $&v(nn) vcmfb $&v(vfb)"
 echo "op: cs1 $&v(xdut.cs1) cs2 $&v(xdut.cs2) da $&v(xdut.da)"
 echo "cm_offset_mv = $&cm_offset_mv"
+echo "op_cm_mv $&cm_offset_mv" > params.txt
 
-* ---- loop gain ----
+* ---- loop gain, written for python3 -m measure loop ----
+set wr_singlescale
+set wr_vecnames
 ac dec 50 0.1 10meg
 let tl  = -v(vfb)/v(vg)
-let tdb = vdb(tl)
-let ph  = 180/pi*cph(tl)
-if ph[0] > 90
-  let ph = ph - 360
-end
-let gdc = tdb[0]
-echo "dcgain_db = $&gdc"
-if gdc > 0
-  meas ac ugf when tdb=0 fall=1
-  meas ac phu find ph at=ugf
-  let pm = 180 + phu
-  echo "ugf_hz = $&ugf"
-  echo "pm_deg = $&pm"
-else
-  echo "note: the loop gain stays below 1, so there is no margin to show"
-  echo "pm_deg = 0"
-end
+let tr = real(tl)
+let ti = imag(tl)
+wrdata loop.dat tr ti
 .endc
 .end

@@ -9,11 +9,13 @@ import sys
 
 from .wave import (MeasureError, read_wrdata, thd_pct, selectivity_db, oscillation, settle_time,
                    mean_shift, flicker_corner, lock_error)
+from .loop import loop_margin
 
 # start-up tolerances: common mode within 10 mV, supply current within 5% of the operating point's
 STARTUP_CM_TOL_V = 0.010
 STARTUP_IDD_TOL = 0.05
 # a working operating point holds both integrator common modes within the input range of VCM
+# (start-up and the CM loops' operating points alike)
 STARTUP_CM_RANGE_V = 0.030
 
 
@@ -83,9 +85,40 @@ def cm_shift(d, f0, zero_signal):
     return out
 
 
+def loop_file(folder, name, cm_err_mv):
+    """Margins of the loop whose gain the deck wrote to loop_NAME.dat (frequency, tr, ti). The
+    node CM at its operating point must sit within the input range of VCM: a loop held far from
+    it is latched or railed, and its small-signal gain there is no margin of the working loop."""
+    if abs(cm_err_mv) > 1e3 * STARTUP_CM_RANGE_V:
+        raise MeasureError(f"loop {name or 'cm'}: its operating point holds the node CM "
+                           f"{cm_err_mv:.4g} mV from VCM, not a working loop (latched or railed)")
+    d = read_wrdata(os.path.join(folder, f"loop_{name}.dat" if name else "loop.dat"))
+    return loop_margin(d["time"], column(d, "tr"), column(d, "ti"))
+
+
+def loops(folder, params, names):
+    """Each loop's figures named for it, and the worst of them unnamed."""
+    figures = {}
+    for n in names:
+        (cm_err,) = need(params, f"op_cm_{n}_mv")
+        r = loop_file(folder, n, cm_err)
+        figures.update({f"op_cm_{n}_mv": cm_err, f"dcgain_{n}_db": r["dcgain_db"],
+                        f"dc_positive_{n}": r["dc_positive"], f"ugf_{n}_hz": r["ugf_hz"],
+                        f"pm_{n}_deg": r["pm_deg"]})
+    figures["ugf_hz"] = min(figures[f"ugf_{n}_hz"] for n in names)
+    figures["pm_deg"] = min(figures[f"pm_{n}_deg"] for n in names)
+    figures["dc_positive"] = max(figures[f"dc_positive_{n}"] for n in names)
+    return figures
+
+
 def run(kind, folder):
     j = lambda name: os.path.join(folder, name)
     p = {} if kind == "flicker" else read_params(j("params.txt"))
+    if kind == "loop":
+        (cm_err,) = need(p, "op_cm_mv")
+        return loop_file(folder, "", cm_err)
+    if kind == "loop_cm":
+        return loops(folder, p, ["bp", "lp"])
     figures = {}
     if kind == "thd":
         f0, cm_bp0, cm_lp0 = need(p, "f0", "cm_bp0", "cm_lp0")
@@ -120,7 +153,7 @@ def run(kind, folder):
 
 def main(argv):
     if len(argv) not in (2, 3):
-        print("usage: python3 -m measure thd|tone|osc|startup|flicker [FOLDER]", file=sys.stderr)
+        print("usage: python3 -m measure thd|tone|osc|startup|flicker|loop|loop_cm [FOLDER]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
     if not folder:

@@ -400,3 +400,103 @@ def test_missing_param_fails(tmp_path):
     (tmp_path / "params.txt").write_text("f_pass 1000\n")
     with pytest.raises(MeasureError):
         run("tone", str(tmp_path))
+
+
+# ---- loop margins ----
+def two_pole_loop(f, a0, p1, p2, sign=1.0):
+    s = 1j * f
+    return sign * a0 / ((1 + s / p1) * (1 + s / p2))
+
+
+def test_loop_margin_known():
+    # a0 = 1000, poles 1 Hz and 10 kHz: unity gain near 1 kHz where the phase is -90 - 5.7
+    from measure.loop import loop_margin
+    f = np.logspace(-1, 7, 801)
+    t = two_pole_loop(f, 1000.0, 1.0, 1e4)
+    r = loop_margin(f, t.real, t.imag)
+    w = np.abs(two_pole_loop(np.array([r["ugf_hz"]]), 1000.0, 1.0, 1e4))[0]
+    assert abs(w - 1) < 0.01
+    want = 180 - np.degrees(np.arctan(r["ugf_hz"] / 1.0) + np.arctan(r["ugf_hz"] / 1e4))
+    assert abs(r["pm_deg"] - want) < 0.2
+    assert 80 < r["pm_deg"] < 90 and 900 < r["ugf_hz"] < 1100
+    assert abs(r["dcgain_db"] - 60) < 0.1 and r["dc_positive"] == 0
+
+
+def test_loop_margin_second_pole_near_unity_gain():
+    from measure.loop import loop_margin
+    f = np.logspace(-1, 7, 801)
+    t = two_pole_loop(f, 1000.0, 1.0, 1e3)
+    r = loop_margin(f, t.real, t.imag)
+    assert 45 < r["pm_deg"] < 55
+
+
+def test_loop_margin_positive_feedback_is_zero():
+    # the same loop with its sign reversed: the phase starts at 180 and a wrap would show 84 deg
+    from measure.loop import loop_margin
+    f = np.logspace(-1, 7, 801)
+    t = two_pole_loop(f, 1000.0, 1.0, 1e4, sign=-1.0)
+    r = loop_margin(f, t.real, t.imag)
+    assert r["dc_positive"] == 1 and r["pm_deg"] == 0
+
+
+def test_loop_margin_gain_below_one_is_zero():
+    from measure.loop import loop_margin
+    f = np.logspace(-1, 7, 801)
+    t = two_pole_loop(f, 0.5, 1.0, 1e4)
+    r = loop_margin(f, t.real, t.imag)
+    assert r["pm_deg"] == 0 and r["ugf_hz"] == 0 and r["dcgain_db"] < 0
+
+
+def test_loop_margin_sweep_too_short_fails():
+    from measure.loop import loop_margin
+    f = np.logspace(-1, 2, 100)
+    t = two_pole_loop(f, 1000.0, 1.0, 1e4)
+    with pytest.raises(MeasureError):
+        loop_margin(f, t.real, t.imag)
+
+
+@pytest.mark.parametrize("bp_pm_first", [True, False])
+def test_command_loop_cm_picks_the_worse_loop_either_order(tmp_path, bp_pm_first):
+    f = np.logspace(-1, 7, 801)
+    good = two_pole_loop(f, 1000.0, 1.0, 1e4)
+    poor = two_pole_loop(f, 1000.0, 1.0, 1e3)
+    files = {"bp": good, "lp": poor} if bp_pm_first else {"bp": poor, "lp": good}
+    for name, t in files.items():
+        with open(tmp_path / f"loop_{name}.dat", "w") as fo:
+            fo.write("frequency tr ti\n")
+            for fi, ti in zip(f, t):
+                fo.write(f"{fi:.9e} {ti.real:.9e} {ti.imag:.9e}\n")
+    (tmp_path / "params.txt").write_text("op_cm_bp_mv 1.5\nop_cm_lp_mv -2.0\n")
+    r = run("loop_cm", str(tmp_path))
+    assert 45 < r["pm_deg"] < 55
+    assert r["pm_deg"] == min(r["pm_bp_deg"], r["pm_lp_deg"])
+    assert r["pm_bp_deg"] > 80 if bp_pm_first else r["pm_lp_deg"] > 80
+
+
+def test_command_loop_cm_missing_loop_fails(tmp_path):
+    f = np.logspace(-1, 7, 801)
+    t = two_pole_loop(f, 1000.0, 1.0, 1e4)
+    with open(tmp_path / "loop_bp.dat", "w") as fo:
+        fo.write("frequency tr ti\n")
+        for fi, ti in zip(f, t):
+            fo.write(f"{fi:.9e} {ti.real:.9e} {ti.imag:.9e}\n")
+    (tmp_path / "params.txt").write_text("op_cm_bp_mv 1.5\nop_cm_lp_mv -2.0\n")
+    with pytest.raises((MeasureError, OSError)):
+        run("loop_cm", str(tmp_path))
+
+
+@pytest.mark.parametrize("cm_err,ok", [(25.0, True), (-25.0, True), (45.0, False), (-45.0, False)])
+def test_command_loop_refuses_a_latched_operating_point(tmp_path, cm_err, ok):
+    # a loop gain taken where the node CM is far from VCM is not the working loop's
+    f = np.logspace(-1, 7, 801)
+    t = two_pole_loop(f, 1000.0, 1.0, 1e4)
+    with open(tmp_path / "loop.dat", "w") as fo:
+        fo.write("frequency tr ti\n")
+        for fi, ti in zip(f, t):
+            fo.write(f"{fi:.9e} {ti.real:.9e} {ti.imag:.9e}\n")
+    (tmp_path / "params.txt").write_text(f"op_cm_mv {cm_err}\n")
+    if ok:
+        assert 80 < run("loop", str(tmp_path))["pm_deg"] < 90
+    else:
+        with pytest.raises(MeasureError):
+            run("loop", str(tmp_path))

@@ -29,6 +29,16 @@ unless a line says otherwise.
   only G1's loads. In test mode BP's common mode now stays within 2 mV of its normal-mode value;
   osc fdev_pct at tt fell from 2.7% to 0.6%; the BP CM loop's UGF fell from 3.8 to 1.9 kHz
   (phase margin 87 deg). The cmfb and blk_cmfb benches were rewired to match.
+- C5. With the CMFB's sense sides swapped (the planted `cmfb_polarity` fault) the channel's `cmfb`
+  bench still read 73.4 degrees at tt, and CI's fault check failed. Cause: the positive CM loop
+  latched in the operating point (BP's CM 513 mV below VCM), and the bench took the small loop
+  gain left there (8 dB) as the working loop's; its phase fix-up (`ph - 360` when the phase
+  started above 90 degrees) would also have hidden a loop with T < 0 at DC. Fix: the three CM loop
+  benches write T(f) and the node CM at their operating point, and `python3 -m measure loop_cm`
+  (`loop` for cmfb_alone) gives the margin: a node CM more than 30 mV from VCM fails the run, and
+  a negative T at the lowest frequency gives 0 degrees. `blk_cmfb`'s loop break rose from 1 GH to
+  1e15 H for its AC run, since 1 GH against the 10 GOhm integrator node made T rise 20 dB/dec
+  below 2 Hz; its margins at the crossover are unchanged (73.0 degrees at tt).
 
 ## Amplitude loop
 
