@@ -17,6 +17,7 @@ vmm mmflag 0 dc {MC_MM_SWITCH}
 rmm mmflag 0 1meg
 .control
 save v(bpp) v(bpn)
+set failed = 0
 let best_err = 1e9
 let best_f0 = 0
 let best_code = -1
@@ -36,8 +37,17 @@ while k >= 0 & k < 8
   let h = v(bpp) - v(bpn)
   meas ac gpk_db max vdb(h)
   let g3 = gpk_db - 3.0103
+* a failed meas leaves no vector: the -1 guards mark the code as unmeasured
+  let f_lo = -1
+  let f_hi = -1
   meas ac f_lo when vdb(h)=g3 rise=1
   meas ac f_hi when vdb(h)=g3 fall=1
+  if f_lo < 0 | f_hi < 0
+    echo "error: code $&k has no -3 dB band inside 100 Hz to 10 kHz"
+    set failed = 1
+    let f_lo = 1
+    let f_hi = 1
+  end
   let f0k = sqrt(f_lo * f_hi)
   echo "f0_code$&k = $&f0k"
   echo "$&k $&f0k" >> trim.dat
@@ -65,7 +75,11 @@ while k >= 0 & k < 8
   end
   let k = k + step
 end
-echo "f0_hz = $&best_f0"
-echo "code = $&best_code"
+if $failed > 0
+  echo "error: a code went unmeasured, so no best code is given"
+else
+  echo "f0_hz = $&best_f0"
+  echo "code = $&best_code"
+end
 .endc
 .end
