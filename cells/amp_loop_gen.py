@@ -11,12 +11,13 @@ P = dict(
     W_H=15, W_C=10.5,                    # HP MIM side
     W_Q=2, L_Q=10,            # squarer units
     W_MS=20, L_MS=20, N_MS=2,         # signal mirror segments
-    L_PR=19, N_PR=10, W_PR=2.15,          # reference stack
-    K=6,                       # proportional gain
+    L_PR=17.5, N_PR=10, W_PR=2.15,          # reference stack
+    K=4,                       # proportional gain
+    W_PF=26.5,                 # deficit filter MIM side
     MXD=12,                    # VX diode units
     MIL2=3,                    # OTA up-rate divider
     W_TO=2,                    # OTA tail source width
-    W_CA=71, W_CD=22, W_ST=8, W_TH=1.3, W_TB=3.8,
+    W_CA=71, W_CD=22, W_ST=8, W_TH=1.3, W_TB=5,
     N_RR=16, L_AR=20, W_AR=4, N_RT=16, TAILG="IAMP", W_IX=1, W_BS=1, W_BK=2,
 )
 for a in sys.argv[2:]:
@@ -138,11 +139,22 @@ m("n", "MNL2", 0.42, 0.5, "PLM", "AZB", "VSS", "VSS", "")
 # proportional path
 m("p", "MPPS", 0.42, 0.5, "PPS", "AZ", "VDD", "VDD", "deficit diode off during AZ")
 m("p", "MPP", 1, 8, "P", "P", "PPS", "VDD", "deficit diode")
+
+# deficit filter
+# C_PF joins P only after the store window. On P during AZ it would slow the memory's settling
+# and move the stored current by up to 8 %; it waits on VPB instead, close to P's value then.
+m("p", "MFS", 0.42, 2, "PF", "PLB", "P", "VDD", "filter on P after the store window; L = 2 softens the step")
+m("p", "MFC", 0.42, 2, "PF", "PL", "VPB", "VDD", "filter parked on VPB in normal mode and AZ")
+m("p", "MPLI", 0.42, 0.5, "PL", "PLB", "VDD", "VDD", "PL = not PLB")
+m("n", "MNLI", 0.42, 0.5, "PL", "PLB", "VSS", "VSS", "")
+caps.append(("mim", "CPF", (P["W_PF"], P["W_PF"]), "PF", "VDD",
+             "1.4 pF: P pole 1200 rad/s at lock, ripple at 12600"))
+
 m("p", "MPPO", 1, 8, "Q", "P", "VDD", "VDD", f"proportional gain {P['K']}", mult=P["K"])
 m("p", "MPBS", P["W_BS"], 8, "BS", "VPB", "VDD", "VDD", "growth boost, 5 nA")
 m("p", "MPBW", 0.42, 0.5, "Q", "CMPBB", "BS", "VDD", "boost on while the deficit is over I_b: growth at the clamp")
 m("p", "MPPB", 1, 8, "CMPB", "P", "VDD", "VDD", "deficit copy to the boost comparator")
-m("n", "MNTB", P["W_TB"], 8, "CMPB", "NS", "VSS", "VSS", "I_b = 0.38 nA: the boost stops at about half the amplitude")
+m("n", "MNTB", P["W_TB"], 8, "CMPB", "NS", "VSS", "VSS", "I_b = 0.5 nA: the boost stops before C_PF's lag matters")
 m("n", "MNBCL", 0.42, 1, "CMPB", "TESTB", "VSS", "VSS", "CMPB low in normal mode")
 m("p", "MPBI", 0.42, 4, "CMPBB", "CMPB", "VDD", "VDD", "boost inverter, long L")
 m("n", "MNBI", 0.42, 4, "CMPBB", "CMPB", "VSS", "VSS", "")

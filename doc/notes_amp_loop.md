@@ -16,18 +16,19 @@ g - GQ'(I_TQ), where I_TQ is the current of the VTQ diode MTQ (a tail-unit repli
 measures BP^2 + LP^2, which is flat over the cycle because LP is BP in quadrature, compares it
 with a reference current at node P and sets I_TQ from the difference:
 
-- proportional: I_P = min(k D, I_cl), D the deficit taken by the diode MPP, k = 6 (MPPO),
-  I_cl = 4.5 nA (MNQCL and MNQCL's copy MNPCL); while D is over I_b = 0.38 nA a 5 nA boost
-  (MPBS, MPBW) drives the clamp, so that growth runs at full rate;
+- proportional: I_P = min(k D, I_cl), D the deficit taken by the diode MPP, k = 4 (MPPO),
+  I_cl = 4.5 nA (MNQCL and MNQCL's copy MNPCL); while D is over I_b = 0.5 nA a 5 nA boost
+  (MPBS, MPBW) drives the clamp, so that growth runs at full rate; once the offset is stored,
+  C_PF (1.4 pF) on P filters D;
 - integral: I_A from MA (L = 80) on C_A (10 pF, node VA); C_A takes a copy of D (MPPI) and gives
   back I_x = 0.1 nA (MIX), but only while D is under I_th = 0.13 nA (window comparator MPPC,
   MNTH), so C_A holds during growth and cannot wind up.
 
 The proportional path carries the lock. At tt and ss_cold the lock tail (0.37 to 0.40 nA) is under
-k I_x, so D settles at I_TQ / k (about 0.06 nA) and C_A runs down from its start value of 0.03 nA;
-at ff_hot the lock tail (0.7 nA) is over k I_x, D rises to I_x and C_A supplies the rest. Either
-way the integral moves I_TQ by a few hundredths of a nA after the amplitude arrives, which moves
-the amplitude by under 0.3 mV.
+k I_x, so D settles at I_TQ / k (about 0.085 nA) and C_A runs down from its start value of 0.03
+nA. At ff_hot the lock tail (0.7 nA) is over k I_x, so D ends inside the window (0.11 nA) and C_A
+rises slowly toward the point where D = I_x; the amplitude still drifts 1.7 mV over the last ten
+cycles there (`drift_mv`). At tt and ss_cold the integral moves the amplitude by under 0.3 mV.
 
 Definitions used by the `osc` figures:
 
@@ -82,8 +83,8 @@ Exponential rectification. The nfet resistor conducts as exp(-V/U_T) in its sour
 the H node settles U_T ln I0(a/U_T) above VBL, about 2 mV at 40 mV. This shift raises the signal
 units' current as much again as the cosh term, with no device mismatch in it, but it builds up
 with the high-pass time constant (1 to 3 ms), so half the detector lags the amplitude. With
-k = 6 the amplitude arrives within 2 ms of the boost's end and the lag costs 1 to 2 % of
-overshoot; a symmetric pseudo-resistor was not needed.
+k = 6 and no deficit filter the amplitude arrived within 2 ms of the boost's end and the lag
+cost 1 to 2 % of overshoot; a symmetric pseudo-resistor was not needed.
 
 Offset store. The squarer signal is about 5 % of each branch's bias, so a 1 % mismatch of the
 branches would move the amplitude by about 10 %. The cell stores that mismatch when TEST rises:
@@ -100,6 +101,36 @@ single wide MCM (W = 5 L = 8) left P 0.1 V above CMG and CMG crept 6 mV over the
 (49 mV there against 40 mV at tt); five units without the cascode moved tt to 35 mV, because
 MCM's drain then moved 0.07 V after AZ.
 
+Deficit filter. Each squarer unit's share of the tail goes as exp(-dV_T / n U_T), about 3 %
+sigma for W = 2 L = 10, and BP^2 and LP^2 each take the shares of two units. Unequal shares leave
+a 2 f0 term of about (d_BPP + d_BPN - d_LPP - d_LPN) / 4 of the signal current, 1.5 % sigma or
+0.01 nA of the 0.6 nA at lock, and unequal BP and LP swings from the core's own mismatch add to
+it. MPP's current follows that term through the pole of P, i = i_2f0 / (1 + j w C_P n U_T / D).
+At 2 f0 (12600 rad/s) w C_P n U_T is larger than D, so ripple over deficit goes as
+i_2f0 / (w C_P n U_T): it falls with C_P and hardly moves with k. Without a filter the screens
+fit C_P at about 0.6 pF (gates and junctions on P; 0.3 pF by hand from the gates alone), which
+gives 0.27 nA against D = 0.06 nA. C_PF (1.4 pF) raises w C_P n U_T to 0.9 nA.
+
+C_PF joins P only when AZ has ended (MFS, gate PLB). Left on P during AZ, it loads the memory:
+CMG starts 0.2 to 0.25 V above its stored value and slews down on MNMB's 0.5 nA, and with 1 pF
+more on P it was still 3 mV short when AZ ended, which moved the amplitude by 1.4 mV (2 pF: 3.8
+mV). Until then C_PF waits on VPB (MFC, gate PL, the inverse of PLB), which sits at 0.90 V in test
+mode, near P's 1.02 to 1.09 V at the start of growth. Both switches are L = 2. With L = 0.5 the
+step at AZ's end forced time steps under 1e-14 s, which `osc.dat` printed as equal times, and the
+post script refused two of three scratch runs.
+
+The P pole slows the proportional lock. With w_p = D / (n U_T C_P) and the crossover
+w_c = c k A g_e, the lock has a damping ratio of about (w_p / w_c)^(1/2) / 2, and because
+D = (I_lock - I_A) / k, w_p / w_c goes as 1 / (C_P k^2). Gain can therefore be traded for C_P at
+equal damping. The design takes k = 4 and C_P = 2.0 pF: w_p = 0.086 / (0.036 x 2.0 pF) = 1200
+rad/s against w_c = 1000 rad/s, a damping ratio of 0.55 (k = 6 without C_PF: 2700 and 1500 rad/s,
+0.67; k = 6 with 1 pF: 0.41).
+
+The boost comparator (MPPB) reads the filtered D as well, so in dies that grow fast the boost ends
+late and the amplitude overshoots (0.56 to 12.3 % over the 20 samples at I_b = 0.38 nA). With
+I_b = 0.5 nA (MNTB W = 5) the boost ends near 60 % of the amplitude, and the proportional path
+brings it the rest of the way.
+
 ## Hand estimates and sizes
 
 | device | size | reason |
@@ -112,59 +143,64 @@ MCM's drain then moved 0.07 V after AZ.
 | MRT | 2 x nfet W = 0.5 L = 20 | about 1 Gohm at 0.15 nA in MRBT; nfet W = 0.42 L = 20 stopped the op at ss_cold |
 | MST | 2 x nfet W = 8 L = 16 | I_T = 16 nA from IAMP |
 | MPS, MPSC | 2 x pfet W = 20 L = 20 each | the bias mirror; its mismatch is stored with the rest |
-| MNPR | 10 x nfet W = 2.15 L = 19 | I_ref about 0.67 nA: sets the amplitude |
+| MNPR | 10 x nfet W = 2.15 L = 17 | I_ref about 0.75 nA: sets the amplitude (L = 17 gives back what k = 4 takes) |
 | MCM, MCC, CMH | pfet W = 1 L = 8, 5 units each, MIM 5 pF | memory at 0.5 nA (MNMB) with its cascode; 5 pF holds it within 1 mV over 40 ms |
-| MIX, MNTH, MNTB | nfet L = 8, W = 1, 1.3, 3.8 on NS (0.1 nA) | I_x, I_th, I_b |
-| MPPO | pfet W = 1 L = 8, mult = 6 | k = 6 (6.6 measured, I_P over D) |
+| MIX, MNTH, MNTB | nfet L = 8, W = 1, 1.3, 5 on NS (0.1 nA) | I_x, I_th, I_b (0.5 nA) |
+| MPPO | pfet W = 1 L = 8, mult = 4 | k = 4 (6.6 measured for mult = 6, so about 4.4) |
+| CPF | MIM 26.5 x 26.5 um, 1.4 pF | 2.0 pF on P with its gates: ripple over deficit about 1/3 |
+| MFS, MFC | pfet W = 0.42 L = 2 | C_PF on P after AZ, on VPB before; L = 2 softens the step |
+| MPLI, MNLI | W = 0.42 L = 0.5 | PL, the inverse of PLB |
 | MAR | 2 x nfet W = 4 L = 20 | reset replica at 8 x MA's W/L: I_A starts at 1/8 of MRR's 0.15 nA |
 | CA | MIM 71 x 71 um, 10 pF | integral time constant n U_T C_A / I_A, 4 to 40 ms over the lock's I_A |
 
 Loop. The envelope obeys dA/dt = c (I_TQ - I_lock) A, c about 200 /s per nA (measured with the
 first cut). The detector's slope near lock is g_e = 2 I_sig / A, about 0.028 nA/mV, so the
-proportional crossover is c k A g_e = 200 x 6.6 x 40 x 0.028, about 1500 rad/s; the P node pole
-at D = 0.06 nA and 0.3 pF is near 5500 rad/s. Growth at the clamp: 1 / (c (I_cl - I_lock)),
-about 1.2 ms.
+proportional crossover is c k A g_e = 200 x 4.4 x 40 x 0.028, about 1000 rad/s; the P node pole
+at D = 0.086 nA and 2.0 pF is near 1200 rad/s (see Deficit filter). Growth at the clamp:
+1 / (c (I_cl - I_lock)), about 1.2 ms.
 
 Start value of the integral. With k = 3 the lock needed I_A = I_lock - k I_x, 0.09 nA at tt,
 while C_A started at 0.22 nA. The amplitude then overshot by (0.22 - 0.09) / (k g_e), about
 1.5 mV (2.3 mV simulated, 6.1 %), and came down only as fast as C_A unwound, over some 20 ms,
 which put the slow mismatch samples past the post script's window. With I_A starting at 0.03 nA,
-under the lock value at every corner, and k = 6, the start error is at most 0.03 / (k g_e) =
-0.2 mV. At ff_hot I_A must rise to about 0.05 nA; D sits at I_x, inside the window, and the
-amplitude is low by at most (I_lock - k I_x) / (k g_e), 0.3 mV, while it does.
+under the lock value at every corner, and k = 4, the start error is at most 0.03 / (k g_e) =
+0.25 mV. At ff_hot I_A must rise to about 0.26 nA; D sits inside the window, and the
+amplitude is low by at most (I_lock - k I_x) / (k g_e), 2 mV, while it does.
 
-Lock deficit. In the proportional lock D = (I_lock - I_A) / k = (0.40 - 0.02) / 6.6 = 0.058 nA
-at tt (0.058 simulated). The amplitude is then above the integral lock point by
-(I_x - D) / g_e = 1.5 mV (2.1 mV simulated). The ratio of ripple to deficit grows with k, since
-the ripple comes from the squarer units and the deficit falls as 1 / k.
+Lock deficit. In the proportional lock D = (I_lock - I_A) / k = (0.40 - 0.02) / 4.4 = 0.086 nA
+at tt (0.086 simulated). The amplitude is then above the integral lock point by
+(I_x - D) / g_e = 0.5 mV.
 
 ## Results
 
 All runs on the schematic of bias, amp_loop and cint, the other cells extracted, code 4.
 
-Channel `osc` (`signoff sim signoff/golwen.toml osc --corner tt,ss_cold,ff_hot --samples 0 -j 3`):
+Channel `osc` (`signoff sim signoff/golwen.toml osc --corner C --samples 0 -j 2`; tt from the
+mismatch run below):
 
 | corner | settle_ms | fdev_pct | ripple_pct | amp_mv | overshoot_pct | thd_pct | deficit_na | ripple_na | ripple_ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 7.36 | 2.85 | 0.06 | 39.10 | 1.44 | 0.0192 | 0.0583 | 0.00722 | 0.124 |
-| ss_cold | 9.78 | 2.94 | 0.06 | 40.85 | 1.47 | 0.0319 | 0.0561 | 0.0101 | 0.179 |
-| ff_hot | 6.64 | 3.14 | 0.31 | 43.02 | 0.17 | 0.0302 | 0.0976 | 0.00999 | 0.102 |
+| tt | 15.50 | 2.94 | 0.10 | 38.65 | 1.49 | 0.0280 | 0.0845 | 0.00354 | 0.042 |
+| ss_cold | 14.33 | 2.92 | 0.11 | 39.35 | 2.53 | 0.0296 | 0.0829 | 0.00481 | 0.058 |
+| ff_hot | 11.04 | 3.38 | 1.21 | 43.38 | 0.57 | 0.0417 | 0.1123 | 0.00963 | 0.086 |
 
-Mismatch (`signoff sim signoff/golwen.toml osc --corner tt --samples 20 -j 3`): every one of the
+Mismatch (`signoff sim signoff/golwen.toml osc --corner tt --samples 20 -j 2`): every one of the
 20 samples gives figures.
 
 | figure | min | max | mean | sigma |
 |---|---|---|---|---|
-| amp_mv | 37.3 | 41.1 | 39.2 | 1.01 |
-| overshoot_pct | 0.851 | 2.57 | 1.57 | 0.386 |
-| ripple_ratio | 0.147 | 0.675 | 0.366 | 0.144 |
+| ripple_ratio | 0.075 | 0.267 | 0.143 | 0.052 |
+| deficit_na | 0.0701 | 0.1033 | 0.0852 | 0.0097 |
+| amp_mv | 36.95 | 39.74 | 38.68 | 0.69 |
+| overshoot_pct | 0.18 | 3.41 | 1.71 | 0.77 |
+| settle_ms | 7.24 | 19.53 | 11.86 | 2.52 |
+| fdev_pct | 2.30 | 3.55 | 2.95 | 0.39 |
 
-The three samples whose ripple_ratio is over 0.5 have a deficit of 0.056 to 0.066 nA and a ripple of
-0.030 to 0.042 nA (see Open). The first quadrature version gave 36.41 to 39.91 mV with four samples
-unmeasured, overshoot up to 6.6 %.
+Mean plus three sigma of ripple_ratio is 0.30. Before the deficit filter the same run gave 0.19 to
+0.91 (mean 0.44, sigma 0.18).
 
-Crossings (`signoff sim signoff/sweeps/crossings.toml osc --corner x_ff_lv_hot,...,x_fs
---samples 0 -j 3`):
+Crossings, before the deficit filter (k = 6; not rerun since) (`signoff sim
+signoff/sweeps/crossings.toml osc --corner x_ff_lv_hot,...,x_fs --samples 0 -j 3`):
 
 | crossing | amp_mv | overshoot_pct | settle_ms | ripple_ratio |
 |---|---|---|---|---|
@@ -177,29 +213,69 @@ Crossings (`signoff sim signoff/sweeps/crossings.toml osc --corner x_ff_lv_hot,.
 | x_sf | 39.96 | 1.23 | 7.6 | 0.121 |
 | x_fs | 38.51 | 1.87 | 6.2 | 0.133 |
 
-Normal mode, channel at tt (`signoff sim signoff/golwen.toml ac thd noise power --corner tt
+Normal mode with the deficit filter (`signoff sim signoff/golwen.toml ac --corner tt --samples 0
+-j 2`): f0 994.97 Hz, q 2.170, loss_pct 1.25, the f0 the `osc` deck's own AC gave on the same
+core before the filter (994.97 Hz). The filter's switch and inverter draw no normal-mode current.
+Earlier, normal mode at tt (`signoff sim signoff/golwen.toml ac thd noise power --corner tt
 --samples 0 -j 3`): f0 982.5 Hz, q 2.170, loss_pct 1.28, thd 0.067 %, noise 99.6 uVrms, power 349.5
 nW. The rectifier cell gave f0 982.5 Hz, q 2.171, loss_pct 1.29 and 350.0 nW on the same core. The
 first quadrature version drew 4.8 nW more and added 0.8 % of GQ to the node loss. `model --corner
 tt`: every row met (dr 67.2 dB, model_agreement 0.46 dB, model_q 2.156, model_thd 0.066 %, cm_shift
 2.56 mV).
 
-`blk_amp_loop` (`--corner tt,ss_cold,ff_hot --samples 0`): idd_normal_na 0.539 / 0.607 / 0.612 (0.60
-to 0.77 with the rectifier cell); amp_mv 39.9 / 40.0 / 48.8, overshoot_pct 1.8 / 3.3 / 4.9,
-settle_ms 5.1 / 6.2 / 10.2.
+`blk_amp_loop` (`--corner tt,ss_cold,ff_hot --samples 0 -j 2`): idd_normal_na 0.544 / 0.635 /
+0.602 (0.539 / 0.607 / 0.612 before the filter); amp_mv 39.5 / 39.0 / 47.5, overshoot_pct 2.2 /
+3.2 / 1.2, settle_ms 10.2 / 11.3 / 6.1.
 
 ## Open
 
-- ripple_ratio under mismatch: the squarer units' gain mismatch (W = 2 L = 10) leaves a 2 f0 term
-  of 0.007 to 0.035 nA, against a deficit of about 0.06 nA in the proportional lock. Larger units
-  cost input load; a smaller k raises the deficit but gives back the overshoot margin.
+- The filtered deficit lags the amplitude by about n U_T C_P / D, 0.8 ms at lock, and the boost
+  comparator reads it too. I_b = 0.5 nA holds the overshoot under 3.5 % over the 20 samples but
+  lengthens the settle to 15.5 ms at tt (19.5 ms in the slowest sample, 7 to 10 ms before); a
+  comparator on the unfiltered error would give the growth time back.
+- At ff_hot D ends inside the integral window and the amplitude still drifts 1.7 mV over the last
+  ten cycles (ripple_pct 1.2 %).
 - The amplitude still rises with temperature: the detector scales with U_T, and I_ref / I_T is
   8 % higher at ff_hot (the reference is a ten-segment stack, the tail a two-segment one).
   Drawing both from one unit device would take out the second part.
-- `blk_amp_loop` locks at 48 mV at ff_hot (no row): its resonator has no temperature-dependent
+- `blk_amp_loop` locks at 47.5 mV at ff_hot (no row): its resonator has no temperature-dependent
   node loss, so its lock tail stays at 0.37 nA and the loop locks on the proportional path there
   too.
 
+
+## History: the deficit filter (row osc_ripple_mismatch)
+
+The cell before the filter (k = 6, I_b = 0.38 nA, MNPR L = 19, nothing on P but its gates) gave a
+ripple over deficit of 0.19 to 0.91 over the 20 samples at tt (mean 0.44, sigma 0.18, 7 over 0.5).
+Scratch copies of the `osc` run deck of sample 6 (ripple_ratio / overshoot_pct / amp_mv; 0.530 /
+3.72 / 39.63 without a change) picked the filter. Samples of runs with other device lists draw
+other dies, so the signoff runs below are compared with each other, not with these.
+
+| change on P | ripple_ratio | overshoot_pct | amp_mv |
+|---|---|---|---|
+| 0.5 pF to VDD | 0.309 | 2.56 | 40.18 |
+| 1.0 pF to VDD | 0.205 | 3.64 | 41.03 |
+| 1.5 pF to VDD | 0.155 | 6.37 | 42.14 |
+| 2.0 pF to VDD | 0.125 | 10.70 | 43.42 |
+| 1.0 pF after AZ, on CMG before | 0.341 | 15.1 | 56.65 |
+| 1.0 pF after AZ, on VPB before | 0.206 | 3.60 | 39.70 |
+| 1.5 pF after AZ, on VPB before | 0.147 | 4.99 | 39.54 |
+| 1.5 pF after AZ, on VPB before, k = 5 | 0.147 | 3.27 | 38.73 |
+
+The amplitude that rises with the plain capacitor is the store's error (see Deficit filter). On
+CMG before AZ's end, the capacitor took CMG's op value (1.57 V) and the store never settled.
+
+Attempt 2 (signoff): k = 6, C_PF 1.0 pF (22.4 x 22.4 um) after AZ, on VPB before. Over the 20
+samples at tt the ratio fell to 0.089 to 0.372 (mean 0.189, sigma 0.074, mean + 3 sigma 0.41),
+but the damping ratio fell to 0.41 and the overshoot rose: 3.76 / 4.67 / 3.52 % at tt / ss_cold /
+ff_hot, 3.0 to 8.0 % over the samples (mean 4.6, seven over 5 %). Not kept.
+
+Attempt 3 (signoff): k = 4 and C_PF 1.4 pF for a damping ratio of 0.55, MNPR L = 17, switches
+L = 2. Over the samples: ratio 0.073 to 0.272 (mean 0.142, sigma 0.053), overshoot 0.56 to 12.3 %
+(mean 3.9, sigma 2.9). The large ones grew fastest: in sample 6 the amplitude reached 39 mV at 6.0
+ms while the filtered D still read 0.39 nA, so the boost stayed on. With I_b = 0.5 nA the samples
+gave overshoot 0.14 to 3.5 % and settle 7.3 to 13.5 ms, but ff_hot read 44.05 mV (limit 44);
+MNPR L = 17.5 recentres it (43.38 mV). That is the cell as it stands (Results).
 
 ## History: first quadrature version (k = 3)
 
