@@ -33,10 +33,14 @@ def read_wrdata(path, rising=True):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
+    if rising:
+        step = np.diff(data[:, 0])
+        if np.any(step < 0):
+            raise MeasureError(f"{path}: time is not increasing")
+        # A step shorter than the written digits repeats a time: keep the later row.
+        data = data[np.append(step > 0, True)]
     out = {name: data[:, i] for i, name in enumerate(head)}
     out["time"] = data[:, 0]
-    if rising and np.any(np.diff(out["time"]) <= 0):
-        raise MeasureError(f"{path}: time is not increasing")
     return out
 
 

@@ -500,3 +500,23 @@ def test_command_loop_refuses_a_latched_operating_point(tmp_path, cm_err, ok):
     else:
         with pytest.raises(MeasureError):
             run("loop", str(tmp_path))
+
+
+# ---- reading wrdata ----
+def test_read_wrdata_repeated_time_keeps_the_later_row(tmp_path):
+    t = list(np.linspace(0, 1e-3, 20))
+    x = list(np.arange(20.0))
+    t.insert(10, t[10])
+    x.insert(10, -5.0)
+    write_wrdata(tmp_path / "r.dat", ["x"], [t, x])
+    d = read_wrdata(tmp_path / "r.dat")
+    assert len(d["time"]) == 20 and np.all(np.diff(d["time"]) > 0)
+    assert -5.0 not in d["x"] and d["x"][10] == 10.0
+
+
+def test_read_wrdata_falling_time_fails(tmp_path):
+    t = list(np.linspace(0, 1e-3, 20))
+    t[10], t[11] = t[11], t[10]
+    write_wrdata(tmp_path / "r.dat", ["x"], [t, list(np.arange(20.0))])
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "r.dat")

@@ -101,6 +101,23 @@ unless a line says otherwise.
   their step at TEST rise threw 0.8 pC per pin onto BP, LP and VCM (VCM +209 mV at ff_hot). Fix:
   the nodes are held on VBL in normal mode, VBL biased from the reset replica (MNBK W = 2; W = 8
   took amp_loop's normal-mode current to 1.05 to 1.26 nA).
+- A14. The error ripple at lock over the 20 mismatch samples at tt was 0.19 to 0.91 of the
+  deficit (7 over 0.5; row `osc_ripple_mismatch`, first attempt the quadrature detector itself).
+  Cause: the squarer units' gain mismatch (about 3% sigma each) leaves a 2 f0 term of 0.007 to
+  0.035 nA, which only about 0.6 pF on the deficit node P filters, against a lock deficit of
+  0.06 nA. Second attempt: 1.0 pF on P, switched in after the offset store, k = 6. The ratio fell
+  to 0.089 to 0.372 (mean 0.189, sigma 0.074), but the P pole cut the lock's damping ratio to
+  about 0.41: overshoot 3.8 / 4.7 / 3.5% at tt / ss_cold / ff_hot and 3.0 to 8.0% over the
+  samples, seven over 5%. Not kept. A plain capacitor on P during AZ loaded the store and moved
+  the amplitude +1.4 mV (1 pF) and +3.8 mV (2 pF); hence the switch.
+- A15. Third attempt: k = 4 with 1.4 pF on P gives the damping of a smaller capacitor at k = 6
+  (omega_p / omega_c goes as 1 / (C_P k^2)). Ratio 0.073 to 0.272, but overshoot reached 12.3% in
+  fast-growing samples, because the boost comparator reads the filtered deficit and the boost
+  outlasted the amplitude's arrival. Fix: I_b = 0.5 nA (MNTB W = 5), overshoot 0.14 to 3.5%, which
+  put ff_hot at 44.05 mV; MNPR L = 17.5 recentres it (43.38 mV). Filter switches of L = 0.5 made a
+  step at AZ's end so short that the written times repeated; L = 2. Kept: ripple ratio 0.075 to
+  0.267 over 20 samples (mean 0.143, sigma 0.052), settle 11 to 15.5 ms at the corners (7 to 10
+  before, limit 30).
 
 ## Bias, cint and CMFB
 
