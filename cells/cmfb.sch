@@ -238,3 +238,20 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 320 0 0 {name=CFN model=cap_mim_m3_1 W=9.
 C {devices/lab_pin.sym} 2820 290 0 0 {name=l_cfn_t lab=VCMFB}
 C {devices/lab_pin.sym} 2820 350 0 0 {name=l_cfn_b lab=INN}
 T {feed-forward to VCMFB: a zero near 12 kHz for the CM loop margin; top plate on VCMFB} 2445 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=MPDL L=4 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -600 0 0 {name=l113 lab=VBG}
+C {devices/lab_pin.sym} 420 -600 0 0 {name=l114 lab=VBG}
+C {devices/lab_pin.sym} 420 -630 0 0 {name=l115 lab=VBG}
+C {devices/lab_pin.sym} 420 -570 0 0 {name=l116 lab=VBG}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -600 0 0 {name=MPDR L=4 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 -600 0 0 {name=l117 lab=VBG}
+C {devices/lab_pin.sym} 720 -600 0 0 {name=l118 lab=VBG}
+C {devices/lab_pin.sym} 720 -630 0 0 {name=l119 lab=VBG}
+C {devices/lab_pin.sym} 720 -570 0 0 {name=l120 lab=VBG}
+T {sense row-end dummies, every terminal on VBG} 400 -660 0 0 0.15 0.15 {}

@@ -451,3 +451,20 @@ C {devices/lab_pin.sym} 480 760 0 0 {name=lMXNg lab=VBG}
 C {devices/lab_pin.sym} 520 760 0 0 {name=lMXNb lab=FBN}
 C {devices/lab_pin.sym} 520 730 0 0 {name=lMXNs lab=FBP}
 C {devices/lab_pin.sym} 520 790 0 0 {name=lMXNd lab=CSX}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 -300 0 0 {name=MIDL L=4 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1320 -300 0 0 {name=l166 lab=VBG}
+C {devices/lab_pin.sym} -1280 -300 0 0 {name=l167 lab=VBG}
+C {devices/lab_pin.sym} -1280 -330 0 0 {name=l168 lab=VBG}
+C {devices/lab_pin.sym} -1280 -270 0 0 {name=l169 lab=VBG}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 -300 0 0 {name=MIDR L=4 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1020 -300 0 0 {name=l170 lab=VBG}
+C {devices/lab_pin.sym} -980 -300 0 0 {name=l171 lab=VBG}
+C {devices/lab_pin.sym} -980 -330 0 0 {name=l172 lab=VBG}
+C {devices/lab_pin.sym} -980 -270 0 0 {name=l173 lab=VBG}
+T {row-end dummies, every terminal on VBG} -1300 -360 0 0 0.2 0.2 {}

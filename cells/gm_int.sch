@@ -296,3 +296,44 @@ C {devices/lab_pin.sym} 1020.0 400 0 0 {name=l153 lab=VCMFB}
 C {devices/lab_pin.sym} 1060.0 400 0 0 {name=l154 lab=VSS}
 C {devices/lab_pin.sym} 1060.0 370 0 0 {name=l155 lab=MLN3M}
 C {devices/lab_pin.sym} 1060.0 430 0 0 {name=l156 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -1400 -200 0 0 {name=MIDL L=4 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1420 -200 0 0 {name=l157 lab=VBG}
+C {devices/lab_pin.sym} -1380 -200 0 0 {name=l158 lab=VBG}
+C {devices/lab_pin.sym} -1380 -230 0 0 {name=l159 lab=VBG}
+C {devices/lab_pin.sym} -1380 -170 0 0 {name=l160 lab=VBG}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -200 0 0 {name=MIDR L=4 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1120 -200 0 0 {name=l161 lab=VBG}
+C {devices/lab_pin.sym} -1080 -200 0 0 {name=l162 lab=VBG}
+C {devices/lab_pin.sym} -1080 -230 0 0 {name=l163 lab=VBG}
+C {devices/lab_pin.sym} -1080 -170 0 0 {name=l164 lab=VBG}
+C {sky130_fd_pr/nfet_01v8.sym} -1400 100 0 0 {name=MLD L=20 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1420 100 0 0 {name=l165 lab=VSS}
+C {devices/lab_pin.sym} -1380 100 0 0 {name=l166 lab=VSS}
+C {devices/lab_pin.sym} -1380 70 0 0 {name=l167 lab=VSS}
+C {devices/lab_pin.sym} -1380 130 0 0 {name=l168 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -1100 100 0 0 {name=MLDB L=20 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1120 100 0 0 {name=l169 lab=VSS}
+C {devices/lab_pin.sym} -1080 100 0 0 {name=l170 lab=VSS}
+C {devices/lab_pin.sym} -1080 70 0 0 {name=l171 lab=VSS}
+C {devices/lab_pin.sym} -1080 130 0 0 {name=l172 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -1400 0 0 0 {name=MLDC L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1420 0 0 0 {name=l173 lab=VSS}
+C {devices/lab_pin.sym} -1380 0 0 0 {name=l174 lab=VSS}
+C {devices/lab_pin.sym} -1380 -30 0 0 {name=l175 lab=VSS}
+C {devices/lab_pin.sym} -1380 30 0 0 {name=l176 lab=VSS}
+T {dummies: the input row's end units on VBG, the load column's middle stack on VSS} -1400 -300 0 0 0.2 0.2 {}

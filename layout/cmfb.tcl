@@ -128,6 +128,20 @@ proc bridge {a b y} {
     paintbox li [expr {[bb $a 2] - 0.25}] [expr {$y - 0.15}] [expr {[bb $b 0] + 0.25}] [expr {$y + 0.15}]
 }
 
+# p-tap ring on local interconnect: contacts along every side
+proc ptap_ring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        paintbox psubdiff [expr {$a - 0.205}] [expr {$b - 0.085}] [expr {$c + 0.205}] [expr {$d + 0.085}]
+        paintbox li [expr {$a - 0.165}] [expr {$b - 0.085}] [expr {$c + 0.165}] [expr {$d + 0.085}]
+        paintbox psc [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        paintbox psubdiff [expr {$a - 0.085}] [expr {$b - 0.205}] [expr {$c + 0.085}] [expr {$d + 0.205}]
+        paintbox li [expr {$a - 0.085}] [expr {$b - 0.165}] [expr {$c + 0.085}] [expr {$d + 0.165}]
+        paintbox psc [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+}
+
 # Join a device's top gate pads and put a via1 on pad i.
 proc gates {name i} {
     set nf [bb $name 8]
@@ -156,6 +170,11 @@ foreach name {MPA1 MPB1 MPB2 MPA2} {
     set x [expr {[put $name pfet $sense_w $sense_l $sense_nf {viagb 100} $x $yS] + $well_gap}]
 }
 set x_mid [expr {([bb MPB1 2] + [bb MPB2 0]) / 2.0}]
+
+# Row-end dummies, every terminal on VBG: the end units see the same neighbours as the inner ones.
+set w_unit [expr {[bb MPA1 2] - [bb MPA1 0]}]
+put MPDL pfet $sense_w $sense_l $sense_nf {viagb 100} [expr {[bb MPA1 0] - $well_gap - $w_unit}] $yS
+put MPDR pfet $sense_w $sense_l $sense_nf {viagb 100} [expr {[bb MPA2 2] + $well_gap}] $yS
 
 # ---- VDD well: clamp chain -------------------------------------------------
 set x 0
@@ -230,6 +249,23 @@ tag VCMFB m2 [sx MPB1 1] [expr {$y_vf - 0.1}] [sx MPB1 3] [expr {$y_vf + 0.1}]
 
 # Bulk inputs: via on each ring's bottom metal1.
 set y_ring [expr {$yS - $sense_w / 2.0 - 0.83}]
+
+# Dummies: diffusions, ring and gates on one metal2 strap at the outer strip, up to VBG.
+foreach {name side} {MPDL -1 MPDR 1} {
+    gates $name 1
+    for {set i 0} {$i <= $sense_nf} {incr i} { v1 [sx $name $i] $yS }
+    hwire m2 [sx $name 0] [sx $name $sense_nf] $yS
+    set xo [sx $name [expr {$side < 0 ? 0 : $sense_nf}]]
+    v1 $xo $y_ring
+    vwire m2 $xo $y_ring $y_bg
+}
+hwire m2 [sx MPDL 0] [padx MPA1 1] $y_bg
+hwire m2 [padx MPA2 1] [sx MPDR $sense_nf] $y_bg
+
+# p-tap ring round the sense row, tied to VSS down the cell's left side.
+set ring_x1 [expr {[bb MPDL 0] - 0.6}]
+set ring_y1 [expr {[bb MPDL 1] - 0.6}]
+ptap_ring $ring_x1 $ring_y1 [expr {[bb MPDR 2] + 0.6}] [expr {[bb MPDL 3] + 0.6}]
 foreach name {MPA1 MPB1 MPB2 MPA2} { v1 [cx $name] $y_ring }
 paintbox m2 [expr {[cx MPA1] - 0.13}] [expr {$y_ring - 0.18}] [expr {$x_inp + 0.14}] [expr {$y_ring + 0.18}]
 paintbox m2 [expr {[cx MPB1] - 0.13}] [expr {$y_ring - 0.18}] [expr {[cx MPB2] + 0.13}] [expr {$y_ring + 0.18}]
@@ -358,6 +394,10 @@ foreach {row y x_col y_top} [list X $yN1 $x_da $yS D $yN2 $x_vf $y_vf] {
     v2 $x_vss $y
 }
 vwire m3 $x_vss $yN1 $y_vss
+via mcon_draw 0.085 $ring_x1 $ring_y1
+v1 $ring_x1 $ring_y1
+vwire m2 $ring_x1 $ring_y1 $yN1
+hwire m2 $ring_x1 [expr {[bb MNX2B 0] + 0.495}] $yN1
 tag VSS m2 [expr {[bb MNX2B 0] + 0.5}] [expr {$yN1 - 0.1}] [expr {$x_vss - 0.3}] [expr {$yN1 + 0.1}]
 
 # ---- feed-forward capacitors over the node clamps ---------------------------

@@ -103,6 +103,20 @@ proc ntap_h {x1 x2 y} {
     rect nsubdiff [expr {$x2 + 0.001}] [expr {$y - 0.085}] [expr {$x2 + 0.12}] [expr {$y + 0.085}]
 }
 
+# p-tap ring on local interconnect, VSS: contacts along every side
+proc ptap_ring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        rect psubdiff [expr {$a - 0.205}] [expr {$b - 0.085}] [expr {$c + 0.205}] [expr {$d + 0.085}]
+        rect li [expr {$a - 0.165}] [expr {$b - 0.085}] [expr {$c + 0.165}] [expr {$d + 0.085}]
+        rect psc [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect psubdiff [expr {$a - 0.085}] [expr {$b - 0.205}] [expr {$c + 0.085}] [expr {$d + 0.205}]
+        rect li [expr {$a - 0.085}] [expr {$b - 0.165}] [expr {$c + 0.085}] [expr {$d + 0.165}]
+        rect psc [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+}
+
 # Source/drain strip offset of a one-finger device, and its gate pad height
 proc strip {l} { return [expr {$l / 2.0 + 0.145}] }
 proc pad {type w} { return [expr {$w / 2.0 + ($type eq "pfet_01v8" ? 0.32 : 0.275)}] }
@@ -117,12 +131,13 @@ set in_step   [expr {2 * $in_half + $nwell_gap}]
 set tracks    [dict create CS1 3.6 CS2 1.2 OUTP -1.2 OUTN -3.6]
 set vbg_y     [expr {$in_y - $in_w / 2.0 - 2.4}]
 
-# name, bulk, source (inner diffusions), drain; common-centroid order 1P 2N 2F 1F
+# name, bulk, source (inner diffusions), drain; OUTN's units at the ends and OUTP's in the
+# middle, so that both outputs share the row's centroid
 set units {
     XMI1P INP CS1 OUTN
     XMI2N INN CS2 OUTP
-    XMI2F FBN CS2 OUTN
     XMI1F FBP CS1 OUTP
+    XMI2F FBN CS2 OUTN
 }
 
 set row_x1 0.8
@@ -151,13 +166,39 @@ foreach {name bulk source drain} $units {
 }
 set row_x2 [expr {$in_half + ($k - 1) * $in_step + $in_half - 0.8}]
 
+# Dummy units at both ends, every terminal on VBG: the end units then see the same neighbours
+# as the inner ones. Their diffusions and ring join a metal2 strap on the outer strip down to
+# the VBG line.
+set dummy_x [list [expr {$in_half - $in_step}] [expr {$in_half + 4 * $in_step}]]
+set vbg_x1  [expr {[lindex $dummy_x 0] - $in_half + 0.5}]
+foreach name {XMIDL XMIDR} x $dummy_x side {-1 1} {
+    device pfet_01v8 $name $x $in_y w $in_w l $in_l nf $in_nf guard 1 viagt 100
+    set gy [expr {$in_y - $in_w / 2.0 - 0.32}]
+    set gx [expr {$in_nf * $pitch / 2.0 - 0.165}]
+    rect metal1 [expr {$x - $gx}] [expr {$gy - 0.115}] [expr {$x + $gx}] [expr {$gy + 0.115}]
+    rect metal1 [expr {$x - 0.2}] $vbg_y [expr {$x + 0.2}] $gy
+    set outer [expr {$x + $side * $in_nf / 2.0 * $pitch}]
+    for {set d 0} {$d <= $in_nf} {incr d} {
+        via1 [expr {$x + ($d - $in_nf / 2.0) * $pitch}] $in_y
+    }
+    hwire metal2 [expr {$x - $in_nf / 2.0 * $pitch}] [expr {$x + $in_nf / 2.0 * $pitch}] $in_y
+    set ry [expr {$in_y + $in_w / 2.0 + 0.83}]
+    via1 $outer $ry
+    via1 $outer $vbg_y
+    vwire metal2 $outer $vbg_y $ry
+}
+set row_end [expr {[lindex $dummy_x 1] + $in_half - 0.8}]
+
 foreach net {CS1 CS2 OUTP OUTN} {
     hwire metal2 $row_x1 $row_x2 [expr {$in_y + [dict get $tracks $net]}]
 }
+# OUTP jumps the other tracks on metal3 and carries more coupling: OUTN's track runs on past
+# the row's start to match it
+hwire metal2 [expr {$row_x1 - 6.0}] $row_x1 [expr {$in_y + [dict get $tracks OUTN]}]
 foreach net {CS1 CS2} {
     tag $net metal2 [expr {$row_x1 + 0.5}] [expr {$in_y + [dict get $tracks $net]}]
 }
-hwire metal1 $row_x1 $row_x2 $vbg_y
+hwire metal1 $vbg_x1 $row_end $vbg_y
 pin VBG metal1 $row_x1 [expr {$vbg_y - 0.2}] [expr {$row_x1 + 1}] [expr {$vbg_y + 0.2}]
 
 # ------------------------------------------------------------------------------------------
@@ -369,14 +410,25 @@ hwire metal2 $xc_x $t_cx [expr {$x_y3 + $t_pad}]
 # The pair: W=2 L=4 units beside FBP, each in its own well ringed by its input
 set sm_w      2
 set sm_half   2.98
-set xp_x      [expr {$row_x2 + 0.8 + $nwell_gap + $sm_half}]
+set xp_x      [expr {$row_end + 0.8 + $nwell_gap + $sm_half}]
 set xn_x      [expr {$xp_x + 2 * $sm_half + $nwell_gap}]
 set sm_strip  2.145
 set sm_ring   [expr {$sm_w / 2.0 + 0.83}]
 set sm_gate   [expr {-$sm_w / 2.0 - 0.32}]
 device pfet_01v8 XMXP $xp_x $in_y w $sm_w l $in_l nf 1 guard 1 viagt 100
 device pfet_01v8 XMXN $xn_x $in_y w $sm_w l $in_l nf 1 guard 1 viagt 100
-hwire metal1 $row_x2 $xn_x $vbg_y
+hwire metal1 $row_end $xn_x $vbg_y
+
+# p-tap ring round the input row, its dummies and the pair, tied to the VSS line on metal2
+set ring_x1 [expr {[lindex $dummy_x 0] - $in_half - 0.9}]
+set ring_x2 [expr {$xn_x + $sm_half + 0.9}]
+set ring_y1 [expr {$in_y - $in_w / 2.0 - 1.7}]
+set ring_y2 [expr {$in_y + $in_w / 2.0 + 1.7}]
+ptap_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
+kit mcon_draw [expr {$l_vss - 0.085}] [expr {$ring_y1 - 0.085}] [expr {$l_vss + 0.085}] [expr {$ring_y1 + 0.085}]
+via1 $l_vss $ring_y1
+vwire metal2 $l_vss $ring_y1 [expr {$array_y + $load_w / 2.0 + 0.785}]
+via1 $l_vss [expr {$array_y + $load_w / 2.0 + 0.785}]
 foreach x [list $xp_x $xn_x] {
     rect metal1 [expr {$x - 0.2}] $vbg_y [expr {$x + 0.2}] [expr {$in_y + $sm_gate}]
 }
@@ -396,8 +448,8 @@ tag CSX metal2 [expr {$csx_x - 1.0}] $csx_y
 
 # Cross wiring: XMXN drains into FBP on metal2, XMXP into FBN on metal3
 set ring_y  [expr {$in_y + $in_w / 2.0 + 0.83}]
-set fbp_x   [expr {$in_half + 3 * $in_step}]
-set fbn_x   [expr {$in_half + 2 * $in_step}]
+set fbp_x   [expr {$in_half + 2 * $in_step}]
+set fbn_x   [expr {$in_half + 3 * $in_step}]
 set fbp_y   [expr {$ring_y + 1.2}]
 set fbn_y   [expr {$ring_y + 2.0}]
 set drain_y [expr {$in_y + 0.5}]
@@ -413,7 +465,8 @@ vwire metal2 $xp_x [expr {$in_y + $sm_ring}] $fbp_y
 via1 $fbn_x $ring_y
 via2 $fbn_x $ring_y
 vwire metal3 $fbn_x $ring_y $fbn_y
-hwire metal3 $fbn_x $xn_x $fbn_y
+# FBN's track starts over FBP's unit as FBP's does, to load both alike
+hwire metal3 $fbp_x $xn_x $fbn_y
 vwire metal3 [expr {$xp_x + $sm_strip}] $fbn_y $drain_y
 via2 [expr {$xp_x + $sm_strip}] $drain_y
 via1 [expr {$xp_x + $sm_strip}] $drain_y

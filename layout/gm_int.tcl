@@ -84,6 +84,20 @@ proc device {type name x y args} {
 # strip pitch L + 0.29; FIXED_BBOX half width nf (L + 0.29) / 2 + 0.57, half height w/2 + 0.83
 # (pfet) or w/2 + 0.785 (nfet); gate pads 0.205 (pfet) or 0.16 (nfet) above the strips.
 proc pitch {l} { expr {$l + 0.29} }
+
+# p-tap ring on local interconnect: contacts along every side
+proc ptap_ring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        rect psubdiff [expr {$a - 0.205}] [expr {$b - 0.085}] [expr {$c + 0.205}] [expr {$d + 0.085}]
+        rect li [expr {$a - 0.165}] [expr {$b - 0.085}] [expr {$c + 0.165}] [expr {$d + 0.085}]
+        rect psc [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect psubdiff [expr {$a - 0.085}] [expr {$b - 0.205}] [expr {$c + 0.085}] [expr {$d + 0.205}]
+        rect li [expr {$a - 0.085}] [expr {$b - 0.165}] [expr {$c + 0.085}] [expr {$d + 0.165}]
+        rect psc [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+}
 proc half_width {l nf} { expr {$nf * ($l + 0.29) / 2.0 + 0.57} }
 
 set in_hw   [half_width $in_l $in_nf]
@@ -139,8 +153,41 @@ set x_in1  [expr {$x_last + $in_nf / 2.0 * $in_p}]
 
 hwire m2 $y_cs  [expr {$x_in0 + $in_p}] [expr {$x_in1 - $in_p}]
 tag CS m2 $unit_pitch $y_cs
-hwire m2 $y_vbg 0 $x_last
-hwire m2 $y_inp $unit_pitch [expr {2 * $unit_pitch}]
+hwire m2 $y_vbg [expr {-$unit_pitch - $in_nf / 2.0 * $in_p}] [expr {$x_last + $unit_pitch + $in_nf / 2.0 * $in_p}]
+
+# Dummy units at both ends, every terminal on VBG: the end units then see the same neighbours
+# as the inner ones. Diffusions and ring join a metal3 strap on the outer strip, which leaves
+# metal2 free for the output lines that pass the row.
+foreach name {xind0 xind1} x [list [expr {-$unit_pitch}] [expr {$x_last + $unit_pitch}]] side {-1 1} {
+    device pfet_01v8 $name $x 0 w $in_w l $in_l nf $in_nf guard 1 viagb 100
+    set gx [expr {$in_nf / 2.0 * $in_p - 0.165}]
+    rect m1 [expr {$x - $gx}] [expr {$y_gate - 0.13}] [expr {$x + $gx}] [expr {$y_gate + 0.13}]
+    via1 $x $y_gate
+    vwire m2 $x $y_gate $y_vbg 0.3
+    for {set j 0} {$j <= $in_nf} {incr j} {
+        via1 [expr {$x + ($j - $in_nf / 2.0) * $in_p}] 0
+    }
+    hwire m2 0 [expr {$x - $in_nf / 2.0 * $in_p}] [expr {$x + $in_nf / 2.0 * $in_p}]
+    set outer [expr {$x + $side * $in_nf / 2.0 * $in_p}]
+    via1 $outer $y_ring
+    foreach y [list $y_ring 0 $y_vbg] { via2 $outer $y }
+    vwire m3 $outer $y_ring $y_vbg
+}
+
+# p-tap ring round the row and its dummies (VSS, tied below to the loads' VSS column)
+set ring_x1 [expr {-$unit_pitch - $in_hw - 0.9}]
+set ring_x2 [expr {$x_last + $unit_pitch + $in_hw + 0.9}]
+set ring_y1 [expr {-$in_hh - 0.9}]
+ptap_ring $ring_x1 $ring_y1 $ring_x2 [expr {$in_hh + 0.9}]
+
+# output lines along the row, out past the ring to the load column's output columns
+set out_x(P) [expr {$ring_x2 + 1.5}]
+set out_x(N) [expr {$ring_x2 + 2.5}]
+hwire m2 $y_op $x_in0 $out_x(P)
+hwire m2 $y_on $x_in0 $out_x(N)
+# INP's bus runs nearly the whole row, as INN's does, stopping short of INN's end stubs; it is
+# 1 um wide because INN's bus sits nearer the loads' p-tap rings
+hwire m2 $y_inp 0.8 [expr {$x_last - 0.8}] 1.0
 hwire m2 $y_inn 0 $x_last
 
 # ==========================================================================================
@@ -208,96 +255,102 @@ hwire m2 $y_vbpt [expr {$mid_x - $unit_pitch - $tail_p / 2.0}] [expr {$mid_x + $
 hwire m3 $y_vbpc [expr {$mid_x - $unit_pitch + $tc_p / 2.0}] [expr {$mid_x + $unit_pitch + $tc_p / 2.0}]
 
 # ==========================================================================================
-# Load stacks: two columns of three rows, OUTP and OUTN alternating; each stack is a cascode
-# beside a two-finger load (the fingers in series), in its own p-tap ring
+# Load stacks: one column of seven rows P N N D P P N, so that OUTP's and OUTN's stacks share
+# a centroid; D is a dummy stack on VSS. Each stack is a cascode beside a two-finger load (the
+# fingers in series), in its own p-tap ring.
 # ==========================================================================================
 set lc_p    [pitch $lc_l]
 set ld_p    [pitch $ld_l]
 set row_p   [expr {2 * $ld_hh + 2.0}]
+set rows    {P N N D P P N}
 set y_row0  [expr {$y_inn - 1.0 - ($ld_hh + 0.6)}]
-set y_row2  [expr {$y_row0 - 2 * $row_p}]
-set y_vbnc  [expr {$y_row2 - $ld_hh - 0.8}]
+set y_rowz  [expr {$y_row0 - ([llength $rows] - 1) * $row_p}]
+set y_vbnc  [expr {$y_rowz - $ld_hh - 0.8}]
 set y_vss   [expr {$y_vbnc - 1.0}]
 
-set ld_x(-1) [expr {$mid_x - $mid_gap / 2.0 - $ld_hw}]
-set ld_x(1)  [expr {$mid_x + $mid_gap / 2.0 + $ld_hw}]
-foreach s {-1 1} {
-    set lc_x($s)   [expr {$ld_x($s) + $s * ($ld_hw + $load_gap + $lc_hw)}]
-    set out_x(P,$s) [expr {$lc_x($s) + $s * ($lc_hw + 1.5)}]
-    set out_x(N,$s) [expr {$out_x(P,$s) + $s * 1.0}]
-}
-set lc_side(-1) viagl
-set lc_side(1)  viagr
-set stacks(P)   0
-set stacks(N)   0
+set stack_w [expr {2 * $ld_hw + $load_gap + 2 * $lc_hw}]
+set ld_x    [expr {$mid_x - $stack_w / 2.0 + $ld_hw}]
+set lc_x    [expr {$ld_x + $ld_hw + $load_gap + $lc_hw}]
+set x_vcm   [expr {$ld_x - $ld_p / 2.0}]
+set stacks(P) 0
+set stacks(N) 0
 
-for {set r 0} {$r < 3} {incr r} {
+set r 0
+foreach net $rows {
     set y [expr {$y_row0 - $r * $row_p}]
-    foreach s {-1 1} {
-        set net [expr {(($r + ($s > 0)) % 2) ? "N" : "P"}]
-        set n [expr {$r * 2 + ($s > 0)}]
-        device nfet_01v8 xlc$n $lc_x($s) $y w $lc_w l $lc_l nf 1 guard 1 $lc_side($s) 100
-        device nfet_01v8 xld$n $ld_x($s) $y w $ld_w l $ld_l nf 2 guard 1 viagl 100 viagr 100
+    device nfet_01v8 xlc$r $lc_x $y w $lc_w l $lc_l nf 1 guard 1 viagr 100
+    device nfet_01v8 xld$r $ld_x $y w $ld_w l $ld_l nf 2 guard 1 viagl 100 viagr 100
+    set xo [expr {$lc_x + $lc_p / 2.0}]
+    set xa [expr {$lc_x - $lc_p / 2.0}]
+    set xb [expr {$ld_x + $ld_p}]
+    set xv [expr {$ld_x - $ld_p}]
+    set yg [expr {$y + $ld_w / 2.0 + 0.275}]
+    set ygc [expr {$y + $lc_w / 2.0 + 0.275}]
+    rect m1 [expr {$ld_x - $ld_p + 0.165}] [expr {$yg - 0.115}] [expr {$ld_x + $ld_p - 0.165}] [expr {$yg + 0.115}]
 
-        # cascode drain out to its output line
-        set xo [expr {$lc_x($s) + $s * $lc_p / 2.0}]
-        via1 $xo $y
-        hwire m2 $y $xo $out_x($net,$s) 0.3
-        via2 $out_x($net,$s) $y
+    # load's outer finger on the left to its ring (VSS)
+    rect m1 $xv [expr {$y - $ld_w / 4.0}] [expr {$ld_x - $ld_hw}] [expr {$y + $ld_w / 4.0}]
 
-        # cascode source to the load's outer finger
-        set xa [expr {$lc_x($s) - $s * $lc_p / 2.0}]
-        set xb [expr {$ld_x($s) + $s * $ld_p}]
-        via1 $xa $y
-        via1 $xb $y
-        hwire m2 $y $xa $xb 0.3
-        incr stacks($net)
-        tag L$net$stacks($net) m2 [expr {($xa + $xb) / 2.0}] $y
-
-        # load's inner finger to its ring (VSS)
-        set xv [expr {$ld_x($s) - $s * $ld_p}]
-        rect m1 $xv [expr {$y - $ld_w / 4.0}] [expr {$ld_x($s) - $s * $ld_hw}] [expr {$y + $ld_w / 4.0}]
-
-        # cascode gate up to VBNC
-        set yg [expr {$y + $lc_w / 2.0 + 0.275}]
-        via1 $lc_x($s) $yg
-        vwire m2 $lc_x($s) $yg [expr {$y + $lc_w / 2.0 + 1.1}] 0.3
-        via2 $lc_x($s) [expr {$y + $lc_w / 2.0 + 1.1}]
-
-        # load gates joined above, up to the row's VCMFB line
-        set yg [expr {$y + $ld_w / 2.0 + 0.275}]
-        rect m1 [expr {$ld_x($s) - $ld_p + 0.165}] [expr {$yg - 0.115}] [expr {$ld_x($s) + $ld_p - 0.165}] [expr {$yg + 0.115}]
-        set xg [expr {$ld_x($s) - $s * $ld_p / 2.0}]
-        via1 $xg $yg
-        vwire m2 $xg $yg [expr {$y + $ld_hh + 0.6}] 0.3
+    if {$net eq "D"} {
+        # dummy: every strip, the middle joint and both gates on VSS through the left ring side
+        foreach x [list $xa $xo $xb $ld_x] { via1 $x $y }
+        via1 [expr {$ld_x - $ld_hw}] $y
+        hwire m2 $y [expr {$ld_x - $ld_hw}] $xo 0.3
+        via1 $x_vcm $yg
+        vwire m2 $x_vcm $yg $y 0.3
+        via1 $lc_x $ygc
+        vwire m2 $lc_x $ygc $y 0.3
+        incr r
+        continue
     }
-    hwire m2 [expr {$y + $ld_hh + 0.6}] [expr {$ld_x(-1) + $ld_p / 2.0}] [expr {$ld_x(1) - $ld_p / 2.0}]
-    via2 $mid_x [expr {$y + $ld_hh + 0.6}]
+
+    # cascode drain out to its output line
+    via1 $xo $y
+    hwire m2 $y $xo $out_x($net) 0.3
+    via2 $out_x($net) $y
+
+    # cascode source to the load's outer finger on the right
+    via1 $xa $y
+    via1 $xb $y
+    hwire m2 $y $xa $xb 0.3
+    incr stacks($net)
+    tag L$net$stacks($net) m2 [expr {($xa + $xb) / 2.0}] $y
+
+    # cascode gate up to VBNC
+    via1 $lc_x $ygc
+    vwire m2 $lc_x $ygc [expr {$y + $lc_w / 2.0 + 1.1}] 0.3
+    via2 $lc_x [expr {$y + $lc_w / 2.0 + 1.1}]
+
+    # load gates up to the VCMFB column
+    via1 $x_vcm $yg
+    vwire m2 $x_vcm $yg [expr {$y + $ld_hh + 0.6}] 0.3
+    via2 $x_vcm [expr {$y + $ld_hh + 0.6}]
+    incr r
 }
 
 # output lines from the input row, VBNC and VCMFB columns
-foreach s {-1 1} {
-    vwire m3 $out_x(P,$s) $y_op $y_row2
-    vwire m3 $out_x(N,$s) $y_on $y_row2
-    vwire m3 $lc_x($s) [expr {$y_row0 + $lc_w / 2.0 + 1.1}] $y_vbnc
-    via2 $lc_x($s) $y_vbnc
-    via2 $out_x(P,$s) $y_op
-    via2 $out_x(N,$s) $y_on
-}
-hwire m2 $y_op $out_x(P,-1) $out_x(P,1)
-hwire m2 $y_on $out_x(N,-1) $out_x(N,1)
-hwire m2 $y_vbnc $lc_x(-1) $lc_x(1)
-vwire m3 $mid_x [expr {$y_row0 + $ld_hh + 0.6}] [expr {$y_row2 + $ld_hh + 0.6}]
+vwire m3 $out_x(P) $y_op [expr {$y_rowz - 0.2}]
+vwire m3 $out_x(N) $y_on [expr {$y_rowz - 0.2}]
+via2 $out_x(P) $y_op
+via2 $out_x(N) $y_on
+vwire m3 $lc_x [expr {$y_row0 + $lc_w / 2.0 + 1.1}] $y_vbnc
+via2 $lc_x $y_vbnc
+hwire m2 $y_vbnc [expr {$lc_x - 2.0}] $lc_x
+vwire m3 $x_vcm [expr {$y_row0 + $ld_hh + 0.6}] [expr {$y_rowz + $ld_hh + 0.6}]
 
-# VSS columns on every ring side that has metal, joined below
-set vss_x [list [expr {$lc_x(-1) - $lc_hw}] [expr {$lc_x(1) + $lc_hw}]]
-foreach s {-1 1} {
-    lappend vss_x [expr {$ld_x($s) - $ld_hw}] [expr {$ld_x($s) + $ld_hw}]
-}
+# VSS columns on the ring sides that have metal, joined below
+set vss_x [list [expr {$ld_x - $ld_hw}] [expr {$ld_x + $ld_hw}] [expr {$lc_x + $lc_hw}]]
 foreach x $vss_x {
     vwire m1 $x [expr {$y_row0 + $ld_hh - 0.3}] $y_vss 0.23
 }
-hwire m1 $y_vss [expr {$lc_x(-1) - $lc_hw}] [expr {$lc_x(1) + $lc_hw}] 0.6
+hwire m1 $y_vss [expr {$ld_x - $ld_hw}] [expr {$lc_x + $lc_hw}] 0.6
+
+# the input row's p-tap ring down to the load column's left VSS column
+box [um [expr {$ld_x - $ld_hw - 0.085}]] [um [expr {$ring_y1 - 0.085}]] [um [expr {$ld_x - $ld_hw + 0.085}]] [um [expr {$ring_y1 + 0.085}]]
+units internal
+sky130::mcon_draw
+units microns
+vwire m1 [expr {$ld_x - $ld_hw}] $ring_y1 [expr {$y_row0 + $ld_hh - 0.3}] 0.23
 
 # ==========================================================================================
 # Ports
@@ -306,13 +359,13 @@ pin VDD   m1 $mid_x [expr {$y_vdd + 0.1}]
 pin VSS   m1 $mid_x $y_vss
 pin INP   m2 $mid_x $y_inp
 pin INN   m2 [expr {$unit_pitch / 2.0}] $y_inn
-pin OUTP  m2 [expr {$out_x(P,-1) + 0.5}] $y_op
-pin OUTN  m2 [expr {$out_x(N,-1) + 0.5}] $y_on
+pin OUTP  m2 [expr {$x_in0 + 0.5}] $y_op
+pin OUTN  m2 [expr {$x_in0 + 0.5}] $y_on
 pin VBPT  m2 $mid_x $y_vbpt
 pin VBPC  m3 $mid_x $y_vbpc
 pin VBG   m2 [expr {$unit_pitch / 2.0}] $y_vbg
-pin VBNC  m2 $mid_x $y_vbnc
-pin VCMFB m3 $mid_x [expr {$y_row0 + $ld_hh + 0.6 - $row_p / 2.0}]
+pin VBNC  m2 [expr {$lc_x - 1.0}] $y_vbnc
+pin VCMFB m3 $x_vcm [expr {$y_row0 + $ld_hh + 0.6 - $row_p / 2.0}]
 
 # ---- Magic's own DRC count in the log, then GDS ----
 select top cell
