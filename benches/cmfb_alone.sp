@@ -81,6 +81,8 @@ let cm_offset_mv = ((v(np) + v(nn))/2 - v(vcm))*1e3
 echo "op: vcm $&v(vcm) vbpt $&v(vbpt) vbpc $&v(vbpc) vbg $&v(vbg) np $&v(np) nn $&v(nn) vcmfb $&v(vfb)"
 echo "op: cs1 $&v(xdut.cs1) cs2 $&v(xdut.cs2) da $&v(xdut.da)"
 echo "cm_offset_mv = $&cm_offset_mv"
+let cm_offset_abs_mv = abs(cm_offset_mv)
+echo "cm_offset_abs_mv = $&cm_offset_abs_mv"
 echo "op_cm_mv $&cm_offset_mv" > params.txt
 
 * ---- loop gain, written for python3 -m measure loop ----

@@ -292,6 +292,26 @@ unless a line says otherwise.
   biases the bench is listed as a schematic cell: "bias has no layout yet; met on the schematic".
   Cause: signoff holds every row to the layout of every listed cell. Fix: a pending row for each
   cell's own row until bias is drawn; the configurations end SIGNOFF OPEN.
+- L6. With gm_damp's input row reordered (FBP into the middle), the cross-coupled pair's wiring
+  still went to the old ring positions, so XMXN drained into FBN's ring and XMXP into FBP's. LVS
+  matched, because the two small units are alike and netgen pairs them by topology. Fix: the
+  wiring follows the new positions, and the cell's P and N tables come from the extraction
+  (`tools/net_caps.py`).
+- L7. cmfb's first row-end dummies left their diffusions and ring on a net of their own: the
+  metal2 strap stopped at the outer strip while the VBG line ended at the gate pad. LVS reported
+  two unmatched wells. Fix: the VBG line runs to the outer strip.
+- L8. The first p-tap rings failed DRC at their corners (li.5, licon.7): the contact strips ended
+  flush with the diffusion and local interconnect. Fix: both run 0.12 and 0.08 um past every
+  contact end.
+- L9. cint, first LVS: the metal4 bar tying one row of dummies stopped short of the last dummy's
+  bottom-plate strip, which left two dummies with floating plates. Fix: the bar runs on to the
+  strip.
+- L10. cint, first extraction: Magic counts metal4 over metal3 at 84 aF/um^2 through the MIM's
+  top plate, which shields it on silicon; with the generator's full top-plate contact that added
+  about 65 fF between the plates of every unit (410 fF from P to N). Fix: `ccov 10`, a 2.7 um
+  contact strip (10 fF a unit; P to N 74.7 fF).
+- L11. cint's via stacks from the p-tap ring to metal4 broke metal3's minimum area (met3.6).
+  Fix: a 0.6 x 0.6 um metal3 pad in each stack.
 
 ## Model
 
