@@ -88,12 +88,14 @@ def cm_shift(d, f0, zero_signal):
 def loop_file(folder, name, cm_err_mv):
     """Margins of the loop whose gain the deck wrote to loop_NAME.dat (frequency, tr, ti). The
     node CM at its operating point must sit within the input range of VCM: a loop held far from
-    it is latched or railed, and its small-signal gain there is no margin of the working loop."""
-    if abs(cm_err_mv) > 1e3 * STARTUP_CM_RANGE_V:
-        raise MeasureError(f"loop {name or 'cm'}: its operating point holds the node CM "
-                           f"{cm_err_mv:.4g} mV from VCM, not a working loop (latched or railed)")
+    it is latched or railed, its small-signal gain there is no margin of the working loop, and
+    its margin is given as 0 (op_latched = 1)."""
     d = read_wrdata(os.path.join(folder, f"loop_{name}.dat" if name else "loop.dat"))
-    return loop_margin(d["time"], column(d, "tr"), column(d, "ti"))
+    r = loop_margin(d["time"], column(d, "tr"), column(d, "ti"))
+    r["op_latched"] = 0.0
+    if abs(cm_err_mv) > 1e3 * STARTUP_CM_RANGE_V:
+        r.update(op_latched=1.0, ugf_hz=0.0, pm_deg=0.0)
+    return r
 
 
 def loops(folder, params, names):
@@ -103,11 +105,12 @@ def loops(folder, params, names):
         (cm_err,) = need(params, f"op_cm_{n}_mv")
         r = loop_file(folder, n, cm_err)
         figures.update({f"op_cm_{n}_mv": cm_err, f"dcgain_{n}_db": r["dcgain_db"],
-                        f"dc_positive_{n}": r["dc_positive"], f"ugf_{n}_hz": r["ugf_hz"],
-                        f"pm_{n}_deg": r["pm_deg"]})
+                        f"dc_positive_{n}": r["dc_positive"], f"op_latched_{n}": r["op_latched"],
+                        f"ugf_{n}_hz": r["ugf_hz"], f"pm_{n}_deg": r["pm_deg"]})
     figures["ugf_hz"] = min(figures[f"ugf_{n}_hz"] for n in names)
     figures["pm_deg"] = min(figures[f"pm_{n}_deg"] for n in names)
     figures["dc_positive"] = max(figures[f"dc_positive_{n}"] for n in names)
+    figures["op_latched"] = max(figures[f"op_latched_{n}"] for n in names)
     return figures
 
 

@@ -486,7 +486,7 @@ def test_command_loop_cm_missing_loop_fails(tmp_path):
 
 
 @pytest.mark.parametrize("cm_err,ok", [(25.0, True), (-25.0, True), (45.0, False), (-45.0, False)])
-def test_command_loop_refuses_a_latched_operating_point(tmp_path, cm_err, ok):
+def test_command_loop_gives_no_margin_at_a_latched_operating_point(tmp_path, cm_err, ok):
     # a loop gain taken where the node CM is far from VCM is not the working loop's
     f = np.logspace(-1, 7, 801)
     t = two_pole_loop(f, 1000.0, 1.0, 1e4)
@@ -495,11 +495,11 @@ def test_command_loop_refuses_a_latched_operating_point(tmp_path, cm_err, ok):
         for fi, ti in zip(f, t):
             fo.write(f"{fi:.9e} {ti.real:.9e} {ti.imag:.9e}\n")
     (tmp_path / "params.txt").write_text(f"op_cm_mv {cm_err}\n")
+    r = run("loop", str(tmp_path))
     if ok:
-        assert 80 < run("loop", str(tmp_path))["pm_deg"] < 90
+        assert 80 < r["pm_deg"] < 90 and r["op_latched"] == 0
     else:
-        with pytest.raises(MeasureError):
-            run("loop", str(tmp_path))
+        assert r["pm_deg"] == 0 and r["op_latched"] == 1 and r["ugf_hz"] == 0
 
 
 # ---- reading wrdata ----

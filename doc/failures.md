@@ -35,8 +35,10 @@ unless a line says otherwise.
   gain left there (8 dB) as the working loop's; its phase fix-up (`ph - 360` when the phase
   started above 90 degrees) would also have hidden a loop with T < 0 at DC. Fix: the three CM loop
   benches write T(f) and the node CM at their operating point, and `python3 -m measure loop_cm`
-  (`loop` for cmfb_alone) gives the margin: a node CM more than 30 mV from VCM fails the run, and
-  a negative T at the lowest frequency gives 0 degrees. `blk_cmfb`'s loop break rose from 1 GH to
+  (`loop` for cmfb_alone) gives the margin: a node CM more than 30 mV from VCM (op_latched) or a
+  negative T at the lowest frequency gives 0 degrees. A first version exited with an error on a
+  latched operating point; signoff's fault check counts a row with no value as an error, not as
+  the fail that a caught fault needs, so the margin is given as 0 instead. `blk_cmfb`'s loop break rose from 1 GH to
   1e15 H for its AC run, since 1 GH against the 10 GOhm integrator node made T rise 20 dB/dec
   below 2 Hz; its margins at the crossover are unchanged (73.0 degrees at tt).
 
