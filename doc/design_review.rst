@@ -232,20 +232,24 @@ schematics, the three locked corners) or a make target recorded in "Golwen: reco
    * - R33
      - Drawn matching weaker than the datasheet says (centroids, dummies, rings, bus loads)
      - moderate
-     - Left to the drawing of every leaf; cmfb's INP and INN wiring is now mirrored (68.40 against
-       68.15 fF)
-     - extraction per net
-     - open
+     - gm_damp's row is INP INN FBP FBN (both outputs on the row's centroid); gm_int's loads stand
+       in one column P N N D P P N with a dummy stack; every input and sense row has a dummy at
+       each end and a p-tap ring; P and N buses balanced (``doc/notes_layout.md``)
+     - ``tools/net_caps.py`` on each extraction (with tests); rows ``gm_int_alone_c_balance`` and
+       ``gm_damp_alone_c_balance``
+     - closed: every port pair within 0.7%, BP 0.12% and LP 0.24% (4.7%, 4.2% and 2.4% before)
    * - R34
      - ``thd`` settled 5 tau (0.016% floor); flicker fit on two points; ``make sim`` passed with no
        bench run
      - moderate
      - ``thd`` settles 12 tau; the flicker corner is a least-squares fit at 100 Hz, 1 kHz and
        10 kHz (``measure flicker``); ``make sim`` fails unless every row of its benches was
-       measured, a missed row passing only while it is pending. The drawn cells' AC rows are left
-       to the drawing of every leaf
-     - ``thd``, ``blk_gm_int``, ``blk_gm_damp``, ``make linearity``, tests of ``tools/sim_status.py``
-     - closed but the AC rows: THD at 10 mV is now 0.002% (a 0.016% floor before); flicker corners 83 and 75 Hz at tt
+       measured, a missed row passing only while it is pending. gm_int and gm_damp have an AC row
+       (input capacitance balance at 1 kHz), cmfb a DC row (CM offset) beside its AC margin
+     - ``thd``, ``blk_gm_int``, ``blk_gm_damp``, ``make linearity``, tests of ``tools/sim_status.py``;
+       ``gm_int_alone``, ``gm_damp_alone``, ``cmfb_alone``
+     - closed: THD at 10 mV is now 0.002% (a 0.016% floor before); flicker corners 83 and 75 Hz at
+       tt; input balance 0.03% (gm_int) and 0.05% (gm_damp)
    * - R35
      - The datasheet lacks the trim and production-test procedures; tt figures given as maxima
      - moderate
