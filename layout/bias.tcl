@@ -1,5 +1,5 @@
 # ============================================================================
-# bias.tcl: bias cell layout, trim master array first
+# bias.tcl: Magic layout of the bias and trim cell
 # ============================================================================
 
 # ---- unit and pitch --------------------------------------------------------
@@ -57,12 +57,12 @@ proc tag {name layer x0 y0 x1 y1} {
     label $name c $layer
 }
 
-# One generated cell per kind; every further unit is an instance of it, placed by the ring's
+# One generated cell a kind of unit; every unit is an instance of it, placed by its ring's
 # lower-left corner.
-proc unitcell {name opts} {
+proc protocell {name model w l} {
     set before [cellname list children bias]
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w 1 l 8 nf 1 guard 1 {*}$opts
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 guard 1 viagb 100
     foreach child [cellname list children bias] {
         if {[lsearch $before $child] < 0} { set made $child }
     }
@@ -70,8 +70,7 @@ proc unitcell {name opts} {
     delete
     return $made
 }
-set def(active) [unitcell proto_active {viagb 100}]
-set def(dummy)  [unitcell proto_dummy {viagb 100}]
+set def(unit) [protocell proto_unit pfet_01v8 1 8]
 
 # The DAC sits in a gap of the master between bands 1 and 2, so both share one centroid.
 set dac_pitch_x 18.1
@@ -88,10 +87,10 @@ proc uy {row} {
     return [expr {$row * $pitch_y + ($row >= 18 ? $dac_gap : 0)}]
 }
 
-proc place {kind col row} {
+proc place {col row} {
     global def
     box values [g [ux $col]] [g [uy $row]] [g [ux $col]] [g [uy $row]]
-    getcell $def($kind)
+    getcell $def(unit)
 }
 
 # ---- chain order -----------------------------------------------------------
@@ -108,7 +107,6 @@ foreach seg $segments {
     set k $k0
     for {set c $c0} {$c != $c1 + $step} {incr c $step} {
         set pos($band,$c) $k
-        set dir($band,$c) $step
         incr k
     }
 }
@@ -133,7 +131,7 @@ for {set row 0} {$row < $rows} {incr row} {
         } elseif {$i == [colrow $band] && [is_column_dummy $band $c]} {
             set kind dummy
         }
-        place $kind $col $row
+        place $col $row
         set kindof($col,$row) $kind
         # Dummy: source, drain, gate and ring all VDD under one metal1 plate.
         if {$kind eq "dummy"} {
@@ -274,45 +272,19 @@ v1 [bx 4 right] [cy $row_c1]
 vwire m2 [bx 4 right] [uy [rowof 1 0]] [uy [rowof 1 8]]
 for {set i 0} {$i <= 8} {incr i} { v1 [bx 4 right] [uy [rowof 1 $i]] }
 
-# mb17 up and out at the top, mbs down and out at the bottom
+# column taps for the switches beside the DAC
 set row_c2 [rowof 2 [colrow 2]]
 set x_mb17 [bar 5 $row_c2 left]
-vwire m2 $x_mb17 [cy $row_c2] [expr {[uy $rows] + 1.0}]
-tag mb17 m2 [expr {$x_mb17 - 0.1}] [uy [expr {$rows - 1}]] [expr {$x_mb17 + 0.1}] [uy $rows]
 set row_c0 [rowof 0 [colrow 0]]
 set x_mbs [bar 1 $row_c0 left]
-vwire m2 $x_mbs [cy $row_c0] -1.0
-tag mbs m2 [expr {$x_mbs - 0.1}] [uy 0] [expr {$x_mbs + 0.1}] [uy 1]
-
-# pms and ma18 leave on metal3 to the left
-set y_pms [cy [rowof 1 2]]
-v2 [bx 4 left] $y_pms
-hwire m3 [bx 4 left] -2.0 $y_pms
-tag pms m3 -1.5 [expr {$y_pms - 0.1}] [ux 1] [expr {$y_pms + 0.1}]
-set y_ma18 [cy [rowof 2 5]]
-v2 [bx 4 mid] $y_ma18
-hwire m3 [bx 4 mid] -2.0 $y_ma18
-tag ma18 m3 -1.5 [expr {$y_ma18 - 0.1}] [ux 1] [expr {$y_ma18 + 0.1}]
-
 
 # ---- trim DAC --------------------------------------------------------------
 # Thirteen fixed strings of five nfet units (W=2 L=16.1) meshed at every node, and the bit-0
 # string (L=16.5) on the middle row. Each string runs from VSS at the right to its output at
 # the left. Rows 0 and 15 and columns 0 and 6 are dummies under a VSS plate.
 set dac_b0_row 8
-proc dacunit {name l} {
-    set before [cellname list children bias]
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w 2 l $l nf 1 guard 1 viagb 100
-    foreach child [cellname list children bias] {
-        if {[lsearch $before $child] < 0} { set made $child }
-    }
-    select cell $name
-    delete
-    return $made
-}
-set def(fixed) [dacunit proto_fixed 16.1]
-set def(bit0)  [dacunit proto_bit0 16.5]
+set def(fixed) [protocell proto_fixed nfet_01v8 2 16.1]
+set def(bit0)  [protocell proto_bit0 nfet_01v8 2 16.5]
 
 proc dx {col} { global dac_x0 dac_pitch_x; return [expr {$dac_x0 + $col * $dac_pitch_x}] }
 proc dy {row} { global dac_y0 dac_pitch_y; return [expr {$dac_y0 + $row * $dac_pitch_y}] }
@@ -360,25 +332,21 @@ for {set c 1} {$c < $dac_columns} {incr c} {
     if {$c < $dac_columns - 1} { vwire m2 [dmid $c 1] $lo $hi }
 }
 
-# outputs: ndac on boundary 1, nd0 from the bit-0 string's centre down to the DAC's foot
+# outputs: ndac on boundary 1, nd0 at the bit-0 string's centre
 set x_ndac [dmid 1 1]
 set x_nd0 [expr {[dx 1] + 8.965}]
 paintbox m1 [expr {[dx 1] + 0.57}] [expr {[dcy $dac_b0_row] - 0.15}] $x_nd0 [expr {[dcy $dac_b0_row] + 0.15}]
 v1 $x_nd0 [dcy $dac_b0_row]
-vwire m2 $x_nd0 [dcy $dac_b0_row] [expr {[dy 1] - 0.6}]
 tag ndac m2 [expr {$x_ndac - 0.1}] [dcy 2] [expr {$x_ndac + 0.1}] [dcy 3]
-tag nd0 m2 [expr {$x_nd0 - 0.1}] [dcy 2] [expr {$x_nd0 + 0.1}] [dcy 3]
+tag nd0 m3 [expr {$x_nd0 - 2.0}] [expr {[dcy $dac_b0_row] - 0.1}] [expr {$x_nd0 - 1.0}] [expr {[dcy $dac_b0_row] + 0.1}]
 tag nref m2 [expr {$x_nref - 0.1}] [dcy 2] [expr {$x_nref + 0.1}] [dcy 3]
 tag VSS m1 [expr {[dx 0] + 1}] [expr {[dy 0] - 0.1}] [expr {[dx 0] + 2}] [expr {[dy 0] + 0.1}]
+
 # ---- periphery: devices in rows under the master ----------------------------
 # Each row entry: name model w l nf m nets-of-even-strips nets-of-odd-strips gate ring. w is one
 # finger's width; m > 1 stacks rows of fingers inside one ring. A pfet's ring is its well's tap,
 # so its net is the body.
 set row_a {
-    MPMC   pfet 1   2   1 1 pms   VBPT  VBPC VDD
-    MPMS   pfet 1   1   1 1 pms   mbs   t1   VDD
-    MPBA   pfet 1   1   1 1 VDD   ma18  t2   VDD
-    MPBB   pfet 1   1   1 1 VDD   mb17  t2   VDD
     MPS2A  pfet 0.5 20  1 1 VDD   s2m   VBPT VDD
     MPS2B  pfet 0.5 20  1 1 s2m   VBNC  VBPT VDD
     MPSU   pfet 0.5 20  1 1 VDD   su    VBPT VDD
@@ -396,6 +364,17 @@ set row_a {
     MItsbp pfet 0.5 1   1 1 VDD   tsb   TEST VDD
     MItsp  pfet 0.5 1   1 1 VDD   ts    tsb  VDD
 }
+# The trim switches of the master's rows (g) and its cascode and column switch (h) sit beside
+# the DAC, next to their nodes, above and below the DAC's outputs. Every femtofarad from a node of
+# the master to VSS costs supply rejection, so no wire of those nodes crosses a VSS wire.
+set row_g {
+    MPBA   pfet 1   1   1 1 VDD   ma18  t2   VDD
+    MPBB   pfet 1   1   1 1 VDD   mb17  t2   VDD
+}
+set row_h {
+    MPMC   pfet 1   2   1 1 pms   VBPT  VBPC VDD
+    MPMS   pfet 1   1   1 1 pms   mbs   t1   VDD
+}
 set row_b {
     MPHA   pfet_hvt 1 20 1 1 VDD  n1    n1   VDD
     MPS1A  pfet_hvt 1 10 2 1 VDD  s1m   n1   VDD
@@ -406,11 +385,11 @@ set row_b {
     MPS4B  pfet_hvt 1 10 2 1 ny   s4m   n1   VDD
     MPHV   pfet_hvt 1 8  1 1 VDD  na    na   VDD
 }
-# VBG replica units: two fingers with the source on the middle diffusion, as the core's input
-# units are drawn; each well on its own source.
+# The VBG replica (MPGA, MPGB, MPGC) has two fingers with the source on the middle diffusion, as
+# the core's input units are drawn; each well sits on its own source.
 set row_c {
-    MPRC   pfet 4   1   2 1 VSS   nm    n1   nm
-    MPHB   pfet 5   10  2 1 VBPC  nm    VBPC nm
+    MPRC   pfet 8   1   1 1 VSS   nm    n1   nm
+    MPHB   pfet 10  10  1 1 VBPC  nm    VBPC nm
     MPGA   pfet 20  1   2 1 xg    VCM   xg   VCM
     MPGB   pfet 3   1   2 1 VSS   ny    xg   ny
     MPGC   pfet 5   1   2 1 VBG   ny    VBG  ny
@@ -446,16 +425,18 @@ set row_e {
 }
 
 # Tracks of each channel, top to bottom; a channel lies above its row.
-set tracks(a) {VBPT mbs pms VBPC t1 ma18 t2 mb17 s2m VBNC su sk pia ni2 IAMP tsb ts t0b TRIM0 t0 t1b TRIM1 t2b TRIM2 TEST VDD}
+set tracks(a) {VBPT t1 t2 s2m VBNC su sk pia ni2 IAMP tsb ts t0b TRIM0 t0 t1b TRIM1 t2b TRIM2 TEST VDD}
 set tracks(b) {n1 s1m nm s3m VCM s4m ny na VDD}
 set tracks(c) {n1 nm VSS VBPC xg VCM ny VBG nref nbn VBNC na VDD}
-set tracks(d) {t0b TRIM0 t0 t1b TRIM1 t1 t2b TRIM2 t2 tsb TEST ts nref IREF VBPT ndac nd0 ni1 nia pia sk n1 VBPC su VSS}
+set tracks(d) {VBPT VBPC t0b TRIM0 t0 t1b TRIM1 t1 t2b TRIM2 t2 tsb TEST ts nref IREF ndac nd0 ni1 nia pia sk n1 su VSS}
+set tracks(g) {mb17 ma18 t2 VDD}
+set tracks(h) {pms mbs VBPT VBPC t1}
 set tracks(e) {nref ni1 na VSS}
 
 set track_pitch 0.8
 set dev_gap 1.4
 
-set trunk_nets {VDD VSS VBPT VBPC pms ma18 mb17 ndac nd0 nref t0b t0 t1b t1 t2b t2 tsb ts
+set trunk_nets {VDD VSS VBPT VBPC ndac nd0 nref t0b t0 t1b t1 t2b t2 tsb ts
                 TRIM0 TRIM1 TRIM2 TEST n1 nm VCM ny na VBNC su sk pia ni1}
 set i 0
 foreach net $trunk_nets { set trunk($net) [expr {-2.5 - 0.9 * $i}]; incr i }
@@ -517,8 +498,12 @@ proc ring_height {kind w m} {
 }
 
 # ---- periphery rows ----------------------------------------------------------
-set y_top -1.6
-foreach channel {a b c d e} {
+foreach channel {g h a b c d e} {
+    switch $channel {
+        g { set y_top [expr {[uy 18] - 3.0}] }
+        h { set y_top [expr {[uy 17] + 4.5 + 2.83 + 1.2 + 0.45 + 4 * $track_pitch}] }
+        a { set y_top -1.6 }
+    }
     set list [set row_$channel]
     set i 0
     foreach net $tracks($channel) {
@@ -559,7 +544,7 @@ units microns
 drop c VDD $x_dnw $y_dnw
 
 # ---- power rails -------------------------------------------------------------
-foreach {channel net} {a VDD b VDD d VSS e VSS} {
+foreach {channel net} {g VDD h VDD a VDD b VDD d VSS e VSS} {
     set y $row_base($channel)
     paintbox m1 -1.2 [expr {$y - 0.115}] $row_end($channel) [expr {$y + 0.115}]
     v1 -0.9 $y
@@ -571,7 +556,22 @@ foreach {channel net} {a VDD b VDD d VSS e VSS} {
 
 # ---- master and DAC ends -------------------------------------------------------
 drop a VBPT $x_vbpt -1.0
-drop a mbs $x_mbs -1.0
+
+# Master nodes to the switches beside the DAC: a metal3 run, then metal4 down or up to the track.
+proc local {channel net x y x4} {
+    global span track_y
+    v2 $x $y
+    hwire m3 $x4 $x $y
+    v3 $x4 $y
+    vwire m4 $x4 $y $track_y($channel,$net)
+    v3 $x4 $track_y($channel,$net)
+    lappend span($channel,$net) $x4
+}
+local h pms [bx 4 left] [cy 16] 24.5
+drop h mbs $x_mbs [cy $row_c0]
+vwire m2 $x_mb17 [cy $row_c2] [cy 18]
+local g mb17 $x_mb17 [cy 18] 21.0
+local g ma18 [bx 4 mid] [cy 19] 22.0
 
 proc link {net x y {from_via 1}} {
     global trunk trunk_y
@@ -582,17 +582,23 @@ proc link {net x y {from_via 1}} {
     lappend trunk_y($net) $y
 }
 link VDD [expr {[ux 0] + $mid_x}] [cy 0]
-link pms -2.0 $y_pms 3
-link ma18 -2.0 $y_ma18 3
-set y_mb17 [expr {[uy $rows] + 1.0}]
-link mb17 $x_mb17 $y_mb17 2
-link VSS [expr {[dx 0] + 8.7}] [dcy 0]
-link ndac $x_ndac [dcy 3] 2
-link nd0 $x_nd0 [expr {[dy 1] - 0.6}] 2
-link nref $x_nref [expr {[dy 1] + 3.06}] 2
+link VSS [expr {[dx 0] + 8.7}] [dcy 9]
+link ndac $x_ndac [dcy 10] 2
+link nd0 $x_nd0 [dcy $dac_b0_row] 2
+link nref $x_nref [expr {[dy 7] + 3.06}] 2
+
+# Metal2 shields at VDD under the wires that cross the DAC, so that those nodes of the master
+# couple to VDD and not to the DAC's VSS.
+foreach {x0 x1 taps} [list 90.5 91.7 {9} 128.6 140.0 {13 14}] {
+    paintbox m2 $x0 [cy 17] $x1 [cy 18]
+    foreach col $taps {
+        v1 [expr {[ux $col] + $mid_x}] [cy 17]
+        v1 [expr {[ux $col] + $mid_x}] [cy 18]
+    }
+}
 
 # ---- tracks and trunks ---------------------------------------------------------
-foreach channel {a b c d e} {
+foreach channel {g h a b c d e} {
     foreach net $tracks($channel) {
         if {![info exists span($channel,$net)]} { error "track $net of channel $channel has no drop" }
         set xs $span($channel,$net)
@@ -614,7 +620,7 @@ foreach net {VDD VSS TRIM0 TRIM1 TRIM2 TEST VCM VBPC VBNC} {
     set y [tcl::mathfunc::min {*}$trunk_y($net)]
     tag $net m4 [expr {$trunk($net) - 0.1}] $y [expr {$trunk($net) + 0.1}] [expr {$y + 0.3}]
 }
-foreach {net channel} {IREF d VBG c IAMP a} {
+foreach {net channel} {IREF d VBG c IAMP a pms h ma18 g mb17 g mbs h} {
     set x [tcl::mathfunc::min {*}$span($channel,$net)]
     set y $track_y($channel,$net)
     tag $net m3 $x [expr {$y - 0.1}] [expr {$x + 0.3}] [expr {$y + 0.1}]

@@ -108,7 +108,7 @@ How each line is made (hand reasoning first, then sized by simulation at three c
   load VGS.
 - VCM = VDD - VSG(hvt pfet diode, 2.4 nA) + VGS(nfet diode, 1.2 nA, bulk on its source):
   thresholds of opposite type partly cancel their corner and temperature moves (spread 17 mV).
-  **MNV needs an isolated p-well (deep n-well) in layout.**
+  MNV sits in an isolated p-well (deep n-well) in the layout.
 - VBG = VCM - VSG(A) + VSG(B) - VSG(C), each pfet in a well on its own source (A's on VCM):
   A, C (W=40 L=1, 0.43 nA) at 1/48 of the input unit's density, B (W=1.5 L=1, 1.16 nA) at
   about its density; 48 x 48 = exp(0.2/U_T), so the input unit's source sits 0.2 V above its
@@ -117,6 +117,92 @@ How each line is made (hand reasoning first, then sized by simulation at three c
   IAMP: 12 units (0.5 IREF) through a cascode and a TEST switch into a 1:1 pfet mirror (L=8),
   output switch; mirror gate pulled to VDD while TEST = 0.
 - Start-up: every current comes from IREF through mirrors; no loop can rest at zero (see F6).
+
+## bias layout
+
+`layout/bias.tcl` draws the cell from the kit's generators: the master and the DAC as one array,
+the other 52 devices in rows under it. The cell is 210.8 x 273.8 um (57,709 um^2). DRC has no
+errors (KLayout and Magic) and LVS matches (`signoff run signoff/bias.toml -j 2`).
+
+Array. Every master unit is a pfet W=1 L=8 with its own n-tap ring. Rings abut and the wells
+overlap, so the array is one VDD well. The array is 19 units wide and 36 rows high, in two halves
+of two bands each; a band holds seven mesh rows and the column's row (row 4 in bands 0 and 1,
+row 3 in bands 2 and 3, a mirror image about the centre). The DAC (nfet W=2 L=16.1, the bit-0
+string L=16.5, p-tap rings 0.3 um apart) fills the gap between the halves on the same centre, so
+master and DAC share one centroid. A string of series units runs along each row, and every
+boundary of the mesh rows is tied by a metal2 strip, which makes the mesh. The chain runs through
+the bands as follows (position 0 is the left end of a band):
+
+| mesh rows | band | positions | order |
+|---|---|---|---|
+| 1 to 9 | 1 | 4 to 12 | left to right |
+| 10 to 18 | 2 | 12 to 4 | right to left |
+| 19 to 22 | 2 | 3 to 0 | right to left |
+| 23 to 39 | 3 | 0 to 16 | left to right |
+| 40 to 43 | 2 | 16 to 13 | right to left |
+| 44 to 47 | 1 | 13 to 16 | left to right |
+| 48 to 64 | 0 | 16 to 0 | right to left |
+| 65 to 68 | 1 | 0 to 3 | left to right |
+
+The column takes the same positions for its rows 1 to 63. Its folds between bands cross the mesh
+rows on metal2 at a unit's centre, from a metal1 bar laid across the gate.
+
+Centroids, measured from the mesh's (the array's centre):
+
+| group | units | offset x, y (um) |
+|---|---|---|
+| TRIM2: mesh rows 1 to 18 | 126 | 0, 0 |
+| TRIM2: column rows 1 to 17 | 17 | 2.3, -2.8 |
+| TRIM2: both | 143 | 0.3, -0.3 |
+| TRIM1: the column | 63 | 5.2, 4.1 |
+| DAC fixed strings | 65 | -0.2, -0.3 |
+| TRIM0: the bit-0 string | 5 | -0.2, 1.8 |
+
+The column's offset comes from its five dummy positions at the left end of bands 0 and 1. A
+gradient of 1%/mm moves the TRIM1 ratio by 0.007%, against its 0.09% random sigma.
+
+Dummies. A row of dummies closes each half at top and bottom, a dummy column closes every row at
+both ends, and five dummies fill the column's unused positions: 145 in the master. The DAC has
+dummy rows 0 and 15 and dummy columns 0 and 6 (42). Every dummy has source, drain, gate and ring
+under one metal1 plate on VDD (master) or VSS (DAC). LVS drops shorted dummies, so the schematic
+carries none.
+
+Periphery. The VBG replica MPGA, MPGB and MPGC is drawn as the core's input units are, with two
+fingers and the source on the middle diffusion, each in a well on its own source (MPGA on VCM,
+MPGB and MPGC on ny). MNV sits in a deep n-well whose p-well is tapped to na and whose n-well ring
+is on VDD. Devices are wired up to metal3 tracks in the channel above their row, and nets that
+leave a channel run on metal4 trunks at the left edge. The schematic's estimated wire and well
+loads (eight capacitors) were removed, since extraction now gives them.
+
+Supply rejection. At 1 kHz the tail current follows the supply through VBPT and the master's
+inner nodes. At DC VBPT follows VDD and the tail moves 0.33 %/V. Above about 10 Hz what each node
+does is set by how its capacitance divides between VDD and VSS, and a few femtofarads to VSS
+count: with every extracted capacitance removed the figure is 1.6 %/V at tt, and the schematic with
+its 10 fF estimates gave 3.1 %/V. The first draw read 9.1 %/V. Most of that was the coupling of
+the column's and the master's nodes (pms, mbs, mb17, mb43, ma18) to VSS wires. The cascode MPMC
+and the switches MPMS, MPBA and MPBB were therefore moved beside the DAC, next to their nodes, and
+the DAC's outputs leave between them, so no wire of a master node crosses a VSS wire. VDD
+shields on metal2 lie under the wires that cross the DAC. The figure fell to 6.5 %/V.
+
+| figure (bias_alone, code 4 unless said) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tail current (nA), extracted / schematic | 8.323 / 8.323 | 8.055 / 8.055 | 9.164 / 9.163 |
+| trim step, least to greatest (%), extracted | 8.51 to 9.03 | 8.64 to 9.07 | 7.80 to 8.80 |
+| largest trim step (%), schematic | 8.99 | 9.04 | 8.80 |
+| tail supply rejection at 1 kHz (%/V), extracted / schematic | 6.51 / 3.08 | 7.10 / 3.34 | 5.80 / 2.76 |
+
+The rejection row holds the tail current's change to 10 %/V: 100 mV of supply ripple at 1 kHz
+then moves f0 by at most 1%, an eighth of a trim step. The schematic figures were taken before
+the wire estimates were removed.
+
+VBG replica. Drawn as the core's input units, the replica sits lower than the schematic's
+one-finger devices: VBG is 0.7094 V against 0.7251 V (`blk_bias`, tt, code 4), and the input units'
+forward bias falls from 0.202 to 0.190 V, inside its 0.15 to 0.25 V window. The schematic with
+each of MPGA, MPGB and MPGC split into two devices of half the width gives 0.7094 V too, so the
+finger width accounts for all of it. VBPC and the tail current match the schematic within 0.1%.
+In the channel's `trim` bench at tt (gm_int, gm_damp and cmfb extracted), f0 at code 4 is
+986.1 Hz with bias extracted against 995.0 Hz with its schematic, and the best code is 4 in both.
+The run took 79 s against 45 s.
 
 ## cint
 
@@ -236,7 +322,9 @@ In the failure log (Golwen: design failures), section Bias, cint and CMFB.
 
 ## Open
 
-- MNV (VCM) needs a deep n-well p-well in layout; its schematic bulk is its source.
+- The schematic holds the VBG replica as one finger a device, so schematic runs see VBG
+  15.7 mV above the drawn cell. Splitting MPGA, MPGB and MPGC into two devices of half the width
+  would make both agree; it changes the schematic's operating point, so it was not done here.
 - VCM moves with the trim code (the VCM source is VBPT-gated, its sink is not): below VDD by
   0.547 / 0.534 / 0.535 V at code 0 and 0.509 / 0.487 / 0.494 V at code 7 (tt / ss_cold /
   ff_hot): inside 0.45 .. 0.55, but code 0 at tt is 3 mV from the edge.
