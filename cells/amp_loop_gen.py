@@ -188,9 +188,6 @@ caps.append(("mim", "CA", (P["W_CA"], P["W_CA"]), "VA", "VSS", "C_A"))
 caps.append(("mim", "CD", (P["W_CD"], P["W_CD"]), "TD", "VSS", "store window, about 3 ms"))
 caps.append(("mim", "CMH", (50, 50), "CMG", "VDD", "memory hold, 5 pF"))
 caps.append(("mim", "CBL", (32, 32), "VBL", "VDD", "VBL decoupling, 2 pF"))
-for net, v in (("BPP", "5f"), ("BPN", "5f"), ("LPP", "5f"), ("LPN", "5f"), ("DQP", "3f"), ("DQN", "3f"),
-               ("VTQ", "5f"), ("VA", "3f"), ("P", "2f")):
-    caps.append(("capa", f"C_wire_est_{net.lower()}", v, net, "VSS", f"estimate: wire load on {net}"))
 
 MOS_ATTR = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
             "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
