@@ -34,8 +34,12 @@ xb vdd 0 iref trim0 trim1 trim2 test vcm vbpt vbpc vbnc vbg iamp bias
 * resonator nodes sit at VCM through a bench buffer; nothing is drawn from the pin
 ebuf vcmn 0 vcm 0 1
 
-* the cell
-xdut vddc 0 test dqp dqn bpp bpn lpp lpn vbpt iamp vtq vcm amp_loop
+* the cell, its BP and DQ pins through zero-volt sources for the normal-mode admittance
+vabp bpp bppx dc 0 ac 0
+vabn bpn bpnx dc 0 ac 0
+vadp dqp dqpx dc 0 ac 0
+vadn dqn dqnx dc 0 ac 0
+xdut vddc 0 test dqpx dqnx bppx bpnx lpp lpn vbpt iamp vtq vcm amp_loop
 
 * GQ': three tail units on VTQ, drain held at 1.5 V; the pair current follows their sum
 xmt dtail vtq vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=3
@@ -65,10 +69,44 @@ ikp 0 bpp pwl(0 0 {tton} 0 {tton+0.1u} 60n {tton+1.1u} 60n {tton+1.2u} 0)
 ikn bpn 0 pwl(0 0 {tton} 0 {tton+0.1u} 60n {tton+1.1u} 60n {tton+1.2u} 0)
 
 .options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16
-.save v(bpp) v(bpn) i(vtd) i(vddc) v(vtq) v(xdut.va) v(xdut.p)
+.save v(bpp) v(bpn) i(vtd) i(vddc) v(vtq) v(xdut.va) v(xdut.p) i(vabp) i(vabn)
 .tran 2u 41m 0 4u
 
 .control
+* normal-mode load on each BP pin at 1 kHz. The source's AC sets the pin to -1 V, and its DQ pin
+* moves with it, so the crossbar carries no current and only amp_loop's own load is read.
+op
+alter vabp acmag=1
+alter vadp acmag=1
+ac lin 1 1k 1k
+let ybp = -i(vabp)
+let gbp = real(ybp)*1e12
+let cbp = imag(ybp)/(2*pi*1000)*1e15
+set gbp_s = "$&gbp"
+set cbp_s = "$&cbp"
+alter vabp acmag=0
+alter vadp acmag=0
+alter vabn acmag=1
+alter vadn acmag=1
+ac lin 1 1k 1k
+let ybn = -i(vabn)
+let gbn = real(ybn)*1e12
+let cbn = imag(ybn)/(2*pi*1000)*1e15
+set gbn_s = "$&gbn"
+set cbn_s = "$&cbn"
+let cmax = cbn
+let gmax = gbn
+if $cbp_s > cbn
+  let cmax = $cbp_s
+end
+if $gbp_s > gbn
+  let gmax = $gbp_s
+end
+set cmax_s = "$&cmax"
+set gmax_s = "$&gmax"
+alter vabn acmag=0
+alter vadn acmag=0
+
 run
 let tton = 1m
 let vd = v(bpp) - v(bpn)
@@ -130,5 +168,11 @@ echo "overshoot_pct = $&overshoot_pct"
 echo "idd_normal_na = $&idd_normal_na"
 echo "itq_lock_na = $&itq_lock_na"
 echo "period_us = $&per"
+echo "gin_bpp_ps = $gbp_s"
+echo "gin_bpn_ps = $gbn_s"
+echo "cin_bpp_ff = $cbp_s"
+echo "cin_bpn_ff = $cbn_s"
+echo "gin_max_ps = $gmax_s"
+echo "cin_max_ff = $cmax_s"
 .endc
 .end

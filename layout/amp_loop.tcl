@@ -18,7 +18,7 @@ box values 0 0 0 0
 set dev_gap   1.4   ;# bbox to bbox, n-well included
 set row_width 240
 set pitch     0.8   ;# tracks and columns
-set cap_gap   3.0
+set cap_gap   2.0
 
 # ---- helpers ---------------------------------------------------------------
 proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -100,26 +100,11 @@ d MNB  n 1    8   VPB   IAMP  VSS   VSS
 d MPB  p 1    8   VPB   VPB   VDD   VDD
 d MPBoff p 0.42 1 VPB   TEST  VDD   VDD
 
-# Input switches and H-node switches, mirrored
+# Input switches, mirrored
 foreach s {BP LP LN BN} in {BPP LPP LPN BPN} {
     d MCS$s p 0.42 0.5 X$s TESTB $in VDD
     d MCP$s p 0.42 0.5 X$s TEST  VCM VDD
 }
-foreach t {BP R1 LP R3 R4 LN R2 BN} n {HBP HR1 HLP HR3 HR4 HLN HR2 HBN} { d MHS$t n 0.42 0.5 $n PLB VBL VSS }
-row
-
-# Squarer and replica units, common centroid for BP, LP and the replicas,
-# with a dummy at each end.
-d MQDL n 2 10 VSS VSS VSS VSS
-foreach t {BP R1 LP R3 R4 LN R2 BN} {
-    if {[string index $t 0] eq "R"} { d MQ$t n 2 10 P H$t SQ VSS } else { d MQ$t n 2 10 DS H$t SQ VSS }
-}
-d MQDR n 2 10 VSS VSS VSS VSS
-stack MST n 8 16 2 SQ VSS IAMP VSS
-row
-
-# High-pass resistors, in the array's order
-foreach t {BP R1 LP R3 R4 LN R2 BN} n {HBP HR1 HLP HR3 HR4 HLN HR2 HBN} { stack MRT$t n 0.5 20 2 $n VBL VRBT VSS }
 d MPBL p 1 8 VBL  VBL  VDD VDD
 d MNBL n 1 8 VBL  IAMP VSS VSS
 d MRBT n 1 8 VRBT VRBT VBL VSS
@@ -128,6 +113,33 @@ stack MNBK n 2 20 2 VBL VSS VAR VSS
 row
 stack MPRT p 0.5 20 16 VDD VRBT VPB VDD
 row
+
+# High-pass resistors and H-node switches, two to a row, either side of the
+# squarer row with their H ends at the right. BP's pair, LP's pair and each
+# replica pair have equal summed distances to the squarer row and to the
+# columns.
+foreach pair {{R4 R2} {LN BN}} {
+    foreach t $pair { stack MRT$t n 0.5 20 2 VBL H$t VRBT VSS }
+    foreach t $pair { d MHS$t n 0.42 0.5 H$t PLB VBL VSS }
+    row
+}
+
+# Squarer and replica units, common centroid for BP, LP and the replicas,
+# with a dummy at each end.
+stack MST n 8 16 2 SQ VSS IAMP VSS
+d MQDL n 2 10 VSS VSS VSS VSS
+foreach t {BP R1 LP R3 R4 LN R2 BN} {
+    if {[string index $t 0] eq "R"} { d MQ$t n 2 10 P H$t SQ VSS } else { d MQ$t n 2 10 DS H$t SQ VSS }
+}
+d MQDR n 2 10 VSS VSS VSS VSS
+row
+
+foreach pair {{BP LP} {R1 R3}} {
+    foreach t $pair { stack MRT$t n 0.5 20 2 VBL H$t VRBT VSS }
+    foreach t $pair { d MHS$t n 0.42 0.5 H$t PLB VBL VSS }
+    row
+}
+
 
 # Signal mirror and reference
 stack MPS  p 20 20 2 VDD DS DS VDD
@@ -221,17 +233,26 @@ set caps {
 proc halfw {l} { return [expr {$l / 2.0 + 0.98}] }
 proc halfh {kind w} { return [expr {$w / 2.0 + ($kind eq "p" ? 1.095 : 1.05)}] }
 
+# Rows end at the right, next to the columns.
+proc endline {} {
+    global placed line x row_width
+    set dx [expr {$row_width - $x + $::dev_gap}]
+    set out {}
+    foreach dv $line { lappend out [lreplace $dv 8 8 [expr {[lindex $dv 8] + $dx}]] }
+    lappend placed $out
+    set line {}; set x 0
+}
 set placed {}
 foreach r $rows {
     set x 0; set line {}
     foreach dv $r {
         lassign $dv name kind w l
         set hw [halfw $l]
-        if {$x + 2 * $hw > $row_width && [llength $line]} { lappend placed $line; set line {}; set x 0 }
+        if {$x + 2 * $hw > $row_width && [llength $line]} { endline }
         lappend line [concat $dv [expr {$x + $hw}]]
         set x [expr {$x + 2 * $hw + $dev_gap}]
     }
-    lappend placed $line
+    endline
 }
 
 # Terminals: strips (down) near their lower ends, gate pad and ring (up).
@@ -260,27 +281,57 @@ for {set i 0} {$i < $nrow} {incr i} {
     }
 }
 foreach {name w top bottom} $caps { lappend seen($top) cap; lappend seen($bottom) cap }
-set globals {}
-foreach net [lsort [array names seen]] { if {[llength $seen($net)] > 1} { lappend globals $net } }
 
+# The high-pass nodes take the columns nearest the rows, VRBT the next ones.
+set globals {}
+foreach net [lsort [array names seen]] {
+    if {[llength $seen($net)] < 2} continue
+    if {[regexp {^H} $net]} { set globals [linsert $globals 0 $net] } else { lappend globals $net }
+}
+set globals [linsert [lsearch -all -inline -not -exact $globals VRBT] [llength [lsearch -all -regexp $globals {^H}]] VRBT]
+
+# Quiet nets and the comparator outputs get two or three slots, both for
+# tracks and for columns. VTQ, Q and VRBT are spaced widest: a step on VTQ
+# or Q moves the tail current exponentially, and 15 fF from the H and HR
+# nodes onto VRBT raised blk_amp_loop's amplitude at tt from 42 to 58 mV.
+proc slots {net} {
+    if {$net in {VTQ Q VRBT}} { return 3 }
+    if {[regexp {^(H|CMP)} $net] || $net in {P CMG VA}} { return 2 }
+    return 1
+}
+proc tracks {i side y0} {
+    global nets trk pitch
+    set k 0
+    foreach net $nets($i,$side) {
+        set n [slots $net]
+        set trk($i,$side,$net) [g [expr {$y0 + ($k + $n / 2.0) * $pitch}]]
+        incr k $n
+    }
+    return [expr {$y0 + $k * $pitch}]
+}
 set y 0
 for {set i 0} {$i < $nrow} {incr i} {
     set hh 0
     foreach dv [lindex $placed $i] { set hh [expr {max($hh, [halfh [lindex $dv 1] [lindex $dv 2]])}] }
-    set band($i,b) [list $y [expr {$y + [llength $nets($i,b)] * $pitch}]]
-    set y [expr {$y + [llength $nets($i,b)] * $pitch + 0.6 + $hh}]
-    set rowy($i) [g $y]
-    set y [expr {$y + $hh + 0.6}]
-    set band($i,t) [list $y [expr {$y + [llength $nets($i,t)] * $pitch}]]
-    set y [expr {$y + [llength $nets($i,t)] * $pitch + 1.0}]
+    set y1 [tracks $i b $y]
+    set band($i,b) [list $y $y1]
+    set rowy($i) [g [expr {$y1 + 0.6 + $hh}]]
+    set y [expr {$rowy($i) + $hh + 0.6}]
+    set y1 [tracks $i t $y]
+    set band($i,t) [list $y $y1]
+    set y [expr {$y1 + 1.0}]
 }
 set top_y $y
 
 set x_rows 0
 foreach line $placed { set dv [lindex $line end]; set x_rows [expr {max($x_rows, [lindex $dv 8] + [halfw [lindex $dv 3]])}] }
-set k 0
-foreach net $globals { set colx($net) [g [expr {$x_rows + 2.0 + $k * $pitch}]]; incr k }
-set x_caps [g [expr {$x_rows + 2.0 + $k * $pitch + 3.0}]]
+set x [expr {$x_rows + 2.0}]
+foreach net $globals {
+    set n [slots $net]
+    set colx($net) [g [expr {$x + ($n - 1) * $pitch / 2.0}]]
+    set x [expr {$x + $n * $pitch}]
+}
+set x_caps [g [expr {$x + 3.0}]]
 
 # ---- devices and their wiring ------------------------------------------------
 for {set i 0} {$i < $nrow} {incr i} {
@@ -291,7 +342,7 @@ for {set i 0} {$i < $nrow} {incr i} {
         place $name $cx $rowy($i)
         foreach tm [terms $dv $rowy($i)] {
             lassign $tm net side x yt
-            set ty [g [expr {[lindex $band($i,$side) 0] + ([lsearch -exact $nets($i,$side) $net] + 0.5) * $pitch}]]
+            set ty $trk($i,$side,$net)
             v1 $x $yt
             if {$side eq "t"} { paintbox m2 [expr {$x - 0.2}] [expr {$yt - 0.13}] [expr {$x + 0.2}] [expr {$ty + 0.2}] } \
             else { paintbox m2 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {$yt + 0.13}] }
@@ -301,7 +352,7 @@ for {set i 0} {$i < $nrow} {incr i} {
     }
     foreach side {b t} {
         foreach net $nets($i,$side) {
-            set ty [g [expr {[lindex $band($i,$side) 0] + ([lsearch -exact $nets($i,$side) $net] + 0.5) * $pitch}]]
+            set ty $trk($i,$side,$net)
             set xs $span($i,$side,$net)
             if {[info exists colx($net)]} {
                 lappend xs $colx($net)
@@ -338,9 +389,9 @@ foreach {name w top bottom} $caps {
         if {$yb ne "" && $yt ne ""} break
         set y [expr {$y + 1.0}]
     }
-    box values 0 0 0 0
+    # The generator puts the plate's lower-left corner at the box.
+    box values [g $x_caps] [g $y] [g $x_caps] [g $y]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w wmax 80 lmax 80
-    place $name [expr {$x_caps + ($w + 1.86) / 2.0}] [expr {$y + ($w + 0.4) / 2.0}]
 
     hwire m3 $colx($bottom) [expr {$x_caps + 0.3}] $yb
     v2 $colx($bottom) $yb

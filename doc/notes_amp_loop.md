@@ -227,6 +227,101 @@ tt`: every row met (dr 67.2 dB, model_agreement 0.46 dB, model_q 2.156, model_th
 0.602 (0.539 / 0.607 / 0.612 before the filter); amp_mv 39.5 / 39.0 / 47.5, overshoot_pct 2.2 /
 3.2 / 1.2, settle_ms 10.2 / 11.3 / 6.1.
 
+## Layout
+
+`layout/amp_loop.tcl` draws the cell from a device table with the kit's generators (`make
+layout`; picture `doc/img/amp_loop_layout.png`). Every device has its own guard ring, and every
+pfet its own n-well tapped by that ring, so MCS's well sits on CMG. The devices stand in rows by
+function. Source and drain strips are taken down and gates and rings up on metal2 into the
+channels between the rows, where each net has one metal3 track; a net that leaves its channel, or
+reaches a capacitor, runs on a metal2 column right of the rows. The MIM capacitors stand in one
+stack right of the columns, C_H and C_R at the bottom, and their wires run on metal3 at heights
+clear of every channel. Rows end at the right, next to the columns. Magic extracts stack-internal
+nodes under its own names; every other net is labelled, P, PPS and VA included.
+
+Matching:
+
+- The squarer and replica units are one row in the order BP R1 LP R3 R4 LN R2 BN, with a shorted
+  dummy unit at each end (LVS drops shorted dummies, so the schematic has none). BP's pair, LP's
+  pair and each replica pair share the row's centre.
+- C_H and C_R stand in the order CR1P CHBP CR3P CHLP CR2P CR4P CR4N CR2N CHLN CR3N CHBN CR1N, a
+  palindrome of sizes, so each pair shares the array's centre.
+- The high-pass resistors (MRT) and H switches (MHS) stand two to a row, two rows either side of
+  the squarer row, with their H ends at the right. BP's pair, LP's pair and each replica pair have
+  equal summed distances to the squarer row and to the columns.
+- The crossbar is mirrored: BPP's four switches at the left, BPN's at the right.
+- H, VTQ, Q, VRBT, P, CMG, VA and the comparator outputs (CMPB, CMPBB, CMPN, CMPNB) take two or
+  three track and column slots, for less coupling.
+
+The cell is 366.7 x 428.1 um (157,000 um^2), most of it channels and the capacitor stack. DRC:
+zero errors (KLayout and Magic); LVS: match (`signoff run signoff/amp_loop.toml -j 2`).
+
+Extracted loads on the sensitive nodes (total capacitance to every other net, fF):
+
+| net | HBP | HBN | HLP | HLN | HR1 | HR2 | HR3 | HR4 | P | CMG | VA |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| extracted | 73 | 60 | 61 | 64 | 89 | 65 | 72 | 71 | 173 | 307 | 554 |
+
+About 21 fF of each H node's load is the MIM's own fringe to its X plate, which adds to C_H. The
+rest, about 40 to 50 fF, lowers the high-pass ratio r from 0.85 to about 0.79, so the amplitude
+rises by some 7 %.
+
+VRBT. With 15 fF from the H and HR nodes onto VRBT (the MRT gate bias, a diode at 0.15 nA), the
+extracted cell in `blk_amp_loop` locked at 58 mV with 41 % overshoot at tt (74 mV at ff_hot).
+Converting those eight couplings to ground capacitance in the extracted netlist restored 42.5 mV,
+while the H nodes' couplings to X, VBL, CMG, VTQ and Q had no such effect. VRBT now has three
+slots and the column next to the H columns (10.7 fF in all). The mechanism was not traced; a
+decoupling capacitor on VRBT would make the circuit independent of this coupling.
+
+Block figures (`signoff run signoff/amp_loop.toml -j 2`, amp_loop extracted, bias on its
+schematic; the schematic's in parentheses, `signoff sim signoff/amp_loop.toml blk_amp_loop
+--schematic`):
+
+| corner | idd_normal_na | cin_bpp_ff | cin_bpn_ff | gin_max_ps | amp_mv | overshoot_pct | settle_ms |
+|---|---|---|---|---|---|---|---|
+| tt | 0.544 (0.544) | 11.4 (2.36) | 14.5 (2.36) | 5.30 (4.69) | 42.55 (39.48) | 4.20 (2.19) | 11.31 (10.23) |
+| ss_cold | 0.635 (0.635) | 11.2 (2.18) | 14.3 (2.18) | 5.34 (4.70) | 40.85 (38.96) | 4.47 (3.16) | 11.35 (10.27) |
+| ff_hot | 0.602 (0.602) | 11.3 (2.35) | 14.4 (2.35) | 5.23 (4.67) | 51.46 (47.56) | 3.81 (1.18) | 10.26 (6.13) |
+
+The configuration's rows are `amp_loop_idle` (idd_normal_na at most 1 nA) and `amp_loop_bp_load`
+(cin_max_ff, the larger of the two pins, at most 50 fF). The BP node holds C1, 24 pF a side at
+its low corner, so 50 fF moves f0 by under 0.1 %, and it stays under 5 % of the 1 pF output load
+the datasheet allows. BPN carries 3 fF more than BPP because its column and tracks are longer.
+Both rows end "met on the schematic" until the bias cell is drawn (failure log L5).
+
+Channel with amp_loop extracted (`signoff sim` of `osc` at tt, `--samples 0`, from a copy of
+`signoff/golwen.toml` with amp_loop's layout key added; bias and cint on their schematics). The
+schematic's figures come from the same bench with every cell on its schematic, after the wire-load
+estimates left the amp_loop schematic:
+
+| netlist | amp_mv | overshoot_pct | settle_ms | ripple_ratio | deficit_na | fdev_pct | thd_pct |
+|---|---|---|---|---|---|---|---|
+| amp_loop extracted | 41.69 | 2.90 | 17.34 | 0.112 | 0.0799 | 3.36 | 0.036 |
+| schematic | 38.71 | 1.57 | 14.33 | 0.035 | 0.0835 | 2.94 | 0.027 |
+
+The channel oscillates and locks within every osc row. The amplitude is 8 % higher because of
+the load on the H nodes (see above). The ripple ratio is three times higher, probably because
+those loads differ between BP's and LP's units (BP's pair 133 fF, LP's 125 fF); this was not
+checked by a separate run.
+
+## Deficit probe in `osc`
+
+Device probes do not reach into an extracted cell, so `benches/osc.sp` reads the deficit from a
+bench-side replica of MPP (pfet W = 1 L = 8), its gate and drain on a copy of V(P) and its source
+on a copy of V(PPS) through E sources, body on VDD. In weak inversion ripple over mean does not
+depend on the replica's I0. Checked against the old device probe on the schematic in one run
+(`osc` at tt, nominal and 4 mismatch samples, errors of the replica's figure in %):
+
+| read-out | ripple_ratio mean | sigma | range | deficit_na mean | sigma | range |
+|---|---|---|---|---|---|---|
+| replica's drain current (@m[id]) | -0.24 | 0.59 | -1.23 to 0.33 | 2.19 | 5.21 | -2.70 to 10.92 |
+| zero-volt source in its drain | 5.48 | 3.98 | -1.44 to 8.05 | 3.01 | 5.23 | -1.86 to 11.78 |
+
+At nominal tt the replica's device probe gives exactly MPP's figures (deficit 0.0835 nA, ripple
+ratio 0.0351). The zero-volt source also reads the replica's charging currents at 2 f0, about 5 %
+of the ripple, so the bench reads the replica's own drain current. Over mismatch the deficit
+differs by the two units' mismatch.
+
 ## Open
 
 - The filtered deficit lags the amplitude by about n U_T C_P / D, 0.8 ms at lock, and the boost
