@@ -227,12 +227,8 @@ for k, it in enumerate(items):
             pin(x + 20, y + 30, s)
     else:
         _, kind, name, val, a, b, text = it
-        if kind == "mim":
-            out.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
-                       f"W={fmt(val[0])} L={fmt(val[1])} MF=1 spiceprefix=X}}")
-        else:
-            out.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={val} footprint=1206 "
-                       f"device=\"ceramic capacitor\"}}")
+        out.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
+                   f"W={fmt(val[0])} L={fmt(val[1])} MF=1 spiceprefix=X}}")
         pin(x, y - 30, a)
         pin(x, y + 30, b)
     if text:
