@@ -302,7 +302,9 @@ estimates left the amp_loop schematic:
 The channel oscillates and locks within every osc row. The amplitude is 8 % higher because of
 the load on the H nodes (see above). The ripple ratio is three times higher, probably because
 those loads differ between BP's and LP's units (BP's pair 133 fF, LP's 125 fF); this was not
-checked by a separate run.
+checked by a separate run. Over four mismatch samples (same bench, `--samples 4`, amp_loop
+extracted) amp_mv ran 42.05 to 42.71 (mean 42.37, sigma 0.30), ripple_ratio 0.067 to 0.143 (mean
+0.117, sigma 0.035) and overshoot_pct 3.34 to 4.69.
 
 ## Deficit probe in `osc`
 
