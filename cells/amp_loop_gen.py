@@ -188,9 +188,6 @@ caps.append(("mim", "CA", (P["W_CA"], P["W_CA"]), "VA", "VSS", "C_A"))
 caps.append(("mim", "CD", (P["W_CD"], P["W_CD"]), "TD", "VSS", "store window, about 3 ms"))
 caps.append(("mim", "CMH", (50, 50), "CMG", "VDD", "memory hold, 5 pF"))
 caps.append(("mim", "CBL", (32, 32), "VBL", "VDD", "VBL decoupling, 2 pF"))
-for net, v in (("BPP", "5f"), ("BPN", "5f"), ("LPP", "5f"), ("LPN", "5f"), ("DQP", "3f"), ("DQN", "3f"),
-               ("VTQ", "5f"), ("VA", "3f"), ("P", "2f")):
-    caps.append(("capa", f"C_wire_est_{net.lower()}", v, net, "VSS", f"estimate: wire load on {net}"))
 
 MOS_ATTR = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
             "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
@@ -230,12 +227,8 @@ for k, it in enumerate(items):
             pin(x + 20, y + 30, s)
     else:
         _, kind, name, val, a, b, text = it
-        if kind == "mim":
-            out.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
-                       f"W={fmt(val[0])} L={fmt(val[1])} MF=1 spiceprefix=X}}")
-        else:
-            out.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={val} footprint=1206 "
-                       f"device=\"ceramic capacitor\"}}")
+        out.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
+                   f"W={fmt(val[0])} L={fmt(val[1])} MF=1 spiceprefix=X}}")
         pin(x, y - 30, a)
         pin(x, y + 30, b)
     if text:
