@@ -314,6 +314,48 @@ unless a line says otherwise.
   contact strip (10 fF a unit; P to N 74.7 fF).
 - L11. cint's via stacks from the p-tap ring to metal4 broke metal3's minimum area (met3.6).
   Fix: a 0.6 x 0.6 um metal3 pad in each stack.
+- L12. bias: KLayout reported 4,576 `ct.1_b` errors (mcon too long), because the dummy units had
+  contacts on both ring sides and abutting rows merged them. Fix: one unit cell with bottom
+  contacts only; the dummy's plate reaches the ring above.
+- L13. bias: the DAC's abutting p-tap rings broke licon.2 and licon.3 (about 1,350 errors). Fix:
+  DAC rows 0.3 um apart (pitch 4.04 um).
+- L14. bias, LVS: the master's upper half was a well of its own ("VDD lacks 68 pfet body"),
+  because the DAC gap cut the VDD rails. Fix: metal2 ties through the end dummy columns.
+- L15. bias: the bit-0 row's dummies (L = 16.5) put the drain strip 0.4 um beyond the shorting
+  plate: met1.3 errors and two extra nfets in LVS. Fix: each plate sized from its own unit.
+- L16. bias, amp_loop and cint: LVS refused the schematics' estimated wire and well capacitors
+  ("the schematic holds ideal elements"). Fix: the estimates are removed once the cell is drawn;
+  the extraction gives those loads.
+- L17. bias: metal3 spacing and area errors in the routing channels (two via2 pads on one 0.3 um
+  track left a 0.19 um notch). Fix: tracks 0.4 um wide, extended 0.4 um past the last drop.
+- L18. bias: the tail current's supply rejection at 1 kHz read 9.1 %/V extracted against 3.1 on
+  the schematic. Cause: a few fF from master nodes to VSS wires (mb17 12, mb43 9, ma18 8, pms 7
+  fF), found by removing capacitor groups in a copy of the netlist. Fix: the cascode and switches
+  beside the DAC, no master-node wire over a VSS wire, VDD metal2 shields under the wires that
+  cross the DAC: 6.5 %/V.
+- L19. bias: extracted VBPC read 8.7 mV and VBG 15.7 mV low. Cause: a device split into two
+  fingers has half the width per finger, and the model follows the finger width (a schematic
+  copy with the devices split reproduces VBG to 1 uV). Fix for VBPC: MPRC and MPHB drawn with one
+  finger. VBG stays 15.7 mV low, because its replica must be drawn as the core's two-finger input
+  units; the input units' forward bias falls from 0.202 to 0.190 V, inside 0.15 to 0.25 V.
+- L20. A channel run in a clone used GDS files older than their scripts (`signoff sim` does not
+  rebuild layouts), and a scratch cmfb run then failed LVS. Fix: `make layout` before any channel
+  run.
+- L21. amp_loop, LVS: two gates copied by hand into the layout's device table were wrong (MNQ on
+  IAMP, MPBS on CMPB). Fix: the table checked against the generator.
+- L22. amp_loop: the MIM generator caps w and l at 30 um, so C_A, CMH and CBL lost their bottom
+  plates in LVS. Fix: `wmax 80 lmax 80` on the gencell.
+- L23. amp_loop: `select cell CR3P` picked up CR1P and moved one MIM onto another (16 caps against
+  17 in LVS). Fix: each cap placed by setting the box before gencell, with no move.
+- L24. amp_loop: with 15 fF from the high-pass nodes onto VRBT (the resistors' gate line),
+  blk_amp_loop locked at 58 mV with 41% overshoot at tt. Turning just those couplings into ground
+  capacitance in a copy of the extracted netlist restored 42.5 mV. Fix: VRBT gets three track
+  slots and the column next to the H columns (10.7 fF). The mechanism is not traced.
+- L25. osc's deficit probe: once amp_loop is extracted the device probe into MPP fails. Fix: a
+  bench-side replica of MPP (W = 1 L = 8) on copies of V(P) and V(PPS), read by its own device
+  probe; at nominal it gives MPP's figures exactly, over four mismatch samples ripple_ratio within
+  -1.2 to +0.3%. A zero-volt source in the replica's drain read ripple_ratio 5% high, because it
+  also carries the replica's charging current at 2 f0.
 
 ## Model
 
