@@ -84,9 +84,9 @@ def test_table_rows_and_sources():
                          "dr": [("tt", 50.0)],
                          "bias_current": [("tt", 24.48)]})
     assert lines["q"] == ["q", "quality factor", "2.119", "2.164", "2.164", "1.7 to 2.3", "-",
-                          "met", "extracted core"]
+                          "met", "extracted, amp_loop schematic"]
     assert lines["dr"][2:] == ["50", "50", "50", ">= 45", "dB", "met", "model"]
-    assert lines["bias_current"][-1] == "schematic"
+    assert lines["bias_current"][-1] == "extracted"
     assert lines["power"][2:] == ["-", "-", "-", "<= 360", "nW", "not run", "-"]
 
 
@@ -175,7 +175,7 @@ def test_write_into_file(tmp_path):
     text = sheet.read_text()
     assert text.startswith(f"# Golwen\n\n{BEGIN}\n| Parameter |")
     assert text.endswith(f"{END}\n\nTail.\n")
-    assert "| f0 | " in text and "| 984.7 | 984.7 | 1039 | 940 to 1060 | Hz | met | extracted core |" in text
+    assert "| f0 | " in text and "| 984.7 | 984.7 | 1039 | 940 to 1060 | Hz | met | extracted, amp_loop schematic |" in text
     assert "| thd | " in text and "not run" in text
 
 

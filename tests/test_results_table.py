@@ -25,7 +25,18 @@ def test_spread_needs_two_samples():
 
 
 def test_sources():
-    assert results_table.source("model", "model.dr_db") == "model"
-    assert results_table.source("model", "model.cm_shift_mv") == "extracted core"
-    assert results_table.source("blk_bias") == "schematic"
-    assert results_table.source("ac") == "extracted core"
+    sch = {"amp_loop"}
+    assert results_table.source("model", "model.dr_db", sch) == "model"
+    assert results_table.source("model", "model.cm_shift_mv", sch) == "extracted, amp_loop schematic"
+    assert results_table.source("blk_bias", schematic=sch) == "extracted"
+    assert results_table.source("blk_amp_loop", schematic=sch) == "extracted, amp_loop schematic"
+    assert results_table.source("ac", schematic=sch) == "extracted, amp_loop schematic"
+    assert results_table.source("ac", schematic=set()) == "extracted"
+    assert results_table.source("ac", schematic={"cint", "bias"}) == "extracted, bias and cint schematic"
+
+
+def test_schematic_cells_from_a_configuration(tmp_path):
+    cfg = tmp_path / "c.toml"
+    cfg.write_text('[library]\ncells = ["bias", "cint", "gm_int"]\n[[cell]]\nname = "gm_int"\n'
+                   'layout = "x.gds"\n[[cell]]\nname = "bias"\nlayout = ""\n')
+    assert results_table.schematic_cells(cfg) == {"bias", "cint"}

@@ -4,8 +4,8 @@
 """Plot the test-mode start-up (osc bench) at the three corners into doc/img/osc_envelope.png.
 
 Reads the osc.dat that each corner's run of the last whole `signoff run signoff/golwen.toml`
-left in build/signoff/golwen/spec/osc/CORNER/ (drawn core extracted, trim code 4). The PNG is generated:
-rerun this script after that run to renew it.
+left in build/signoff/golwen/spec/osc/CORNER/ (drawn cells extracted, amp_loop schematic, trim
+code 4). The PNG is generated: rerun this script after that run to renew it.
 """
 import sys
 from pathlib import Path
@@ -32,7 +32,7 @@ def main():
         ax.set_ylabel(f"{corner}\nBP diff (mV)")
         ax.grid(True, lw=0.3)
     axes[-1].set_xlabel("time (ms); TEST rises at 1 ms with a 5 mV input step")
-    fig.suptitle("Golwen test mode from the settled normal state (extracted core, osc bench)", fontsize=9)
+    fig.suptitle("Golwen test mode from the settled normal state (every cell extracted but amp_loop; osc bench)", fontsize=9)
     fig.tight_layout()
     fig.savefig(ROOT / "doc/img/osc_envelope.png", dpi=80)
 

@@ -16,22 +16,31 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-# Benches that hold none of the drawn cells (gm_int, gm_damp, cmfb); every other bench simulates
-# those three extracted and the rest as schematics, which signoff reports as "schematic".
-SCHEMATIC_ONLY = {"blk_bias", "blk_amp_loop"}
+# Cells that each block bench simulates; every other bench holds the whole channel.
+BENCH_CELLS = {"blk_bias": {"bias"}, "blk_amp_loop": {"amp_loop", "bias"},
+               "blk_cmfb": {"cmfb", "cint", "bias"}, "blk_gm_int": {"gm_int", "bias"},
+               "blk_gm_damp": {"gm_damp", "gm_int", "bias"}}
 
-
-# Figures that the model bench takes from its own transistor runs
+# Figures that the model bench takes from its own transistor runs of the channel
 TRANSISTOR_FIGURES = {"model.cm_shift_mv", "model.dr_tran_db"}
 
 
-def source(bench, figure=""):
-    """What a bench's figures were simulated from."""
-    if figure in TRANSISTOR_FIGURES:
-        return "extracted core"
-    if bench == "model":
+def schematic_cells(config=ROOT / "signoff/golwen.toml"):
+    """Leaf cells of the configuration that it simulates from their schematics."""
+    data = tomllib.loads(Path(config).read_text())
+    drawn = {c["name"] for c in data.get("cell", []) if c.get("layout")}
+    return set(data["library"]["cells"]) - drawn
+
+
+def source(bench, figure="", schematic=None):
+    """What a bench's figures were simulated from: "extracted" when every cell in it was drawn
+    and extracted, else the cells still simulated as schematics."""
+    if bench == "model" and figure not in TRANSISTOR_FIGURES:
         return "model"
-    return "schematic" if bench in SCHEMATIC_ONLY else "extracted core"
+    schematic = schematic_cells() if schematic is None else schematic
+    cells = BENCH_CELLS.get(bench, {"bias", "gm_int", "gm_damp", "cmfb", "amp_loop", "cint"})
+    left = sorted(cells & schematic)
+    return "extracted" if not left else "extracted, " + " and ".join(left) + " schematic"
 
 
 def rows():
