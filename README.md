@@ -9,9 +9,12 @@ does not move the node's common mode. A cross-coupled pair in the damping transc
 most of the input units' drain conductance. A 3-bit trim on pins multiplies every tail current
 in even steps of about 8.7%, and a test mode turns the channel into an oscillator held at about
 40 mV by an amplitude loop that detects BP^2 + LP^2, so that a production tester reads f0 by
-counting. The core (gm_int, gm_damp, cmfb) is drawn in Magic and signed off extracted; the bias,
-amp_loop and cint cells are schematics. A Python model built from block benches at each corner
-predicts f0, Q, THD and dynamic range and compares the bulk-driven pairs with gate-driven ones.
+counting. Every leaf cell is drawn in Magic with its matching (common centroids, dummies, p-tap
+rings) and signs off in its own configuration; the channel is signed off with gm_int, gm_damp,
+cmfb, bias and cint extracted and amp_loop still from its schematic (its drawn high-pass nodes
+move the test-mode amplitude, see `signoff/pending`). A Python model built from block benches at
+each corner predicts f0, Q, THD and dynamic range and compares the bulk-driven pairs with
+gate-driven ones.
 The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
@@ -102,15 +105,25 @@ reason.
 | cm_shift | model.cm_shift_mv | <= 5 mV | 2.578 | 2.258 | 2.129 | met | extracted core |
 <!-- results:end -->
 
-The drawn cells have their own configurations, each with DRC, LVS and one row on the cell alone
-at the three corners (same run). Their benches take their bias lines from the bias cell's
-schematic, so signoff holds each row open until that cell is drawn; every row is met on it.
+Every leaf cell is drawn and has its own configuration, with DRC, LVS and two rows on the cell
+alone at the three corners, the cell extracted and biased by the extracted bias cell (same run;
+each ends SIGNOFF PASS). Areas are bounding boxes; the channel's 326,368 um^2 is their sum over
+its instances (two gm_int, two cmfb, two cint), without the wiring between them.
 
-| cell | DRC errors | LVS | row on the cell alone | tt | ss_cold | ff_hot | area (um^2) | wiring (fF) |
-|---|---|---|---|---|---|---|---|---|
-| gm_int | 0 | match | `gm_int_alone_g`, 130 to 200 nS | 163.0 | 157.6 | 177.4 | 4454 | 489 |
-| gm_damp | 0 | match | `gm_damp_alone_gq`, 60 to 95 nS | 76.3 | 73.8 | 83.0 | 5673 | 648 |
-| cmfb | 0 | match | `cmfb_alone_stability`, >= 45 deg | 72.2 | 76.0 | 67.3 | 5224 | 637 |
+| cell | DRC errors | LVS | row on the cell alone | tt | ss_cold | ff_hot | area (um^2) |
+|---|---|---|---|---|---|---|---|
+| gm_int | 0 | match | `gm_int_alone_g`, 130 to 200 nS | 161.5 | 156.2 | 175.9 | 8349 |
+| | | | `gm_int_alone_c_balance`, INP and INN at 1 kHz, <= 1% | 0.031 | 0.033 | 0.031 | |
+| gm_damp | 0 | match | `gm_damp_alone_gq`, 60 to 95 nS | 75.6 | 73.1 | 82.3 | 8139 |
+| | | | `gm_damp_alone_c_balance`, both input pairs at 1 kHz, <= 1% | 0.051 | 0.052 | 0.050 | |
+| cmfb | 0 | match | `cmfb_alone_stability`, >= 45 deg | 72.8 | 76.6 | 68.0 | 6903 |
+| | | | `cmfb_alone_cm_offset`, <= 10 mV | 1.20 | 6.39 | 4.66 | |
+| bias | 0 | match | `bias_alone_step`, largest trim step, <= 9.5% | 9.03 | 9.07 | 8.80 | 57709 |
+| | | | `bias_alone_psr`, tail current's supply rejection at 1 kHz, <= 10 %/V | 6.51 | 7.10 | 5.80 | |
+| cint | 0 | match | `cint_alone_c_diff`, 10.6 to 13.8 pF | 12.18 | 13.66 | 10.79 | 36532 |
+| | | | `cint_alone_balance`, P against N, <= 1% | 0 | 0 | 0 | |
+| amp_loop | 0 | match | `amp_loop_idle`, normal-mode current, <= 1 nA | 0.544 | 0.635 | 0.602 | 156952 |
+| | | | `amp_loop_bp_load`, larger BP input capacitance in normal mode, <= 50 fF | 14.5 | 14.3 | 14.4 | |
 
 The planted faults are caught in the same run: two input units of opposite sides in one n-well
 (gm_int, by LVS), the CMFB's sense sides swapped in schematic and layout alike (the channel's
@@ -120,6 +133,9 @@ alike (the model's `model_q` row).
 ![gm_int layout](doc/img/gm_int_layout.png)
 ![gm_damp layout](doc/img/gm_damp_layout.png)
 ![cmfb layout](doc/img/cmfb_layout.png)
+![bias layout](doc/img/bias_layout.png)
+![cint layout](doc/img/cint_layout.png)
+![amp_loop layout](doc/img/amp_loop_layout.png)
 
 The test mode's start at the three corners (`osc` bench of the same run, code 4; TEST rises at
 1 ms with a 5 mV input step): the amplitude grows from below on the proportional path, which the
@@ -128,9 +144,9 @@ from that run by `tools/plot_osc.py`.
 
 ![Test-mode start at tt, ss_cold and ff_hot](doc/img/osc_envelope.png)
 
-Open items, each in `signoff/pending` with its figure: the amplitude loop's error ripple at lock
-exceeds half the deficit in some mismatch samples (the corners hold 0.10 to 0.18 of it), and the
-drawn cells' own rows wait for the bias cell, which biases their benches, to be drawn.
+Open item, in `signoff/pending` with its figures: amp_loop is drawn and signs off alone, but the
+channel still simulates its schematic, because extracted there it moves the test-mode amplitude to
+47.4 mV at ff_hot (limit 44 mV).
 
 ## Tools and commands
 
@@ -154,18 +170,18 @@ Python module, found through `PYTHON_EXE` (a Python that imports `klayout.db`). 
 the locked copy in `signoff/` with it when it is there, and the configurations of the drawn cells
 then print `lock N/A` without it.
 
-- `make sim`: the main job, the channel at typical with the core extracted: prints the table of
+- `make sim`: the main job, the channel at typical with every cell but amp_loop extracted: prints the table of
   f0, Q, gain, THD, noise, power and the test mode. It fails unless every row of its benches was
   measured, and passes a missed row only while that row stands in `signoff/pending`.
 - `make test`: the whole check: netlists every schematic and draws every layout from source, runs
   the project's own tests (`tests/`), runs `signoff run` whole on each configuration in
-  `signoff/` (the channel and the three drawn cells), and prints `signoff/pending`.
+  `signoff/` (the channel and the six drawn cells), and prints `signoff/pending`.
 - `.ci/run`: installs what it uses and runs `make test`; it passes with an empty HOME.
 - `make cm-sweep`, `make crossings`, `make osc-mismatch`, `make linearity`: longer sweeps outside
   CI, recorded in "Golwen: recorded sweeps".
 - `make datasheet`: after `make signoff`, redraws the datasheet's plots and writes its tables and
   this page's results table from that run.
-- `make layout`, `make png`: the three layouts, and their pictures for this page.
+- `make layout`, `make png`: the six layouts, and their pictures for this page.
 
 A whole `.ci/run` now takes over an hour on this machine's 8 cores, against an aim of 30 minutes
 (the `.ci/run` of commit 4438fb0 had run 36 minutes when these tables were taken, its sign-off
@@ -181,7 +197,8 @@ the bias cell in them (over 12 minutes each); the mismatch rows run 20 samples.
 | `benches/` | ngspice decks: channel benches (ac, trim, noise, thd, osc, power, tone, cmfb, startup), block benches (blk_*) and the drawn cells' own benches (*_alone) |
 | `layout/` | one Magic script for each drawn cell, and the picture generator |
 | `model/` | the channel model and its command bench (`python3 -m model` under signoff), with tests in `tests/`; its block decks are in `benches/model/` |
-| `measure/` | the waveform measurements that the decks' post scripts run (THD, selectivity, oscillation envelope, start-up), with tests in `tests/` |
+| `measure/` | the measurements that the decks' post scripts run (THD, selectivity, oscillation envelope, start-up, loop margins), with tests in `tests/` |
 | `signoff/` | the sign-off configurations (channel and drawn cells), the locked limits' copy, the pending list; `sweeps/` holds the crossing corners |
 | `tests/faults/` | planted faults (patches applied to a copy by `signoff run`) |
-| `doc/` | block interfaces, design notes, the design review table, the failure log, recorded sweeps, pictures |
+| `tools/` | the results and datasheet tables, the datasheet's plots, the main job's exit status and the extracted P and N capacitance table (`net_caps.py`), with tests in `tests/` |
+| `doc/` | block interfaces, design notes, the layout notes, the design review table, the failure log, recorded sweeps, pictures |

@@ -15,9 +15,10 @@ multiplies every tail current together in even steps of about 8.7% to centre f0,
 turns the channel into an oscillator held at about 40 mV peak by an amplitude loop that detects
 BP^2 + LP^2, so that a production tester reads f0 by counting.
 
-gm_int, gm_damp and cmfb are drawn in Magic with common-centroid input pairs and are simulated
-extracted. The bias cell, the amplitude loop and the integrating capacitors (cap_mim_m3_1) are
-schematics.
+Every cell is drawn in Magic (section 8). The characteristics below simulate gm_int, gm_damp,
+cmfb, the bias cell and the integrating capacitors (cap_mim_m3_1) from their extracted layouts,
+and the amplitude loop from its schematic: its drawn high-pass nodes still move the test-mode
+amplitude outside its window.
 
 ## 2. Block diagram
 
@@ -242,19 +243,39 @@ and starve the tail, so it would also need its own input level shift.
 
 ## 8. Layout
 
-gm_int, gm_damp and cmfb are drawn by one Magic script each (`layout/`), with the input units in a
-common-centroid row, each in its own n-well. The rows have no dummy units at their ends and no
-substrate ring yet. Each cell has zero DRC errors and an LVS match in its own configuration.
+Each cell is drawn by one Magic script (`layout/`) from the kit's device generators. The input
+and sense units of gm_int, gm_damp and cmfb are bulk-driven pfets, each in its own n-well, in
+rows whose order puts each output's units on one centroid; every such row has a dummy unit at
+each end and a p-tap ring round it, and gm_int's loads stand in one column with a dummy stack in
+the middle. The bias cell's master and trim DAC units form one array in which every trim bit's
+group shares the array's centroid, with dummies round it. The integrating capacitors are
+fourteen 1.5 pF MIM units a node in one array with a ring of dummy units, symmetric under a half
+turn that swaps P and N. The amplitude loop's squarers and their replicas stand in one row with
+a dummy at each end, and its high-pass capacitors in a palindrome. P and N of the core's and
+cint's differential nets carry equal extracted wiring within 0.7% ("Golwen core layout:
+matching"); amp_loop's BPN input carries 3 fF more than its BPP input (14.5 against 11.4 fF at
+1 kHz). Each cell has zero DRC errors and an LVS match in its own configuration (section 9). The
+areas are the cells' bounding boxes; the channel's is their sum, without the wiring between them.
 
-| cell | area (um^2) |
-|---|---|
-| gm_int | 4454 |
-| gm_damp | 5673 |
-| cmfb | 5224 |
+| cell | instances | area (um^2) |
+|---|---|---|
+| gm_int | 2 | 8349 |
+| gm_damp | 1 | 8139 |
+| cmfb | 2 | 6903 |
+| bias | 1 | 57709 |
+| cint | 2 | 36532 |
+| amp_loop | 1 | 156952 |
+| channel | | 326368 |
+
+The amplitude loop is a first layout, not compacted: most of its area is routing channels and
+its capacitor stack.
 
 ![gm_int layout](img/gm_int_layout.png)
 ![gm_damp layout](img/gm_damp_layout.png)
 ![cmfb layout](img/cmfb_layout.png)
+![bias layout](img/bias_layout.png)
+![cint layout](img/cint_layout.png)
+![amp_loop layout](img/amp_loop_layout.png)
 
 ## 9. Verification and open items
 

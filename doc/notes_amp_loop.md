@@ -287,7 +287,7 @@ The configuration's rows are `amp_loop_idle` (idd_normal_na at most 1 nA) and `a
 (cin_max_ff, the larger of the two pins, at most 50 fF). The BP node holds C1, 24 pF a side at
 its low corner, so 50 fF moves f0 by under 0.1 %, and it stays under 5 % of the 1 pF output load
 the datasheet allows. BPN carries 3 fF more than BPP because its column and tracks are longer.
-Both rows end "met on the schematic" until the bias cell is drawn (failure log L5).
+With the bias cell drawn, the configuration signs off with both rows met on the extracted cells.
 
 Channel with amp_loop extracted (`signoff sim` of `osc` at tt, `--samples 0`, from a copy of
 `signoff/golwen.toml` with amp_loop's layout key added; bias and cint on their schematics). The
@@ -335,6 +335,12 @@ differs by the two units' mismatch.
 - The amplitude still rises with temperature: the detector scales with U_T, and I_ref / I_T is
   8 % higher at ff_hot (the reference is a ten-segment stack, the tail a two-segment one).
   Drawing both from one unit device would take out the second part.
+- The channel simulates this cell's schematic. With the cell extracted (and bias and cint too)
+  `osc` read 40.97 mV at tt and 47.4 mV at ff_hot (limit 44), and ss_cold settled too late for
+  the 41 ms record then used: the drawn H and HR nodes carry 60 to 73 fF, which lowers the
+  high-pass ratio from about 0.85 to 0.79 and raises the amplitude about 8 %. C_H and C_R must
+  grow with the drawn loads (about 0.68 and 0.33 pF restore the ratio by hand), and the caps move
+  next to the squarers, before the channel takes the layout.
 - `blk_amp_loop` locks at 47.5 mV at ff_hot (no row): its resonator has no temperature-dependent
   node loss, so its lock tail stays at 0.37 nA and the loop locks on the proportional path there
   too.
