@@ -31,16 +31,20 @@ unless a line says otherwise.
   (phase margin 87 deg). The cmfb and blk_cmfb benches were rewired to match.
 - C5. With the CMFB's sense sides swapped (the planted `cmfb_polarity` fault) the channel's `cmfb`
   bench still read 73.4 degrees at tt, and CI's fault check failed. Cause: the positive CM loop
-  latched in the operating point (BP's CM 513 mV below VCM), and the bench took the small loop
-  gain left there (8 dB) as the working loop's; its phase fix-up (`ph - 360` when the phase
-  started above 90 degrees) would also have hidden a loop with T < 0 at DC. Fix: the three CM loop
-  benches write T(f) and the node CM at their operating point, and `python3 -m measure loop_cm`
-  (`loop` for cmfb_alone) gives the margin: a node CM more than 30 mV from VCM (op_latched) or a
-  negative T at the lowest frequency gives 0 degrees. A first version exited with an error on a
-  latched operating point; signoff's fault check counts a row with no value as an error, not as
-  the fail that a caught fault needs, so the margin is given as 0 instead. `blk_cmfb`'s loop break rose from 1 GH to
-  1e15 H for its AC run, since 1 GH against the 10 GOhm integrator node made T rise 20 dB/dec
-  below 2 Hz; its margins at the crossover are unchanged (73.0 degrees at tt).
+  latched in the operating point (BP's CM 513 mV below VCM), and the bench took the small loop gain
+  left there (8 dB) as the working loop's; its phase fix-up (`ph - 360` when the phase started above
+  90 degrees) would also have hidden a loop with T < 0 at DC. Fix: the three CM loop benches write
+  T(f) and the node CM at their operating point, and `python3 -m measure loop_cm` (`loop` for
+  cmfb_alone) gives the margin: a node CM more than 30 mV from VCM (op_latched) or a negative T at
+  the lowest frequency gives 0 degrees. A first version exited with an error on a latched operating
+  point; signoff's fault check counts a row with no value as an error, not as the fail that a caught
+  fault needs, so the margin is given as 0 instead. `blk_cmfb`'s loop break rose from 1 GH to 1e15 H
+  for its AC run, since 1 GH against the 10 GOhm integrator node made T rise 20 dB/dec below 2 Hz;
+  its margins at the crossover are unchanged (73.0 degrees at tt).
+- C6. `osc` at ss_cold gave no figure once bias and cint were extracted: "only 19 cycles after
+  settling". Cause: the 41 ms record left 20 cycles after settling only for starts under about
+  16 ms at ss_cold's 830 Hz, while the row allows 30 ms (the start took 15.8 ms). Fix: the bench
+  runs 55 ms, so that a start at the limit can still be measured.
 
 ## Amplitude loop
 
@@ -120,6 +124,11 @@ unless a line says otherwise.
   step at AZ's end so short that the written times repeated; L = 2. Kept: ripple ratio 0.075 to
   0.267 over 20 samples (mean 0.143, sigma 0.052), settle 11 to 15.5 ms at the corners (7 to 10
   before, limit 30).
+- A16. With amp_loop extracted in the channel (bias and cint too), `osc` read 40.97 mV at tt and
+  47.4 mV at ff_hot (limit 44), 8% above the schematic. Cause: the drawn high-pass nodes carry
+  60 to 73 fF of wiring (21 fF of it the MIMs' own fringe), which lowers the high-pass ratio from
+  about 0.85 to 0.79. Not fixed: the channel keeps amp_loop's schematic (pending) until C_H and
+  C_R grow with the drawn loads.
 
 ## Bias, cint and CMFB
 
