@@ -403,6 +403,13 @@ def test_missing_param_fails(tmp_path):
 
 
 # ---- loop margins ----
+def write_loop(path, f, t):
+    with open(path, "w") as fo:
+        fo.write("frequency tr ti\n")
+        for fi, ti in zip(f, t):
+            fo.write(f"{fi:.9e} {ti.real:.9e} {ti.imag:.9e}\n")
+
+
 def two_pole_loop(f, a0, p1, p2, sign=1.0):
     s = 1j * f
     return sign * a0 / ((1 + s / p1) * (1 + s / p2))
@@ -462,10 +469,7 @@ def test_command_loop_cm_picks_the_worse_loop_either_order(tmp_path, bp_pm_first
     poor = two_pole_loop(f, 1000.0, 1.0, 1e3)
     files = {"bp": good, "lp": poor} if bp_pm_first else {"bp": poor, "lp": good}
     for name, t in files.items():
-        with open(tmp_path / f"loop_{name}.dat", "w") as fo:
-            fo.write("frequency tr ti\n")
-            for fi, ti in zip(f, t):
-                fo.write(f"{fi:.9e} {ti.real:.9e} {ti.imag:.9e}\n")
+        write_loop(tmp_path / f"loop_{name}.dat", f, t)
     (tmp_path / "params.txt").write_text("op_cm_bp_mv 1.5\nop_cm_lp_mv -2.0\n")
     r = run("loop_cm", str(tmp_path))
     assert 45 < r["pm_deg"] < 55
@@ -476,10 +480,7 @@ def test_command_loop_cm_picks_the_worse_loop_either_order(tmp_path, bp_pm_first
 def test_command_loop_cm_missing_loop_fails(tmp_path):
     f = np.logspace(-1, 7, 801)
     t = two_pole_loop(f, 1000.0, 1.0, 1e4)
-    with open(tmp_path / "loop_bp.dat", "w") as fo:
-        fo.write("frequency tr ti\n")
-        for fi, ti in zip(f, t):
-            fo.write(f"{fi:.9e} {ti.real:.9e} {ti.imag:.9e}\n")
+    write_loop(tmp_path / "loop_bp.dat", f, t)
     (tmp_path / "params.txt").write_text("op_cm_bp_mv 1.5\nop_cm_lp_mv -2.0\n")
     with pytest.raises((MeasureError, OSError)):
         run("loop_cm", str(tmp_path))
@@ -490,10 +491,7 @@ def test_command_loop_gives_no_margin_at_a_latched_operating_point(tmp_path, cm_
     # a loop gain taken where the node CM is far from VCM is not the working loop's
     f = np.logspace(-1, 7, 801)
     t = two_pole_loop(f, 1000.0, 1.0, 1e4)
-    with open(tmp_path / "loop.dat", "w") as fo:
-        fo.write("frequency tr ti\n")
-        for fi, ti in zip(f, t):
-            fo.write(f"{fi:.9e} {ti.real:.9e} {ti.imag:.9e}\n")
+    write_loop(tmp_path / "loop.dat", f, t)
     (tmp_path / "params.txt").write_text(f"op_cm_mv {cm_err}\n")
     r = run("loop", str(tmp_path))
     if ok:
