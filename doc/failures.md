@@ -129,6 +129,12 @@ unless a line says otherwise.
   60 to 73 fF of wiring (21 fF of it the MIMs' own fringe), which lowers the high-pass ratio from
   about 0.85 to 0.79. Not fixed: the channel keeps amp_loop's schematic (pending) until C_H and
   C_R grow with the drawn loads.
+- A17. Crossing corners on the sources of commit 2522b70 (bias and cint extracted, amp_loop
+  schematic, `make crossings` stopped after `trim`, `ac` and `osc`): the test-mode amplitude is
+  44.43 mV at ff, 1.62 V, 70 C and 35.72 mV at ss, 1.98 V, 0 C, outside 36 to 44 mV; the start at
+  ss, 1.62 V, 70 C takes 28.7 ms (limit 30). Cause: the amplitude's temperature slope (detector
+  in U_T, reference and tail stacks of different segment counts) and the extracted bias cell's
+  VBG 15.7 mV lower. Not fixed; recorded in "Golwen: recorded sweeps".
 
 ## Bias, cint and CMFB
 

@@ -51,6 +51,34 @@ to 43.0 mV (three crossings were outside 36 to 44 mV with the rectifier detector
 `blk_bias` at every code, the tail unit and cascode keep V_SD of at least 0.126 V and 0.114 V
 (sf and fs, at 27 C, where 4 U_T is 0.103 V).
 
+### Rerun on the sources of commit 2522b70 (partial)
+
+The same sweep was started on the sources of commit 2522b70, with gm_int, gm_damp, cmfb, bias and
+cint extracted and amp_loop on its schematic (the deficit filter, k = 4, and the `osc` record of
+55 ms). `trim`, `ac` and `osc` ran at all eight crossings and `cmfb` at four; the run was then
+stopped to leave the machine to that commit's `.ci/run`, so `startup`, `blk_bias` and the other
+four `cmfb` runs were not rerun. Figures are at code 4, except the best code and its f0:
+
+| corner | best code | f0 (Hz) | Q | node loss (%) | osc amp (mV) | overshoot (%) | settle (ms) | ripple ratio | BP CM margin (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff, 1.62 V, 70 C, caps low | 2 | 1024.6 | 2.110 | 4.40 | 44.43 | 0.15 | 24.3 | 0.033 | 77.1 |
+| ss, 1.98 V, 0 C, caps high | 6 | 996.8 | 2.148 | 2.39 | 35.72 | 0.62 | 20.6 | 0.030 | 83.1 |
+| ss, 1.62 V, 70 C, caps high | 2 | 979.5 | 2.105 | 4.26 | 41.34 | 0.34 | 28.7 | 0.063 | 81.2 |
+| ff, 1.98 V, 0 C, caps low | 6 | 1013.4 | 2.146 | 2.72 | 36.67 | 0.75 | 15.2 | 0.034 | 79.2 |
+| tt, caps high | 6 | 1021.4 | 2.140 | 2.39 | 37.49 | 0.41 | 17.7 | 0.025 | - |
+| tt, caps low | 3 | 1007.5 | 2.156 | 2.26 | 38.78 | 0.57 | 11.3 | 0.025 | - |
+| sf | 6 | 1030.0 | 2.132 | 2.94 | - | - | - | - | - |
+| fs | 3 | 991.1 | 2.162 | 1.77 | - | - | - | - | - |
+
+(`osc` at sf and fs had not written its post-script figures when the run was stopped.)
+
+Two crossings miss the test-mode amplitude window of 36 to 44 mV: 44.43 mV at ff, 1.62 V, 70 C
+and 35.72 mV at ss, 1.98 V, 0 C (37.2 to 43.0 mV on the sources of 0ae434a). The amplitude still
+rises with temperature (the detector scales with U_T, and the reference and tail stacks track
+differently), and the extracted bias cell's lower VBG widens that spread. The start at ss,
+1.62 V, 70 C takes 28.7 ms against the 30 ms limit. The trim reaches the window at every
+crossing (best codes 2 to 6, f0 979 to 1030 Hz), and node losses stay under 5% (at most 4.40%).
+
 ## Test-mode amplitude over mismatch (design review R9)
 
 `make osc-mismatch`: the `osc` bench at tt over 10 fixed-seed mismatch samples. The same run is
