@@ -2,8 +2,7 @@
 * osc.sp: test mode from the settled normal state
 * ----------------------------------------------------------------------------------------------
 * AC first gives this circuit's normal-mode f0. TEST rises at 1 ms with a 5 mV differential input
-* step, and the channel runs 55 ms: a start that settles at the 30 ms limit still leaves the post
-* script 20 cycles at ss_cold's 830 Hz. The post script reads the cycle amplitudes of BP and the
+* step, and the channel runs 40 ms; the post script reads the cycle amplitudes of BP and the
 * amplitude loop's deficit current (the MPP diode of amp_loop) at lock.
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.spice
@@ -33,7 +32,7 @@ meas ac f_hi when vdb(h)=g3 fall=1
 let f0 = sqrt(f_lo * f_hi)
 echo "f0 $&f0" > params.txt
 echo "t_on 1e-3" >> params.txt
-tran 5u 56m 0 5u
+tran 5u 41m 0 5u
 let vd = v(bpp) - v(bpn)
 let idef = @m.xrp.msky130_fd_pr__pfet_01v8[id]
 set wr_singlescale

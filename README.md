@@ -10,9 +10,9 @@ most of the input units' drain conductance. A 3-bit trim on pins multiplies ever
 in even steps of about 8.7%, and a test mode turns the channel into an oscillator held at about
 40 mV by an amplitude loop that detects BP^2 + LP^2, so that a production tester reads f0 by
 counting. Every leaf cell is drawn in Magic with its matching (common centroids, dummies, p-tap
-rings) and signs off in its own configuration; the channel is signed off with gm_int, gm_damp,
-cmfb, bias and cint extracted and amp_loop still from its schematic (its drawn high-pass nodes
-move the test-mode amplitude, see `signoff/pending`). A Python model built from block benches at
+rings) and signs off in its own configuration; the channel simulates gm_int, gm_damp, cmfb and
+cint extracted, and bias and amp_loop still from their schematics (extracted, each moves the
+test-mode amplitude out of its window; see `signoff/pending`). A Python model built from block benches at
 each corner predicts f0, Q, THD and dynamic range and compares the bulk-driven pairs with
 gate-driven ones.
 The datasheet is [doc/datasheet.md](doc/datasheet.md).
@@ -51,58 +51,59 @@ w0 = sqrt(G1 G2 / (C1 C2)), Q = w0 C1 / (GQ + g), peak gain GQ / (GQ + g). Cells
 ## Results
 
 The table below is written by `tools/results_table.py` from the benches of the whole `signoff run
-signoff/golwen.toml` that `make test` ran in the `.ci/run` of commit 4438fb0 (a clean clone with
-an empty HOME, 25 December 2026). Its figures were read from each bench's own output while that
-run was still going: the two flicker rows (`blk_gm_int`, `blk_gm_damp`) had not finished and
-read "not measured", and `trim_step_mismatch` holds the samples done by then. Trim code 4 unless
-the row says otherwise. Mismatch rows give their range, mean and sample standard deviation.
-Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, caps high), ff_hot (ff, 1.98 V, 70 C, caps
-low). "Extracted core" means gm_int, gm_damp and cmfb simulated from their extracted layouts and
-bias, amp_loop and cint from their schematics; signoff's own report calls such a run "schematic"
-because some cells are schematics. The rows from `node_loss` on are the project's own; the rows
-above are the specification's, locked. Every missed row stands in `signoff/pending` with its
-reason.
+signoff/golwen.toml` that `make test` ran in the `.ci/run` of commit 2522b70 (a clean clone with
+an empty HOME, 25 December 2026), in which the bias cell was extracted in the channel too. That
+run failed: `osc_amplitude` read 44.24 mV at ff_hot, and the model bench did not finish within its
+time-out at two corners, so the model's rows read "not measured". The channel now simulates the
+bias cell from its schematic again, and no whole run has been made of that state. Trim code 4
+unless the row says otherwise. Mismatch rows give
+their range, mean and sample standard deviation. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+0 C, caps high), ff_hot (ff, 1.98 V, 70 C, caps low). "Extracted" means every cell in the bench
+simulated from its extracted layout; "extracted, amp_loop schematic" every cell but the amplitude
+loop, which signoff's own report calls "schematic" (in that run, bias was extracted). The rows from `node_loss` on are the project's
+own; the rows above are the specification's, locked. Every missed row would stand in
+`signoff/pending` with its reason.
 
 <!-- results:begin -->
 | row | figure | limit | tt | ss_cold | ff_hot | met | from |
 |---|---|---|---|---|---|---|---|
-| f0 | trim.f0_hz | 940 to 1060 Hz | 995 | 1014 | 971.6 | met | extracted core |
-| q | ac.q | 1.7 to 2.3 | 2.17 | 2.169 | 2.117 | met | extracted core |
-| q_mismatch | ac.q | 1.7 to 2.3 | 2.12 .. 2.234, mean 2.17, sigma 0.03453 (20 samples) | - | - | met | extracted core |
-| noise | noise.vn_in_uvrms | <= 150 uVrms | 99.62 | - | - | met | extracted core |
-| thd | thd.thd_pct | <= 1 % | 0.06732 | 0.06749 | 0.06599 | met | extracted core |
-| osc_settle | osc.settle_ms | <= 30 ms | 8.322 | 9.316 | 6.002 | met | extracted core |
-| osc_freq | osc.fdev_pct | <= 5 % | 2.961 | 2.964 | 3.394 | met | extracted core |
-| power | power.p_nw | <= 360 nW | 351 | - | - | met | extracted core |
-| dr | model.dr_db | >= 45 dB | 67.22 | 67.77 | 66.46 | met | model |
-| dr_stretch | model.dr_db | >= 52 dB | 67.22 | - | - | stretch: met | model |
-| noise_stretch | noise.vn_in_uvrms | <= 110 uVrms | 99.62 | - | - | stretch: met | extracted core |
-| model_agreement | model.dr_err_db | <= 2 dB | 0.4472 | 0.09298 | 0.4272 | met | model |
-| function_tt | tone.select_db | >= 15 dB | 18.33 | - | - | met | extracted core |
-| function | tone.select_db | >= 12 dB | 18.33 | 18.21 | 13.95 | met | extracted core |
-| cmfb_bp_stability | cmfb.pm_bp_deg | >= 45 deg | 79.68 | 82.85 | 76.55 | met | extracted core |
-| cmfb_lp_stability | cmfb.pm_lp_deg | >= 45 deg | 80.15 | 83.4 | 77 | met | extracted core |
-| amp_loop_stability | osc.ripple_pct | <= 5 % | 0.06369 | 0.03815 | 0.309 | met | extracted core |
-| startup | startup.settle_ms | <= 10 ms | 3.91 | 7.135 | 4.849 | met | extracted core |
-| node_loss | ac.loss_pct | <= 5 % | 1.251 | 1.419 | 4.104 | met | extracted core |
-| f0_mismatch | trim.f0_hz | 940 to 1060 Hz | 967.8 .. 1013, mean 997.1, sigma 11.04 (20 samples) | 983.4 .. 1034, mean 1016, sigma 12.4 (20 samples) | 963.9 .. 1035, mean 980.8, sigma 17.39 (20 samples) | met | extracted core |
-| trim_code | trim.code | 1 to 6 | 4 | 6 | 1 | met | extracted core |
-| osc_amplitude | osc.amp_mv | 36 to 44 mV | 39.05 | 40.47 | 43.21 | met | extracted core |
-| osc_amplitude_mismatch | osc.amp_mv | 36 to 44 mV | 37.72 .. 40.67, mean 39.12, sigma 0.8167 (20 samples) | - | - | met | extracted core |
-| osc_ripple | osc.ripple_ratio | <= 0.5 | 0.125 | 0.1649 | 0.108 | met | extracted core |
-| osc_ripple_mismatch | osc.ripple_ratio | <= 0.5 | 0.1852 .. 0.9087, mean 0.4376, sigma 0.1793 (20 samples) | - | - | missed | extracted core |
-| osc_overshoot | osc.overshoot_pct | <= 5 % | 1.411 | 1.55 | 0.173 | met | extracted core |
-| gm_int_flicker | blk_gm_int.fc_hz | <= 150 Hz | - | - | - | not measured | - |
-| gm_damp_flicker | blk_gm_damp.fc_hz | <= 150 Hz | - | - | - | not measured | - |
-| cmfb_block_stability | blk_cmfb.pm_deg | >= 45 deg | 73.02 | 76.75 | 67.32 | met | extracted core |
-| cmfb_current | blk_cmfb.idd_na | <= 8 nA | 7.961 | - | - | met | extracted core |
-| bias_current | blk_bias.idd_na | <= 35 nA | 23.01 | - | - | met | schematic |
-| amp_loop_idle | blk_amp_loop.idd_normal_na | <= 1 nA | 0.5433 | 0.6338 | 0.6002 | met | schematic |
-| model_q | model.q | 1.7 to 2.3 | 2.156 | 2.149 | 2.099 | met | model |
-| model_thd | model.thd60_pct | <= 1 % | 0.06596 | 0.0661 | 0.06557 | met | model |
-| trim_step | blk_bias.step_max_pct | <= 9.5 % | 8.991 | 9.042 | 8.798 | met | schematic |
-| trim_step_mismatch | blk_bias.step_max_pct | <= 9.5 % | 8.883 .. 9.268, mean 9.036, sigma 0.1201 (20 samples) | 8.954 .. 9.35, mean 9.117, sigma 0.1293 (13 samples) | - | met | schematic |
-| cm_shift | model.cm_shift_mv | <= 5 mV | 2.578 | 2.258 | 2.129 | met | extracted core |
+| f0 | trim.f0_hz | 940 to 1060 Hz | 974.6 | 994.7 | 1026 | met | extracted, amp_loop schematic |
+| q | ac.q | 1.7 to 2.3 | 2.148 | 2.152 | 2.108 | met | extracted, amp_loop schematic |
+| q_mismatch | ac.q | 1.7 to 2.3 | 2.063 .. 2.227, mean 2.138, sigma 0.03586 (20 samples) | - | - | met | extracted, amp_loop schematic |
+| noise | noise.vn_in_uvrms | <= 150 uVrms | 100 | - | - | met | extracted, amp_loop schematic |
+| thd | thd.thd_pct | <= 1 % | 0.06519 | 0.06557 | 0.06452 | met | extracted, amp_loop schematic |
+| osc_settle | osc.settle_ms | <= 30 ms | 15.8 | 15.79 | 17.35 | met | extracted, amp_loop schematic |
+| osc_freq | osc.fdev_pct | <= 5 % | 2.94 | 2.925 | 3.366 | met | extracted, amp_loop schematic |
+| power | power.p_nw | <= 360 nW | 351 | - | - | met | extracted, amp_loop schematic |
+| dr | model.dr_db | >= 45 dB | - | - | - | not measured | - |
+| dr_stretch | model.dr_db | >= 52 dB | - | - | - | not measured | - |
+| noise_stretch | noise.vn_in_uvrms | <= 110 uVrms | 100 | - | - | stretch: met | extracted, amp_loop schematic |
+| model_agreement | model.dr_err_db | <= 2 dB | - | - | - | not measured | - |
+| function_tt | tone.select_db | >= 15 dB | 18.39 | - | - | met | extracted, amp_loop schematic |
+| function | tone.select_db | >= 12 dB | 18.39 | 18 | 14.52 | met | extracted, amp_loop schematic |
+| cmfb_bp_stability | cmfb.pm_bp_deg | >= 45 deg | 80.1 | 83.19 | 76.89 | met | extracted, amp_loop schematic |
+| cmfb_lp_stability | cmfb.pm_lp_deg | >= 45 deg | 80.47 | 83.67 | 77.19 | met | extracted, amp_loop schematic |
+| amp_loop_stability | osc.ripple_pct | <= 5 % | 0.09849 | 0.08041 | 0.4342 | met | extracted, amp_loop schematic |
+| startup | startup.settle_ms | <= 10 ms | 3.346 | 5.715 | 4.468 | met | extracted, amp_loop schematic |
+| node_loss | ac.loss_pct | <= 5 % | 2.307 | 2.279 | 4.492 | met | extracted, amp_loop schematic |
+| f0_mismatch | trim.f0_hz | 940 to 1060 Hz | 962.9 .. 1039, mean 989.6, sigma 26.33 (20 samples) | 961.3 .. 1014, mean 990, sigma 14.08 (20 samples) | 966.3 .. 1037, mean 1018, sigma 16.31 (20 samples) | met | extracted, amp_loop schematic |
+| trim_code | trim.code | 1 to 6 | 4 | 6 | 2 | met | extracted, amp_loop schematic |
+| osc_amplitude | osc.amp_mv | 36 to 44 mV | 38.04 | 38.97 | 44.24 | missed | extracted, amp_loop schematic |
+| osc_amplitude_mismatch | osc.amp_mv | 36 to 44 mV | 36.82 .. 39.6, mean 38.22, sigma 0.7759 (20 samples) | - | - | met | extracted, amp_loop schematic |
+| osc_ripple | osc.ripple_ratio | <= 0.5 | 0.02414 | 0.04559 | 0.0336 | met | extracted, amp_loop schematic |
+| osc_ripple_mismatch | osc.ripple_ratio | <= 0.5 | 0.03155 .. 0.313, mean 0.1479, sigma 0.07517 (20 samples) | - | - | met | extracted, amp_loop schematic |
+| osc_overshoot | osc.overshoot_pct | <= 5 % | 0.4457 | 1.832 | 0.2086 | met | extracted, amp_loop schematic |
+| gm_int_flicker | blk_gm_int.fc_hz | <= 150 Hz | 83.99 | 98.4 | 70.87 | met | extracted |
+| gm_damp_flicker | blk_gm_damp.fc_hz | <= 150 Hz | 79.1 | 92.81 | 66.78 | met | extracted |
+| cmfb_block_stability | blk_cmfb.pm_deg | >= 45 deg | 74.25 | 77.88 | 68.73 | met | extracted |
+| cmfb_current | blk_cmfb.idd_na | <= 8 nA | 7.96 | - | - | met | extracted |
+| bias_current | blk_bias.idd_na | <= 35 nA | 23.08 | - | - | met | extracted |
+| amp_loop_idle | blk_amp_loop.idd_normal_na | <= 1 nA | 0.544 | 0.6351 | 0.602 | met | extracted, amp_loop schematic |
+| model_q | model.q | 1.7 to 2.3 | - | - | - | not measured | - |
+| model_thd | model.thd60_pct | <= 1 % | - | - | - | not measured | - |
+| trim_step | blk_bias.step_max_pct | <= 9.5 % | 9.026 | 9.072 | 8.799 | met | extracted |
+| trim_step_mismatch | blk_bias.step_max_pct | <= 9.5 % | 8.807 .. 9.18, mean 9.02, sigma 0.1016 (20 samples) | 8.923 .. 9.245, mean 9.088, sigma 0.08923 (20 samples) | 8.6 .. 8.901, mean 8.79, sigma 0.06748 (20 samples) | met | extracted |
+| cm_shift | model.cm_shift_mv | <= 5 mV | - | - | - | not measured | - |
 <!-- results:end -->
 
 Every leaf cell is drawn and has its own configuration, with DRC, LVS and two rows on the cell
@@ -139,14 +140,14 @@ alike (the model's `model_q` row).
 
 The test mode's start at the three corners (`osc` bench of the same run, code 4; TEST rises at
 1 ms with a 5 mV input step): the amplitude grows from below on the proportional path, which the
-quadrature detector's flat error lets lock at 39.0 to 43.2 mV with at most 1.6% overshoot. Drawn
-from that run by `tools/plot_osc.py`.
+quadrature detector's flat error and the deficit filter let lock with little overshoot (the `osc`
+rows of the table). Drawn from that run by `tools/plot_osc.py`.
 
 ![Test-mode start at tt, ss_cold and ff_hot](doc/img/osc_envelope.png)
 
-Open item, in `signoff/pending` with its figures: amp_loop is drawn and signs off alone, but the
-channel still simulates its schematic, because extracted there it moves the test-mode amplitude to
-47.4 mV at ff_hot (limit 44 mV).
+Open items, in `signoff/pending` with their figures: amp_loop and bias are drawn and sign off
+alone, but the channel still simulates their schematics, because extracted there they move the
+test-mode amplitude above 44 mV at ff_hot (47.4 mV with amp_loop extracted, 44.24 mV with bias).
 
 ## Tools and commands
 
@@ -170,7 +171,7 @@ Python module, found through `PYTHON_EXE` (a Python that imports `klayout.db`). 
 the locked copy in `signoff/` with it when it is there, and the configurations of the drawn cells
 then print `lock N/A` without it.
 
-- `make sim`: the main job, the channel at typical with every cell but amp_loop extracted: prints the table of
+- `make sim`: the main job, the channel at typical (drawn cells extracted but bias and amp_loop): prints the table of
   f0, Q, gain, THD, noise, power and the test mode. It fails unless every row of its benches was
   measured, and passes a missed row only while that row stands in `signoff/pending`.
 - `make test`: the whole check: netlists every schematic and draws every layout from source, runs
@@ -183,11 +184,10 @@ then print `lock N/A` without it.
   this page's results table from that run.
 - `make layout`, `make png`: the six layouts, and their pictures for this page.
 
-A whole `.ci/run` now takes over an hour on this machine's 8 cores, against an aim of 30 minutes
-(the `.ci/run` of commit 4438fb0 had run 36 minutes when these tables were taken, its sign-off
-not finished). The 539 tail units of the trim master slow every channel bench about threefold,
-and `blk_gm_int` and `blk_gm_damp` fall to gmin stepping at each point of their dc sweeps with
-the bias cell in them (over 12 minutes each); the mismatch rows run 20 samples.
+A whole `.ci/run` took about 95 minutes on this machine's 8 cores for commit 2522b70 (bias
+extracted, a crossing sweep running beside it), against an aim of 30 minutes. The 539 tail units
+of the trim master slow every channel bench, extracted most of all, and the mismatch rows run 20
+samples each.
 
 ## Where things are
 

@@ -15,10 +15,11 @@ multiplies every tail current together in even steps of about 8.7% to centre f0,
 turns the channel into an oscillator held at about 40 mV peak by an amplitude loop that detects
 BP^2 + LP^2, so that a production tester reads f0 by counting.
 
-Every cell is drawn in Magic (section 8). The characteristics below simulate gm_int, gm_damp,
-cmfb, the bias cell and the integrating capacitors (cap_mim_m3_1) from their extracted layouts,
-and the amplitude loop from its schematic: its drawn high-pass nodes still move the test-mode
-amplitude outside its window.
+Every cell is drawn in Magic (section 8). The characteristics below come from a run that
+simulated gm_int, gm_damp, cmfb, the bias cell and the integrating capacitors (cap_mim_m3_1) from
+their extracted layouts and the amplitude loop from its schematic (section 9). The channel as
+released simulates the bias cell from its schematic too: extracted, it puts the test-mode
+amplitude at 44.24 mV at ff_hot, above its window.
 
 ## 2. Block diagram
 
@@ -90,58 +91,59 @@ seeds at tt.
 
 The table below holds every row of the specification and the project's own rows, with the
 minimum, the typical (tt) and the maximum figure over the corners where the row is run. It is
-written by `tools/datasheet_table.py` from the benches of the whole `signoff run
-signoff/golwen.toml` of the `.ci/run` named in section 9, read while that run was still going
-(the two flicker rows had not finished and read "not measured"). "Extracted core" means gm_int, gm_damp and cmfb were simulated from
-their extracted layouts with the other cells as schematics; "model" means the channel model of
-section 7; "schematic" means a bench of the bias cell or the amplitude loop alone.
+written by `tools/datasheet_table.py` from the whole `signoff run signoff/golwen.toml` of the
+`.ci/run` named in section 9. "Extracted" means every cell in the bench was simulated from its
+extracted layout; "extracted, amp_loop schematic" means every cell but the amplitude loop; "model"
+means the channel model of section 7.
 
 <!-- characteristics: begin -->
 | Parameter | Description | Min | Typ (tt) | Max | Limit | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| f0 | centre frequency with the best of the eight trim codes; transistors, core extracted once drawn | 971.6 | 995 | 1014 | 940 to 1060 | Hz | met | extracted core |
-| q | quality factor of the bandpass at the nominal trim code; transistors | 2.117 | 2.17 | 2.17 | 1.7 to 2.3 | - | met | extracted core |
-| q_mismatch | quality factor over a fixed-seed mismatch run, every sample; transistors (20 samples, typ is their mean at tt) | 2.12 | 2.17 | 2.234 | 1.7 to 2.3 | - | met | extracted core |
-| noise | output noise 100 Hz to 10 kHz divided by peak passband gain; transistors, core extracted once drawn | 99.62 | 99.62 | 99.62 | <= 150 | uVrms | met | extracted core |
-| thd | THD at 60 mV peak differential input at the channel's own f0; transistors | 0.06599 | 0.06732 | 0.06749 | <= 1 | % | met | extracted core |
-| osc_settle | test mode from the settled normal state with a 5 mV differential step: time to steady amplitude; transistors | 6.002 | 8.322 | 9.316 | <= 30 | ms | met | extracted core |
-| osc_freq | test-mode oscillation frequency against the same circuit's normal-mode f0, absolute; transistors | 2.961 | 2.961 | 3.394 | <= 5 | % | met | extracted core |
-| power | normal-mode power, supply plus the reference current, taken from a settled transient; transistors | 351 | 351 | 351 | <= 360 | nW | met | extracted core |
-| dr | dynamic range, 1% THD input level over the input-referred noise, at every corner (so at the worst); model | 66.46 | 67.22 | 67.77 | >= 45 | dB | met | model |
-| dr_stretch | dynamic range at typical; model | 67.22 | 67.22 | 67.22 | >= 52 | dB | stretch: met | model |
-| noise_stretch | output noise 100 Hz to 10 kHz divided by peak passband gain; transistors, core extracted once drawn | 99.62 | 99.62 | 99.62 | <= 110 | uVrms | stretch: met | extracted core |
-| model_agreement | model dynamic range against the transistors' own at the same corner, absolute difference | 0.09298 | 0.4472 | 0.4472 | <= 2 | dB | met | model |
-| function_tt | whole channel in transient, normal mode: gain at 1 kHz over gain at 4 kHz; transistors | 18.33 | 18.33 | 18.33 | >= 15 | dB | met | extracted core |
-| function | whole channel in transient, normal mode: gain at 1 kHz over gain at 4 kHz; transistors | 13.95 | 18.33 | 18.33 | >= 12 | dB | met | extracted core |
-| cmfb_bp_stability | phase margin of the common-mode loop of the bandpass node; transistors | 76.55 | 79.68 | 82.85 | >= 45 | deg | met | extracted core |
-| cmfb_lp_stability | phase margin of the common-mode loop of the lowpass node; transistors | 77 | 80.15 | 83.4 | >= 45 | deg | met | extracted core |
-| amp_loop_stability | test mode: peak-to-peak spread of the last ten cycle amplitudes over their mean; transistors | 0.03815 | 0.06369 | 0.309 | <= 5 | % | met | extracted core |
-| startup | from a supply ramp: both integrator common modes and the supply current settled; transistors | 3.91 | 3.91 | 7.135 | <= 10 | ms | met | extracted core |
-| node_loss | node losses as a share of GQ, from the peak gain (1/gain - 1); the budget of design review R1 | 1.251 | 1.251 | 4.104 | <= 5 | % | met | extracted core |
-| f0_mismatch | centre frequency with each sample's own best code over a fixed-seed mismatch run, every sample (60 samples, typ is their mean at tt) | 963.9 | 997.1 | 1035 | 940 to 1060 | Hz | met | extracted core |
-| trim_code | the best trim code lies inside the range, never at code 0 or 7 (design review R6) | 1 | 4 | 6 | 1 to 6 | - | met | extracted core |
-| osc_amplitude | test-mode amplitude, 40 mV +- 10% from the PTAT reference (design review R5) | 39.05 | 39.05 | 43.21 | 36 to 44 | mV | met | extracted core |
-| osc_amplitude_mismatch | test-mode amplitude over a fixed-seed mismatch run at tt, every sample: the detector blind to BP's and LP's offsets (design review R9, R32) (20 samples, typ is their mean at tt) | 37.72 | 39.12 | 40.67 | 36 to 44 | mV | met | extracted core |
-| osc_ripple | test mode at lock: peak-to-peak ripple of the amplitude loop's error current over its mean, the deficit (design review R39) | 0.108 | 0.125 | 0.1649 | <= 0.5 | - | met | extracted core |
-| osc_ripple_mismatch | the same ratio over the fixed-seed mismatch run of osc_amplitude_mismatch, every sample (design review R39) (20 samples, typ is their mean at tt) | 0.1852 | 0.4376 | 0.9087 | <= 0.5 | - | missed | extracted core |
-| osc_overshoot | test mode approaches its amplitude from below: largest cycle amplitude over the final one, less 1 (design review R4) | 0.173 | 1.411 | 1.55 | <= 5 | % | met | extracted core |
-| gm_int_flicker | flicker corner of gm_int's differential noise, input units and loads (design review R10) | - | - | - | <= 150 | Hz | not run | - |
-| gm_damp_flicker | flicker corner of gm_damp's differential noise (design review R10) | - | - | - | <= 150 | Hz | not run | - |
-| cmfb_block_stability | phase margin of the worse common-mode loop, cmfb alone on stand-in nodes | 67.32 | 73.02 | 76.75 | >= 45 | deg | met | extracted core |
-| cmfb_current | supply current of one cmfb, its budget in the plan | 7.961 | 7.961 | 7.961 | <= 8 | nA | met | extracted core |
-| bias_current | supply current of the bias cell, IREF included, its budget in the plan | 23.01 | 23.01 | 23.01 | <= 35 | nA | met | schematic |
-| amp_loop_idle | amp_loop's supply current in normal mode: the rectifier unbiased | 0.5433 | 0.5433 | 0.6338 | <= 1 | nA | met | schematic |
-| model_q | Q from the node equations with the block benches' G, g and C, held to the specification's window; model | 2.099 | 2.156 | 2.156 | 1.7 to 2.3 | - | met | model |
-| model_thd | THD at 60 mV peak at the model's f0, harmonic balance of the node equations, held to the specification's 1%; model | 0.06557 | 0.06596 | 0.0661 | <= 1 | % | met | model |
-| trim_step | largest ratio between adjacent trim codes, less 1: half of it with its mismatch, plus the code search's error, stays inside the 6% window (design review R28, R37) | 8.798 | 8.991 | 9.042 | <= 9.5 | % | met | schematic |
-| trim_step_mismatch | largest adjacent trim step over a fixed-seed mismatch run, every sample (33 samples, typ is their mean at tt) | 8.883 | 9.036 | 9.35 | <= 9.5 | % | met | schematic |
-| cm_shift | larger of BP's and LP's common-mode shift in the two transistor runs that bracket the 1% THD level (design review R29) | 2.129 | 2.578 | 2.578 | <= 5 | mV | met | model |
+| f0 | centre frequency with the best of the eight trim codes; transistors, core extracted once drawn | 974.6 | 974.6 | 1026 | 940 to 1060 | Hz | met | extracted, amp_loop schematic |
+| q | quality factor of the bandpass at the nominal trim code; transistors | 2.108 | 2.148 | 2.152 | 1.7 to 2.3 | - | met | extracted, amp_loop schematic |
+| q_mismatch | quality factor over a fixed-seed mismatch run, every sample; transistors (20 samples, typ is their mean at tt) | 2.063 | 2.138 | 2.227 | 1.7 to 2.3 | - | met | extracted, amp_loop schematic |
+| noise | output noise 100 Hz to 10 kHz divided by peak passband gain; transistors, core extracted once drawn | 100 | 100 | 100 | <= 150 | uVrms | met | extracted, amp_loop schematic |
+| thd | THD at 60 mV peak differential input at the channel's own f0; transistors | 0.06452 | 0.06519 | 0.06557 | <= 1 | % | met | extracted, amp_loop schematic |
+| osc_settle | test mode from the settled normal state with a 5 mV differential step: time to steady amplitude; transistors | 15.79 | 15.8 | 17.35 | <= 30 | ms | met | extracted, amp_loop schematic |
+| osc_freq | test-mode oscillation frequency against the same circuit's normal-mode f0, absolute; transistors | 2.925 | 2.94 | 3.366 | <= 5 | % | met | extracted, amp_loop schematic |
+| power | normal-mode power, supply plus the reference current, taken from a settled transient; transistors | 351 | 351 | 351 | <= 360 | nW | met | extracted, amp_loop schematic |
+| dr | dynamic range, 1% THD input level over the input-referred noise, at every corner (so at the worst); model | - | - | - | >= 45 | dB | not run | - |
+| dr_stretch | dynamic range at typical; model | - | - | - | >= 52 | dB | not run | - |
+| noise_stretch | output noise 100 Hz to 10 kHz divided by peak passband gain; transistors, core extracted once drawn | 100 | 100 | 100 | <= 110 | uVrms | stretch: met | extracted, amp_loop schematic |
+| model_agreement | model dynamic range against the transistors' own at the same corner, absolute difference | - | - | - | <= 2 | dB | not run | - |
+| function_tt | whole channel in transient, normal mode: gain at 1 kHz over gain at 4 kHz; transistors | 18.39 | 18.39 | 18.39 | >= 15 | dB | met | extracted, amp_loop schematic |
+| function | whole channel in transient, normal mode: gain at 1 kHz over gain at 4 kHz; transistors | 14.52 | 18.39 | 18.39 | >= 12 | dB | met | extracted, amp_loop schematic |
+| cmfb_bp_stability | phase margin of the common-mode loop of the bandpass node; transistors | 76.89 | 80.1 | 83.19 | >= 45 | deg | met | extracted, amp_loop schematic |
+| cmfb_lp_stability | phase margin of the common-mode loop of the lowpass node; transistors | 77.19 | 80.47 | 83.67 | >= 45 | deg | met | extracted, amp_loop schematic |
+| amp_loop_stability | test mode: peak-to-peak spread of the last ten cycle amplitudes over their mean; transistors | 0.08041 | 0.09849 | 0.4342 | <= 5 | % | met | extracted, amp_loop schematic |
+| startup | from a supply ramp: both integrator common modes and the supply current settled; transistors | 3.346 | 3.346 | 5.715 | <= 10 | ms | met | extracted, amp_loop schematic |
+| node_loss | node losses as a share of GQ, from the peak gain (1/gain - 1); the budget of design review R1 | 2.279 | 2.307 | 4.492 | <= 5 | % | met | extracted, amp_loop schematic |
+| f0_mismatch | centre frequency with each sample's own best code over a fixed-seed mismatch run, every sample (60 samples, typ is their mean at tt) | 961.3 | 989.6 | 1039 | 940 to 1060 | Hz | met | extracted, amp_loop schematic |
+| trim_code | the best trim code lies inside the range, never at code 0 or 7 (design review R6) | 2 | 4 | 6 | 1 to 6 | - | met | extracted, amp_loop schematic |
+| osc_amplitude | test-mode amplitude, 40 mV +- 10% from the PTAT reference (design review R5) | 38.04 | 38.04 | 44.24 | 36 to 44 | mV | missed | extracted, amp_loop schematic |
+| osc_amplitude_mismatch | test-mode amplitude over a fixed-seed mismatch run at tt, every sample: the detector blind to BP's and LP's offsets (design review R9, R32) (20 samples, typ is their mean at tt) | 36.82 | 38.22 | 39.6 | 36 to 44 | mV | met | extracted, amp_loop schematic |
+| osc_ripple | test mode at lock: peak-to-peak ripple of the amplitude loop's error current over its mean, the deficit (design review R39) | 0.02414 | 0.02414 | 0.04559 | <= 0.5 | - | met | extracted, amp_loop schematic |
+| osc_ripple_mismatch | the same ratio over the fixed-seed mismatch run of osc_amplitude_mismatch, every sample (design review R39) (20 samples, typ is their mean at tt) | 0.03155 | 0.1479 | 0.313 | <= 0.5 | - | met | extracted, amp_loop schematic |
+| osc_overshoot | test mode approaches its amplitude from below: largest cycle amplitude over the final one, less 1 (design review R4) | 0.2086 | 0.4457 | 1.832 | <= 5 | % | met | extracted, amp_loop schematic |
+| gm_int_flicker | flicker corner of gm_int's differential noise, input units and loads (design review R10) | 70.87 | 83.99 | 98.4 | <= 150 | Hz | met | extracted |
+| gm_damp_flicker | flicker corner of gm_damp's differential noise (design review R10) | 66.78 | 79.1 | 92.81 | <= 150 | Hz | met | extracted |
+| cmfb_block_stability | phase margin of the worse common-mode loop, cmfb alone on stand-in nodes | 68.73 | 74.25 | 77.88 | >= 45 | deg | met | extracted |
+| cmfb_current | supply current of one cmfb, its budget in the plan | 7.96 | 7.96 | 7.96 | <= 8 | nA | met | extracted |
+| bias_current | supply current of the bias cell, IREF included, its budget in the plan | 23.08 | 23.08 | 23.08 | <= 35 | nA | met | extracted |
+| amp_loop_idle | amp_loop's supply current in normal mode: the rectifier unbiased | 0.544 | 0.544 | 0.6351 | <= 1 | nA | met | extracted, amp_loop schematic |
+| model_q | Q from the node equations with the block benches' G, g and C, held to the specification's window; model | - | - | - | 1.7 to 2.3 | - | not run | - |
+| model_thd | THD at 60 mV peak at the model's f0, harmonic balance of the node equations, held to the specification's 1%; model | - | - | - | <= 1 | % | not run | - |
+| trim_step | largest ratio between adjacent trim codes, less 1: half of it with its mismatch, plus the code search's error, stays inside the 6% window (design review R28, R37) | 8.799 | 9.026 | 9.072 | <= 9.5 | % | met | extracted |
+| trim_step_mismatch | largest adjacent trim step over a fixed-seed mismatch run, every sample (60 samples, typ is their mean at tt) | 8.6 | 9.02 | 9.245 | <= 9.5 | % | met | extracted |
+| cm_shift | larger of BP's and LP's common-mode shift in the two transistor runs that bracket the 1% THD level (design review R29) | - | - | - | <= 5 | mV | not run | - |
 <!-- characteristics: end -->
 
 ## 6. Typical characteristics
 
-The plots below are drawn by `tools/plot_datasheet.py` and `tools/plot_osc.py` from the same run
-(trim code 4, core extracted).
+The plots below are drawn by `tools/plot_datasheet.py` from the `.ci/run` of commit 4438fb0 (trim
+code 4, core extracted, the other cells schematics), since the model bench of the run named in
+section 9 did not finish; the test mode's start is drawn by `tools/plot_osc.py` from that later
+run (every cell extracted but the amplitude loop).
 
 The bandpass response at the three corners:
 
@@ -279,17 +281,27 @@ its capacitor stack.
 
 ## 9. Verification and open items
 
-Every figure in sections 5 to 7 comes from the benches of the whole `signoff run
-signoff/golwen.toml` of one `.ci/run` on a clean clone with an empty HOME, of commit 4438fb0
-(25 December 2026), read from each bench's own output before that run had finished. Mismatch
-runs use signoff's fixed seeds, 20 samples a row. The rows that it misses stand in
-`signoff/pending` with their figures:
+Every figure in sections 5 to 7 comes from the whole `signoff run signoff/golwen.toml` of one
+`.ci/run` on a clean clone with an empty HOME, of commit 2522b70 (25 December 2026), with the
+bias cell extracted in the channel. That run failed: `osc_amplitude` read 44.24 mV at ff_hot
+(limit 44 mV), and the model bench did not finish within its time-out at two corners, so the
+model's rows are not measured there and the model plots of earlier runs were left as they were.
+Mismatch runs use signoff's fixed seeds (signoff's default draw), 20 samples a row. The drawn
+cells' own configurations in the same run (`signoff/gm_int.toml` and the others) each ended
+SIGNOFF PASS with zero DRC errors, an LVS match and their rows met at tt, ss_cold and ff_hot. No
+whole run has been made of the channel as released (bias on its schematic). Two items stand open
+in `signoff/pending`:
 
-- The amplitude loop's error ripple at lock exceeds half the deficit in some of the 20 mismatch
-  samples at tt (row `osc_ripple_mismatch`); the three corners hold 0.10 to 0.18 of it, and the
-  amplitude stays in 36 to 44 mV in every sample.
-- The drawn cells' own rows are met on the bias cell's schematic, which biases their benches;
-  signoff holds them open until the bias cell is drawn.
+- The amplitude loop is drawn but the channel simulates its schematic: extracted in the channel,
+  the test-mode amplitude read 47.4 mV at ff_hot (limit 44 mV), because the drawn high-pass
+  nodes' wiring lowers the high-pass ratio.
+- The bias cell is drawn but the channel simulates its schematic: its extracted VBG is 15.7 mV
+  low (its replica must be drawn with two fingers), which takes the amplitude to 44.24 mV at
+  ff_hot.
+
+The crossing corners of "Golwen: recorded sweeps" show two test-mode amplitudes outside 36 to
+44 mV on the sources of commit 2522b70 (44.4 mV at ff, 1.62 V, 70 C and 35.7 mV at ss, 1.98 V,
+0 C); no row of the specification is set at those corners.
 
 The longer sweeps (THD against amplitude on transistors, Q against input common mode, the
 crossing corners, the test mode over mismatch) are make targets recorded in "Golwen: recorded

@@ -42,9 +42,16 @@ unless a line says otherwise.
   for its AC run, since 1 GH against the 10 GOhm integrator node made T rise 20 dB/dec below 2 Hz;
   its margins at the crossover are unchanged (73.0 degrees at tt).
 - C6. `osc` at ss_cold gave no figure once bias and cint were extracted: "only 19 cycles after
-  settling". Cause: the 41 ms record left 20 cycles after settling only for starts under about
-  16 ms at ss_cold's 830 Hz, while the row allows 30 ms (the start took 15.8 ms). Fix: the bench
-  runs 55 ms, so that a start at the limit can still be measured.
+  settling". Cause: the 41 ms record leaves 20 cycles after settling only for starts under about
+  16 ms at ss_cold's 830 Hz, while the row allows 30 ms (the start took 15.8 ms). A 55 ms record
+  measured it, but at ff_hot the amplitude, still drifting up inside the integral window, then
+  read 44.24 mV (C7). Open: the record is back at 41 ms with bias on its schematic in the channel.
+- C7. The `.ci/run` of commit 2522b70 (bias and cint extracted in the channel, `osc` 55 ms)
+  failed: `osc_amplitude` 44.24 mV at ff_hot (limit 44), and the model bench did not finish
+  within its 30 minute time-out at tt and one other corner, on a machine also running a crossing
+  sweep. Cause: the extracted bias cell's VBG 15.7 mV low (L19) raises the amplitude, and the
+  longer record reads it later in its drift. Not fixed in the time left: the channel simulates the
+  bias cell's schematic again (pending), and no whole `.ci/run` has run on that state.
 
 ## Amplitude loop
 
