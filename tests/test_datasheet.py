@@ -16,6 +16,12 @@ import datasheet_table as table_tool  # noqa: E402
 import plot_datasheet as plot_tool  # noqa: E402
 from datasheet_table import DatasheetError, read_values, replace_between, spread, verdict  # noqa: E402
 from plot_datasheet import PlotError  # noqa: E402
+from results_table import source  # noqa: E402
+
+# What the channel's benches and the bias cell's bench are simulated from, as the configuration
+# says today: the labels themselves are tested in test_results_table.py.
+CHANNEL = source("trim")
+BIAS = source("blk_bias")
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 VALUES_HEADER = "row,where,value,unit,netlist\n"
@@ -84,9 +90,9 @@ def test_table_rows_and_sources():
                          "dr": [("tt", 50.0)],
                          "bias_current": [("tt", 24.48)]})
     assert lines["q"] == ["q", "quality factor", "2.119", "2.164", "2.164", "1.7 to 2.3", "-",
-                          "met", "extracted, amp_loop schematic"]
+                          "met", CHANNEL]
     assert lines["dr"][2:] == ["50", "50", "50", ">= 45", "dB", "met", "model"]
-    assert lines["bias_current"][-1] == "extracted"
+    assert lines["bias_current"][-1] == BIAS
     assert lines["power"][2:] == ["-", "-", "-", "<= 360", "nW", "not run", "-"]
 
 
@@ -175,7 +181,7 @@ def test_write_into_file(tmp_path):
     text = sheet.read_text()
     assert text.startswith(f"# Golwen\n\n{BEGIN}\n| Parameter |")
     assert text.endswith(f"{END}\n\nTail.\n")
-    assert "| f0 | " in text and "| 984.7 | 984.7 | 1039 | 940 to 1060 | Hz | met | extracted, amp_loop schematic |" in text
+    assert "| f0 | " in text and f"| 984.7 | 984.7 | 1039 | 940 to 1060 | Hz | met | {CHANNEL} |" in text
     assert "| thd | " in text and "not run" in text
 
 
