@@ -184,7 +184,7 @@ then print `lock N/A` without it.
   this page's results table from that run.
 - `make layout`, `make png`: the six layouts, and their pictures for this page.
 
-A whole `.ci/run` took about 95 minutes on this machine's 8 cores for commit 2522b70 (bias
+A whole `.ci/run` took about 100 minutes on this machine's 8 cores for commit 2522b70 (bias
 extracted, a crossing sweep running beside it), against an aim of 30 minutes. The 539 tail units
 of the trim master slow every channel bench, extracted most of all, and the mismatch rows run 20
 samples each.

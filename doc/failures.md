@@ -46,12 +46,15 @@ unless a line says otherwise.
   16 ms at ss_cold's 830 Hz, while the row allows 30 ms (the start took 15.8 ms). A 55 ms record
   measured it, but at ff_hot the amplitude, still drifting up inside the integral window, then
   read 44.24 mV (C7). Open: the record is back at 41 ms with bias on its schematic in the channel.
-- C7. The `.ci/run` of commit 2522b70 (bias and cint extracted in the channel, `osc` 55 ms)
-  failed: `osc_amplitude` 44.24 mV at ff_hot (limit 44), and the model bench did not finish
-  within its 30 minute time-out at tt and one other corner, on a machine also running a crossing
-  sweep. Cause: the extracted bias cell's VBG 15.7 mV low (L19) raises the amplitude, and the
+- C7. The `.ci/run` of commit 2522b70 (bias and cint extracted in the channel, `osc` 55 ms) failed:
+  `osc_amplitude` 44.24 mV at ff_hot (limit 44), and the model bench did not finish within its 30
+  minute time-out at tt and one other corner, on a machine also running a crossing sweep; with
+  `model_q` unmeasured, the tail-length fault could not be judged (the CMFB polarity fault was
+  caught). Cause: the extracted bias cell's VBG 15.7 mV low (L19) raises the amplitude, and the
   longer record reads it later in its drift. Not fixed in the time left: the channel simulates the
-  bias cell's schematic again (pending), and no whole `.ci/run` has run on that state.
+  bias cell's schematic again (pending), and no whole `.ci/run` has run on that state; its `osc`
+  at ff_hot and ss_cold (43.45 and 39.40 mV) and its model bench at tt (every model row met) were
+  run alone.
 
 ## Amplitude loop
 
