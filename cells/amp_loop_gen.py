@@ -146,7 +146,7 @@ m("p", "MPP", 1, 8, "P", "P", "PPS", "VDD", "deficit diode")
 m("p", "MFS", 0.42, 2, "PF", "PLB", "P", "VDD", "filter on P after the store window; L = 2 softens the step")
 m("p", "MFC", 0.42, 2, "PF", "PL", "VPB", "VDD", "filter parked on VPB in normal mode and AZ")
 m("p", "MPLI", 0.42, 0.5, "PL", "PLB", "VDD", "VDD", "PL = not PLB")
-m("n", "MNLI", 0.42, 0.5, "PL", "PLB", "VSS", "VSS", "")
+m("n", "MNLI", 0.42, 0.5, "PL", "PLB", "VSS", "VSS", "its pull-down, minimum size: static logic")
 caps.append(("mim", "CPF", (P["W_PF"], P["W_PF"]), "PF", "VDD",
              "1.4 pF: P pole 1200 rad/s at lock, ripple at 12600"))
 

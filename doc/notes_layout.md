@@ -29,8 +29,7 @@ metal3.
 `python3 tools/net_caps.py build/extracted cells/channel.spice` after `signoff extract` of each
 cell sums, for every port pair, the extracted wiring and well capacitance on each side, less the
 capacitance between the two sides (device gates and junctions are equal by construction). The
-channel's rows sum the drawn cells on each node. Extraction of the sources of the commit that
-added this note:
+channel's rows sum the drawn cells on each node. Extraction (`signoff extract`) of the sources of commit 5be09f5:
 
 | cell | P net | N net | P (fF) | N (fF) | difference (%) |
 |---|---|---|---|---|---|
