@@ -12,7 +12,7 @@ DRAWN := gm_int gm_damp cmfb cint bias amp_loop
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all kit netlist layout png sim test unit signoff datasheet clean cm-sweep osc-mismatch crossings linearity
+.PHONY: all kit netlist layout png sim test unit signoff datasheet clean cm-sweep osc-mismatch crossings hot-crossings linearity
 
 all: netlist
 
@@ -86,6 +86,14 @@ crossings: netlist layout
 	@signoff sim signoff/sweeps/crossings.toml trim ac osc cmfb startup blk_bias --corner $(CROSSINGS) --samples 0 --out build/crossings \
 	  || echo "make crossings: a row was missed at a crossing (see the table)"
 	@cat build/crossings/spec/table.md
+
+# Test mode held 400 ms at the hot crossings of supply and temperature (70 C at 1.62 and 1.98 V,
+# tt, ss and ff devices), with the benches of the rows that the amplitude loop touches.
+HOT := x_tt_lv_hot,x_tt_hv_hot,x_ss_lv_hot,x_ss_hv_hot,x_ff_lv_hot,ff_hot
+hot-crossings: netlist layout
+	@signoff sim signoff/sweeps/crossings.toml osc_hold osc blk_amp_loop cmfb startup --corner $(HOT) --samples 0 --out build/hot-crossings \
+	  || echo "make hot-crossings: a row was missed at a crossing (see the table)"
+	@cat build/hot-crossings/spec/table.md
 
 # THD against input amplitude on transistors, 10 to 350 mV peak at the three corners (CI takes
 # the curve from the model bench).

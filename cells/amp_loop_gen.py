@@ -11,14 +11,15 @@ P = dict(
     W_H=15, W_C=10.5,                    # HP MIM side
     W_Q=2, L_Q=10,            # squarer units
     W_MS=20, L_MS=20, N_MS=2,         # signal mirror segments
-    L_PR=17.5, N_PR=10, W_PR=2.15,          # reference stack
+    L_PR=17.5, N_PR=10, W_PR=2.25,          # reference stack
     K=4,                       # proportional gain
     W_PF=26.5,                 # deficit filter MIM side
     MXD=12,                    # VX diode units
     MIL2=3,                    # OTA up-rate divider
     W_TO=2,                    # OTA tail source width
-    W_CA=71, W_CD=22, W_ST=8, W_TH=1.3, W_TB=5,
+    W_CA=71, W_CD=26, W_MH=34, N_ST=6, W_TH=1.3, W_TB=5,
     N_RR=16, L_AR=20, W_AR=4, N_RT=16, TAILG="IAMP", W_IX=1, W_BS=1, W_BK=2,
+    W_GI=8, W_GL=6,            # guard buffer input and load widths
 )
 for a in sys.argv[2:]:
     k, v = a.split("=")
@@ -103,7 +104,11 @@ stack("p", "MPRT", 0.5, 20, P["N_RT"], "VDD", "VRBT", "VPB", "VDD", "0.35 nA, te
 m("n", "MRToff", 0.42, 1, "VRBT", "TESTB", "VSS", "VSS", "MRT off in normal mode")
 
 # squarers and replica
-stack("n", "MST", P["W_ST"], 16, 2, "SQ", "VSS", P["TAILG"], "VSS", "squarer tail, 16 nA")
+# Tail units of MNA's size, so that I_T follows IAMP over temperature. Wider units run at a
+# lower threshold and stay nearly flat from 0 to 70 C, which steepens the amplitude's rise.
+for j in range(1, P["N_ST"] + 1):
+    stack("n", f"MST{j}", 1, 8, 2, "SQ", "VSS", P["TAILG"], "VSS",
+          f"squarer tail, {P['N_ST']} stacks: 3 x IAMP, 14 nA" if j == 1 else "")
 for side in ("BP", "BN", "LP", "LN"):
     m("n", f"MQ{side}", P["W_Q"], P["L_Q"], "DS", f"H{side}", "SQ", "VSS",
       "squarer unit" if side == "BP" else "squarer unit")
@@ -114,9 +119,20 @@ stack("p", "MPSC", P["W_MS"], P["L_MS"], P["N_MS"], "VDD", "P", "DS", "VDD", "si
 stack("n", "MNPR", P["W_PR"], P["L_PR"], P["N_PR"], "P", "PRS", "IAMP", "VSS", "amplitude reference")
 m("n", "MNPRS", 0.42, 0.5, "PRS", "DT", "VSS", "VSS", "reference on after the offset is stored")
 stack("n", "MNMB", 1, 20, 4, "P", "VSS", "IAMP", "VSS", "0.5 nA standing current for the memory")
-m("p", "MCM", 1, 8, "CMD", "CMG", "VDD", "VDD", "offset memory, 5 units of MPP: P at lock near CMG, little leakage onto CMG", mult=5)
+m("p", "MCM", 1, 8, "CMD", "CMG", "VDD", "VDD", "offset memory, 5 units of MPP's size", mult=5)
 m("p", "MCC", 1, 8, "P", "VPB", "CMD", "VDD", "memory cascode: MCM's drain stays put when P moves after AZ", mult=5)
-m("p", "MCS", 0.42, 0.5, "CMG", "AZB", "P", "CMG", "memory switch; well on CMG: no junction bias on CMG")
+# Memory T-switch. In hold, CMM and the switches' wells sit on CMB, a unity-gain copy of CMG,
+# so that no junction or channel on CMG is biased. In normal mode CMG is held low through MCS2,
+# so that every store settles from below, with MCM on hard.
+m("p", "MCS1", 0.42, 0.5, "CMM", "AZB", "P", "CMB", "memory switch, P side, closed during AZ")
+m("p", "MCS2", 0.42, 0.5, "CMG", "PL", "CMM", "CMB", "memory switch, CMG side, open in hold")
+m("p", "MCG", 0.42, 0.5, "CMM", "PLB", "CMB", "CMB", "CMM onto the guard in hold")
+m("n", "MCR", 0.42, 1, "CMM", "TESTB", "VSS", "VSS", "CMM and CMG low in normal mode")
+m("n", "MGI", P["W_GI"], 16, "GD", "CMG", "GT", "VSS", "guard buffer input: offset sigma 0.8 mV at ff_hot")
+m("n", "MGF", P["W_GI"], 16, "CMB", "CMB", "GT", "VSS", "feedback side, unity gain")
+m("p", "MGL", P["W_GL"], 20, "GD", "GD", "VDD", "VDD", "mirror load, long: its mismatch adds little")
+m("p", "MGO", P["W_GL"], 20, "CMB", "GD", "VDD", "VDD", "")
+stack("n", "MGT", 1, 20, 4, "GT", "VSS", "IAMP", "VSS", "0.5 nA tail, test mode only")
 
 # offset store window after TEST rises
 stack("p", "MPD", 0.5, 20, 4, "VDD", "TD", "VPB", "VDD", "0.3 nA ramp into CD: AZ ends after the loop bias settles")
@@ -185,8 +201,8 @@ stack("n", "MAR", P["W_AR"], P["L_AR"], 2, "VAR", "VSS", "VAR", "VSS", "reset re
 m("n", "MRSW", 0.42, 1, "VA", "TESTB", "VAR", "VSS", "C_A reset in normal mode")
 
 caps.append(("mim", "CA", (P["W_CA"], P["W_CA"]), "VA", "VSS", "C_A"))
-caps.append(("mim", "CD", (P["W_CD"], P["W_CD"]), "TD", "VSS", "store window, about 3 ms"))
-caps.append(("mim", "CMH", (50, 50), "CMG", "VDD", "memory hold, 5 pF"))
+caps.append(("mim", "CD", (P["W_CD"], P["W_CD"]), "TD", "VSS", "store window, 1.75 to 2.0 ms"))
+caps.append(("mim", "CMH", (P["W_MH"], P["W_MH"]), "CMG", "VDD", "memory hold, 2.3 pF: the store settles within AZ at ss_cold"))
 caps.append(("mim", "CBL", (32, 32), "VBL", "VDD", "VBL decoupling, 2 pF"))
 
 MOS_ATTR = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"

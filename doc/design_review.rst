@@ -2,8 +2,8 @@ Golwen: design review table
 ===========================
 
 The table below holds every finding of the design reviews (R1 to R27, R28 to R36 from the
-review of the drawn core, the model and the datasheet, and R37 to R41 from the review of the
-plan's next stages) and case 1 of the second review of the
+review of the drawn core, the model and the datasheet, R37 to R41 from the review of the
+plan's next stages, and R42 from a 400 ms test-mode run) and case 1 of the second review of the
 plan, each with its failing case, its severity, the fix or the reason for
 none, and the test or run that shows it. "Run" names a bench of the whole
 ``signoff run signoff/golwen.toml`` (gm_int, gm_damp and cmfb extracted, the other cells as
@@ -293,6 +293,13 @@ schematics, the three locked corners) or a make target recorded in "Golwen: reco
      - Left to the self-trim controller and osc_comp, which are not built
      - the flow's leakage report and osc_comp's bench, when built
      - open
+   * - R42
+     - Test mode at ff_hot creeps, settling in 194 ms: the memory switch's junction feeds the hold
+       node
+     - serious
+     - T-switch whose middle node and wells follow the hold node through a guard buffer
+     - ``osc_hold`` (row ``osc_settle_hold``)
+     - closed: 10.1 to 12.8 ms
    * - Case 1
      - Test-mode integrator's start value forces an overshoot
      - serious

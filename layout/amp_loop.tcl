@@ -126,7 +126,6 @@ foreach pair {{R4 R2} {LN BN}} {
 
 # Squarer and replica units, common centroid for BP, LP and the replicas,
 # with a dummy at each end.
-stack MST n 8 16 2 SQ VSS IAMP VSS
 d MQDL n 2 10 VSS VSS VSS VSS
 foreach t {BP R1 LP R3 R4 LN R2 BN} {
     if {[string index $t 0] eq "R"} { d MQ$t n 2 10 P H$t SQ VSS } else { d MQ$t n 2 10 DS H$t SQ VSS }
@@ -141,11 +140,15 @@ foreach pair {{BP LP} {R1 R3}} {
 }
 
 
+# Squarer tail: stacks of IAMP-diode units
+foreach j {1 2 3 4 5 6} { stack MST$j n 1 8 2 SQ VSS IAMP VSS }
+row
+
 # Signal mirror and reference
 stack MPS  p 20 20 2 VDD DS DS VDD
 stack MPSC p 20 20 2 VDD P  DS VDD
 row
-stack MNPR n 2.15 17.5 10 P PRS IAMP VSS
+stack MNPR n 2.25 17.5 10 P PRS IAMP VSS
 d MNPRS n 0.42 0.5 PRS DT VSS VSS
 stack MNMB n 1 20 4 P VSS IAMP VSS
 row
@@ -153,13 +156,24 @@ row
 # Offset memory and deficit diode with its copies
 copies 5 MCM p 1 8 CMD CMG VDD VDD
 copies 5 MCC p 1 8 P VPB CMD VDD
-d MCS  p 0.42 0.5 CMG AZB P CMG
 d MPPS p 0.42 0.5 PPS AZ VDD VDD
 d MPP  p 1 8 P P PPS VDD
 copies 4 MPPO p 1 8 Q P VDD VDD
 d MPPB p 1 8 CMPB P VDD VDD
 d MPPI p 1 8 UI P VDD VDD
 d MPPC p 1 8 CMPN P VDD VDD
+row
+
+# Memory T-switch and its guard buffer
+d MCS1 p 0.42 0.5 CMM AZB P   CMB
+d MCS2 p 0.42 0.5 CMG PL  CMM CMB
+d MCG  p 0.42 0.5 CMM PLB CMB CMB
+d MCR  n 0.42 1   CMM TESTB VSS VSS
+d MGI  n 8 16 GD  CMG GT  VSS
+d MGF  n 8 16 CMB CMB GT  VSS
+d MGL  p 6 20 GD  GD  VDD VDD
+d MGO  p 6 20 CMB GD  VDD VDD
+stack MGT n 1 20 4 GT VSS IAMP VSS
 row
 
 # Store window and its logic
@@ -225,7 +239,7 @@ set caps {
     CR1P 10.5 XBP HR1   CHBP 15 XBP HBP   CR3P 10.5 XLP HR3   CHLP 15 XLP HLP
     CR2P 10.5 XBP HR2   CR4P 10.5 XLP HR4   CR4N 10.5 XLN HR4   CR2N 10.5 XBN HR2
     CHLN 15 XLN HLN     CR3N 10.5 XLN HR3   CHBN 15 XBN HBN     CR1N 10.5 XBN HR1
-    CPF 26.5 PF VDD     CD 22 TD VSS        CBL 32 VBL VDD      CMH 50 CMG VDD
+    CPF 26.5 PF VDD     CD 26 TD VSS        CBL 32 VBL VDD      CMH 34 CMG VDD
     CA 71 VA VSS
 }
 

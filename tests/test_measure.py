@@ -114,6 +114,17 @@ def test_oscillation_drift(drift):
     assert oscillation(t, x, 1e-3, 1000.0)["drift_mv"] < 0.05
 
 
+def test_oscillation_slow_creep_needs_long_record():
+    # 40 mV creeping to 45 mV over 400 ms: against the end of the record it enters the 5% band
+    # (42.75 mV) 220 ms after TEST; a 40 ms record sees only 0.5 mV of the creep
+    t, x = osc_record(1000.0, 0.040, 2e-3, 1e-3, t_stop=401e-3, drift=0.005)
+    r = oscillation(t, x, 1e-3, 1000.0)
+    assert r["amp_mv"] == pytest.approx(45.0, abs=0.1)
+    assert 210.0 < r["settle_ms"] < 230.0
+    keep = t <= 41e-3
+    assert oscillation(t[keep], x[keep], 1e-3, 1000.0)["settle_ms"] < 10.0
+
+
 def test_oscillation_overshoot():
     t, x = osc_record(1000.0, 0.040, 2e-3, 1e-3, overshoot=0.15)
     r = oscillation(t, x, 1e-3, 1000.0)

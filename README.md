@@ -147,7 +147,8 @@ rows of the table). Drawn from that run by `tools/plot_osc.py`.
 
 Open items, in `signoff/pending` with their figures: amp_loop and bias are drawn and sign off
 alone, but the channel still simulates their schematics, because extracted there they move the
-test-mode amplitude above 44 mV at ff_hot (47.4 mV with amp_loop extracted, 44.24 mV with bias).
+test-mode amplitude above 44 mV at ff_hot (46.1 mV with amp_loop extracted; 44.24 mV with bias
+extracted, in the run of commit 2522b70 with the earlier amplitude loop).
 
 ## Tools and commands
 
@@ -178,8 +179,8 @@ then print `lock N/A` without it.
   the project's own tests (`tests/`), runs `signoff run` whole on each configuration in
   `signoff/` (the channel and the six drawn cells), and prints `signoff/pending`.
 - `.ci/run`: installs what it uses and runs `make test`; it passes with an empty HOME.
-- `make cm-sweep`, `make crossings`, `make osc-mismatch`, `make linearity`: longer sweeps outside
-  CI, recorded in "Golwen: recorded sweeps".
+- `make cm-sweep`, `make crossings`, `make hot-crossings`, `make osc-mismatch`, `make linearity`:
+  longer sweeps outside CI, recorded in "Golwen: recorded sweeps".
 - `make datasheet`: after `make signoff`, redraws the datasheet's plots and writes its tables and
   this page's results table from that run.
 - `make layout`, `make png`: the six layouts, and their pictures for this page.
@@ -194,7 +195,7 @@ samples each.
 | path | what |
 |---|---|
 | `cells/` | the leaf cells (xschem) and the top `channel.spice` |
-| `benches/` | ngspice decks: channel benches (ac, trim, noise, thd, osc, power, tone, cmfb, startup), block benches (blk_*) and the drawn cells' own benches (*_alone) |
+| `benches/` | ngspice decks: channel benches (ac, trim, noise, thd, osc, osc_hold, power, tone, cmfb, startup), block benches (blk_*) and the drawn cells' own benches (*_alone) |
 | `layout/` | one Magic script for each drawn cell, and the picture generator |
 | `model/` | the channel model and its command bench (`python3 -m model` under signoff), with tests in `tests/`; its block decks are in `benches/model/` |
 | `measure/` | the measurements that the decks' post scripts run (THD, selectivity, oscillation envelope, start-up, loop margins), with tests in `tests/` |

@@ -26,9 +26,10 @@ with a reference current at node P and sets I_TQ from the difference:
 
 The proportional path carries the lock. At tt and ss_cold the lock tail (0.37 to 0.40 nA) is under
 k I_x, so D settles at I_TQ / k (about 0.085 nA) and C_A runs down from its start value of 0.03
-nA. At ff_hot the lock tail (0.7 nA) is over k I_x, so D ends inside the window (0.11 nA) and C_A
-rises slowly toward the point where D = I_x; the amplitude still drifts 1.7 mV over the last ten
-cycles there (`drift_mv`). At tt and ss_cold the integral moves the amplitude by under 0.3 mV.
+nA: over a 400 ms test the amplitude falls by about 1 % after 30 ms. At ff_hot the lock tail
+(0.7 nA) is over k I_x, so D ends inside the window (0.11 nA) and C_A rises slowly toward the
+point where D = I_x: the amplitude climbs from 41.0 mV at 20 ms to 42.5 mV at 60 ms and then
+holds within 0.2 mV to 400 ms (`osc_hold`).
 
 Definitions used by the `osc` figures:
 
@@ -88,18 +89,30 @@ cost 1 to 2 % of overshoot; a symmetric pseudo-resistor was not needed.
 
 Offset store. The squarer signal is about 5 % of each branch's bias, so a 1 % mismatch of the
 branches would move the amplitude by about 10 %. The cell stores that mismatch when TEST rises:
-during AZ (the first 1.3 ms; delay TD from MPD into CD, inverters and a NAND), the H and HR nodes
-are switched to VBL (no signal into the squarers), MPP and the reference are off, and the memory
-MCM, diode-connected through MCS, takes whatever current balances P with MNMB's 0.5 nA. When AZ
-falls, MCS opens and MCM keeps that current, MPP and the reference (MNPRS) come in, and D starts
-at exactly I_ref. Two details hold the stored current over the 40 ms. MCS sits in its own well
-on CMG, so that no junction on CMG is biased (a first version with the well at VDD lost 1.6 pA
-onto CMG through junction gmin and moved the amplitude by 10 mV over the run). MCM is five units
-of MPP's size under a cascode MCC (gate VPB): its drain stays put when P moves from its AZ value
-to its value at lock, and P at lock sits within about 0.05 V of CMG. Without the cascode, a
-single wide MCM (W = 5 L = 8) left P 0.1 V above CMG and CMG crept 6 mV over the run at ff_hot
-(49 mV there against 40 mV at tt); five units without the cascode moved tt to 35 mV, because
-MCM's drain then moved 0.07 V after AZ.
+during AZ (the first 1.75 to 2.0 ms; delay TD from MPD into CD, inverters and a NAND), the H and HR
+nodes are switched to VBL (no signal into the squarers), MPP and the reference are off, and the
+memory MCM, diode-connected through the switches MCS1 and MCS2, takes whatever current balances P
+with MNMB's 0.5 nA. When AZ falls, the switches open and MCM keeps that current, MPP and the
+reference (MNPRS) come in, and D starts at exactly I_ref. MCM is five units of MPP's size under a
+cascode MCC (gate VPB), so its drain stays put when P moves from its AZ value to its value at lock.
+
+The hold node CMG carries only MCM's gates, the guard buffer's input gate, CMH and the drain of
+MCS2. In hold, MCS2's source (the middle node CMM, through MCG) and the wells of MCS1, MCS2 and
+MCG sit on CMB, the output of a unity-gain buffer of CMG (MGI, MGF, MGL, MGO on a 0.5 nA tail from
+IAMP, so unbiased in normal mode). MCS2's junction and channel then see only the buffer's offset,
+and P's distance from CMG falls on MCS1, whose junctions the buffer feeds. A 1 mV error on CMG
+moves MCM's current by about 3 % and the amplitude by about 1.5 %. The buffer's offset is -0.5
+mV at tt and -0.8 mV at ff_hot, from its drains' 50 to 60 mV difference, and CMG falls 0.07 and
+0.31 mV over 400 ms there (`osc_hold`, `cmg_drift_mv`). Its mismatch sigma is 0.8 mV at ff_hot (40
+seeds of the buffer alone, input W = 8 L = 16, loads W = 6 L = 20; 1.6 mV with W = 4 L = 8 and
+W = 2 L = 16).
+
+In normal mode MCR holds CMM low and MCS2 stays closed, so CMG rests near 0.4 V and every store
+starts from below: MCM is on hard and P and CMG rise together to the balance point. From above,
+0.5 nA would have to slew the hold node down. The store then settles with n U_T C / I_MCM, about
+0.11 ms at ss_cold with CMH (2.3 pF) and the gates on CMG, against about 1.2 ms between the loop
+bias coming up and AZ's end; CMG ends within 0.03 mV of the value that a window three times as
+long stores at ss_cold, and within 0.17 mV at ff_hot.
 
 Deficit filter. Each squarer unit's share of the tail goes as exp(-dV_T / n U_T), about 3 %
 sigma for W = 2 L = 10, and BP^2 and LP^2 each take the shares of two units. Unequal shares leave
@@ -141,10 +154,17 @@ brings it the rest of the way.
 | MCS, MCP | pfet W = 0.42 L = 0.5, one each per input | about 30 kohm on at VCM, a pole near 5 MHz with 0.9 pF |
 | MNBK | 2 x nfet W = 2 L = 20 on VAR | half of MAR's W/L, 0.07 nA by hand; the cell's normal-mode current rose by 0.16 to 0.18 nA with it (not traced) |
 | MRT | 2 x nfet W = 0.5 L = 20 | about 1 Gohm at 0.15 nA in MRBT; nfet W = 0.42 L = 20 stopped the op at ss_cold |
-| MST | 2 x nfet W = 8 L = 16 | I_T = 16 nA from IAMP |
+| MST | 6 stacks of 2 x nfet W = 1 L = 8 | I_T = 3 IAMP, 14 nA at tt; units of MNA's size, so that I_T follows IAMP over temperature |
 | MPS, MPSC | 2 x pfet W = 20 L = 20 each | the bias mirror; its mismatch is stored with the rest |
-| MNPR | 10 x nfet W = 2.15 L = 17 | I_ref about 0.75 nA: sets the amplitude (L = 17 gives back what k = 4 takes) |
-| MCM, MCC, CMH | pfet W = 1 L = 8, 5 units each, MIM 5 pF | memory at 0.5 nA (MNMB) with its cascode; 5 pF holds it within 1 mV over 40 ms |
+| MNPR | 10 x nfet W = 2.25 L = 17.5 | I_ref about 0.7 nA: sets the amplitude |
+| MCM, MCC | pfet W = 1 L = 8, 5 units each | memory at 0.5 nA (MNMB) with its cascode |
+| CMH | MIM 34 x 34 um, 2.3 pF | the store settles within AZ at ss_cold; the buffer's offset moves CMG at most 0.31 mV in 400 ms |
+| MCS1, MCS2, MCG | pfet W = 0.42 L = 0.5, wells on CMB | memory T-switch and its guard switch |
+| MCR | nfet W = 0.42 L = 1 | CMM and CMG low in normal mode |
+| MGI, MGF | nfet W = 8 L = 16 | guard buffer pair: offset sigma 0.8 mV at ff_hot |
+| MGL, MGO | pfet W = 6 L = 20 | guard buffer mirror |
+| MGT | 4 x nfet W = 1 L = 20 | guard buffer tail, 0.5 nA from IAMP |
+| CD | MIM 26 x 26 um, 1.35 pF | AZ of 1.75 to 2.0 ms from MPD's 0.3 nA |
 | MIX, MNTH, MNTB | nfet L = 8, W = 1, 1.3, 5 on NS (0.1 nA) | I_x, I_th, I_b (0.5 nA) |
 | MPPO | pfet W = 1 L = 8, mult = 4 | k = 4 (6.6 measured for mult = 6, so about 4.4) |
 | CPF | MIM 26.5 x 26.5 um, 1.4 pF | 2.0 pF on P with its gates: ripple over deficit about 1/3 |
@@ -173,31 +193,38 @@ at tt (0.086 simulated). The amplitude is then above the integral lock point by
 
 ## Results
 
-All runs on the schematic of bias, amp_loop and cint, the other cells extracted, code 4.
+All runs on the schematic of bias and amp_loop, the other cells extracted, code 4.
 
-Channel `osc` (`signoff sim signoff/golwen.toml osc --corner C --samples 0 -j 2`; tt from the
+Channel `osc` (`signoff sim signoff/golwen.toml osc --corner C --samples 0`; tt from the
 mismatch run below):
 
-| corner | settle_ms | fdev_pct | ripple_pct | amp_mv | overshoot_pct | thd_pct | deficit_na | ripple_na | ripple_ratio |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 15.50 | 2.94 | 0.10 | 38.65 | 1.49 | 0.0280 | 0.0845 | 0.00354 | 0.042 |
-| ss_cold | 14.33 | 2.92 | 0.11 | 39.35 | 2.53 | 0.0296 | 0.0829 | 0.00481 | 0.058 |
-| ff_hot | 11.04 | 3.38 | 1.21 | 43.38 | 0.57 | 0.0417 | 0.1123 | 0.00963 | 0.086 |
+| corner | settle_ms | fdev_pct | ripple_pct | amp_mv | overshoot_pct | thd_pct | deficit_na | ripple_ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11.22 | 2.93 | 0.18 | 39.25 | 1.84 | 0.0282 | 0.0851 | 0.035 |
+| ss_cold | 14.04 | 2.89 | 0.22 | 38.51 | 1.98 | 0.0295 | 0.0827 | 0.052 |
+| ff_hot | 10.12 | 3.33 | 0.84 | 42.11 | 0.39 | 0.0337 | 0.1114 | 0.084 |
 
-Mismatch (`signoff sim signoff/golwen.toml osc --corner tt --samples 20 -j 2`): every one of the
-20 samples gives figures.
+The same start held for 400 ms (`osc_hold`, settling against the mean of the last ten cycles):
+
+| corner | settle_ms | amp_mv at 30 ms | amp_mv at 400 ms | cmg_drift_mv (45 to 400 ms) |
+|---|---|---|---|---|
+| tt | 11.22 | 39.24 | 38.91 | -0.07 |
+| ss_cold | 12.84 | 38.51 | 38.16 | -0.05 |
+| ff_hot | 10.12 | 41.76 | 42.32 | -0.31 |
+
+Mismatch (`signoff sim signoff/golwen.toml osc --corner tt --samples 20`): every one of the 20
+samples gives figures.
 
 | figure | min | max | mean | sigma |
 |---|---|---|---|---|
-| ripple_ratio | 0.075 | 0.267 | 0.143 | 0.052 |
-| deficit_na | 0.0701 | 0.1033 | 0.0852 | 0.0097 |
-| amp_mv | 36.95 | 39.74 | 38.68 | 0.69 |
-| overshoot_pct | 0.18 | 3.41 | 1.71 | 0.77 |
-| settle_ms | 7.24 | 19.53 | 11.86 | 2.52 |
-| fdev_pct | 2.30 | 3.55 | 2.95 | 0.39 |
+| ripple_ratio | 0.073 | 0.264 | 0.163 | 0.055 |
+| deficit_na | 0.0711 | 0.0973 | 0.0821 | 0.0072 |
+| amp_mv | 37.13 | 40.32 | 39.32 | 0.90 |
+| overshoot_pct | 0.41 | 3.08 | 2.07 | 0.77 |
+| settle_ms | 6.85 | 14.40 | 10.00 | 1.89 |
+| fdev_pct | 2.65 | 3.30 | 3.00 | 0.20 |
 
-Mean plus three sigma of ripple_ratio is 0.30. Before the deficit filter the same run gave 0.19 to
-0.91 (mean 0.44, sigma 0.18).
+Mean plus three sigma of ripple_ratio is 0.33, and mean less three sigma of amp_mv 36.6 mV.
 
 Crossings, before the deficit filter (k = 6; not rerun since) (`signoff sim
 signoff/sweeps/crossings.toml osc --corner x_ff_lv_hot,...,x_fs --samples 0 -j 3`):
@@ -223,21 +250,20 @@ first quadrature version drew 4.8 nW more and added 0.8 % of GQ to the node loss
 tt`: every row met (dr 67.2 dB, model_agreement 0.46 dB, model_q 2.156, model_thd 0.066 %, cm_shift
 2.56 mV).
 
-`blk_amp_loop` (`--corner tt,ss_cold,ff_hot --samples 0 -j 2`): idd_normal_na 0.544 / 0.635 /
-0.602 (0.539 / 0.607 / 0.612 before the filter); amp_mv 39.5 / 39.0 / 47.5, overshoot_pct 2.2 /
-3.2 / 1.2, settle_ms 10.2 / 11.3 / 6.1.
+`blk_amp_loop` (`--corner tt,ss_cold,ff_hot --samples 0`): idd_normal_na 0.569 / 0.647 / 0.655;
+amp_mv 40.0 / 38.0 / 45.5, overshoot_pct 2.8 / 2.5 / 3.1, settle_ms 9.2 / 10.3 / 9.2.
 
 ## Layout
 
-`layout/amp_loop.tcl` draws the cell from a device table with the kit's generators (`make
-layout`; picture `doc/img/amp_loop_layout.png`). Every device has its own guard ring, and every
-pfet its own n-well tapped by that ring, so MCS's well sits on CMG. The devices stand in rows by
-function. Source and drain strips are taken down and gates and rings up on metal2 into the
-channels between the rows, where each net has one metal3 track; a net that leaves its channel, or
-reaches a capacitor, runs on a metal2 column right of the rows. The MIM capacitors stand in one
-stack right of the columns, C_H and C_R at the bottom, and their wires run on metal3 at heights
-clear of every channel. Rows end at the right, next to the columns. Magic extracts stack-internal
-nodes under its own names; every other net is labelled, P, PPS and VA included.
+`layout/amp_loop.tcl` draws the cell from a device table with the kit's generators (`make layout`;
+picture `doc/img/amp_loop_layout.png`). Every device has its own guard ring, and every pfet its own
+n-well tapped by that ring, so the memory switches' wells sit on CMB. The devices stand in rows by
+function. Source and drain strips are taken down and gates and rings up on metal2 into the channels
+between the rows, where each net has one metal3 track; a net that leaves its channel, or reaches a
+capacitor, runs on a metal2 column right of the rows. The MIM capacitors stand in one stack right
+of the columns, C_H and C_R at the bottom, and their wires run on metal3 at heights clear of every
+channel. Rows end at the right, next to the columns. Magic extracts stack-internal nodes under its
+own names; every other net is labelled, P, PPS and VA included.
 
 Matching:
 
@@ -253,14 +279,17 @@ Matching:
 - H, VTQ, Q, VRBT, P, CMG, VA and the comparator outputs (CMPB, CMPBB, CMPN, CMPNB) take two or
   three track and column slots, for less coupling.
 
-The cell is 366.7 x 428.1 um (157,000 um^2), most of it channels and the capacitor stack. DRC:
+The cell is 369.1 x 412.8 um (152,360 um^2), most of it channels and the capacitor stack. DRC:
 zero errors (KLayout and Magic); LVS: match (`signoff run signoff/amp_loop.toml -j 2`).
 
 Extracted loads on the sensitive nodes (total capacitance to every other net, fF):
 
-| net | HBP | HBN | HLP | HLN | HR1 | HR2 | HR3 | HR4 | P | CMG | VA |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| extracted | 73 | 60 | 61 | 64 | 89 | 65 | 72 | 71 | 173 | 307 | 554 |
+| net | HBP | HBN | HLP | HLN | HR1 | HR2 | HR3 | HR4 | P | CMG | CMB | VA |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| extracted | 73 | 58 | 60 | 63 | 89 | 65 | 73 | 71 | 192 | 237 | 102 | 552 |
+
+Of CMG's 237 fF, 185 fF go to the supplies; the largest couplings to moving nets are 13.6 fF to
+CMB, 11.8 fF to P, 10.3 fF to GD, 2.9 fF to CMPB and 1.7 fF to AZB.
 
 About 21 fF of each H node's load is the MIM's own fringe to its X plate, which adds to C_H. The
 rest, about 40 to 50 fF, lowers the high-pass ratio r from 0.85 to about 0.79, so the amplitude
@@ -279,9 +308,16 @@ schematic; the schematic's in parentheses, `signoff sim signoff/amp_loop.toml bl
 
 | corner | idd_normal_na | cin_bpp_ff | cin_bpn_ff | gin_max_ps | amp_mv | overshoot_pct | settle_ms |
 |---|---|---|---|---|---|---|---|
-| tt | 0.544 (0.544) | 11.4 (2.36) | 14.5 (2.36) | 5.30 (4.69) | 42.55 (39.48) | 4.20 (2.19) | 11.31 (10.23) |
-| ss_cold | 0.635 (0.635) | 11.2 (2.18) | 14.3 (2.18) | 5.34 (4.70) | 40.85 (38.96) | 4.47 (3.16) | 11.35 (10.27) |
-| ff_hot | 0.602 (0.602) | 11.3 (2.35) | 14.4 (2.35) | 5.23 (4.67) | 51.46 (47.56) | 3.81 (1.18) | 10.26 (6.13) |
+| tt | 0.569 (0.569) | 11.4 (2.36) | 14.5 (2.36) | 5.31 (4.69) | 42.97 (40.00) | 7.22 (2.77) | 10.29 (9.21) |
+| ss_cold | 0.647 (0.647) | 11.2 (2.18) | 14.3 (2.18) | 5.34 (4.70) | 40.45 (38.01) | 3.78 (2.54) | 11.35 (10.27) |
+| ff_hot | 0.655 (0.655) | 11.3 (2.35) | 14.4 (2.35) | 5.23 (4.67) | 49.07 (45.50) | 11.76 (3.05) | 9.23 (9.19) |
+
+The block bench's overshoot with the cell extracted rose from 4.2 / 4.5 / 3.8 % to the figures
+above when the memory became a T-switch with a 2.3 pF hold and the tail and reference changed;
+it has no row, and its ideal resonator has no node loss that grows with temperature. With CMG's
+30 couplings to other nets moved to ground in a scratch copy of the ff_hot run, it read 10.1 %,
+so those couplings are not the cause; the cause was not traced. In the channel, with the cell
+extracted, the test mode overshoots by 3.5 / 3.3 / 0.3 % (row limit 5 %).
 
 The configuration's rows are `amp_loop_idle` (idd_normal_na at most 1 nA) and `amp_loop_bp_load`
 (cin_max_ff, the larger of the two pins, at most 50 fF). The BP node holds C1, 24 pF a side at
@@ -327,21 +363,21 @@ differs by the two units' mismatch.
 ## Open
 
 - The filtered deficit lags the amplitude by about n U_T C_P / D, 0.8 ms at lock, and the boost
-  comparator reads it too. I_b = 0.5 nA holds the overshoot under 3.5 % over the 20 samples but
-  lengthens the settle to 15.5 ms at tt (19.5 ms in the slowest sample, 7 to 10 ms before); a
-  comparator on the unfiltered error would give the growth time back.
-- At ff_hot D ends inside the integral window and the amplitude still drifts 1.7 mV over the last
-  ten cycles (ripple_pct 1.2 %).
-- The amplitude still rises with temperature: the detector scales with U_T, and I_ref / I_T is
-  8 % higher at ff_hot (the reference is a ten-segment stack, the tail a two-segment one).
-  Drawing both from one unit device would take out the second part.
-- The channel simulates this cell's schematic. With the cell extracted (and bias and cint too)
-  `osc` read 40.97 mV at tt and 47.4 mV at ff_hot (limit 44), and ss_cold settled too late for
-  the 41 ms record then used: the drawn H and HR nodes carry 60 to 73 fF, which lowers the
-  high-pass ratio from about 0.85 to 0.79 and raises the amplitude about 8 %. C_H and C_R must
+  comparator reads it too. I_b = 0.5 nA holds the overshoot under 3.1 % over the 20 samples, with
+  settling of 6.8 to 14.4 ms; a comparator on the unfiltered error would shorten the growth.
+- At ff_hot the integral lifts the amplitude by 1.5 mV between 20 and 60 ms, inside the 5 % band
+  (ripple_pct 0.84 % over the last ten cycles of the 41 ms `osc` record, 0.08 % at 400 ms).
+- The amplitude rises with temperature (38.5 / 39.3 / 42.1 mV at ss_cold / tt / ff_hot), less than
+  U_T does, because the reference stack's ratio to IAMP falls by about 9 % from ss_cold to ff_hot
+  while the tail follows IAMP. The 36 to 44 mV window leaves 2.5 mV at ss_cold and 1.9 mV at
+  ff_hot.
+- The channel simulates this cell's schematic. With the cell extracted (bias on its schematic)
+  `osc` read 42.2 / 40.9 / 46.1 mV at tt / ss_cold / ff_hot (limit 44): the drawn H and HR nodes
+  carry 58 to 89 fF, which lowers the high-pass ratio from about 0.85 to 0.79 and raises the
+  amplitude by 6 to 10 %. C_H and C_R must
   grow with the drawn loads (about 0.68 and 0.33 pF restore the ratio by hand), and the caps move
   next to the squarers, before the channel takes the layout.
-- `blk_amp_loop` locks at 47.5 mV at ff_hot (no row): its resonator has no temperature-dependent
+- `blk_amp_loop` locks at 45.5 mV at ff_hot (no row): its resonator has no temperature-dependent
   node loss, so its lock tail stays at 0.37 nA and the loop locks on the proportional path there
   too.
 
