@@ -4,17 +4,20 @@ Golwen is one channel of a cochlear-implant analysis filter bank, as analog IP o
 differential second-order gm-C bandpass centred at 1 kHz with a Q of 2, drawing under 360 nW. Its
 transconductors are pfet_01v8 pairs driven at their bulks (each input device in its own n-well),
 which buys linear range at weak-inversion currents. Each integrator node has its own common-mode
-feedback, whose sense holds each node side against VCM in its own pair so that a large swing
-does not move the node's common mode. A cross-coupled pair in the damping transconductor cancels
-most of the input units' drain conductance. A 3-bit trim on pins multiplies every tail current
-in even steps of about 8.7%, and a test mode turns the channel into an oscillator held at about
-40 mV by an amplitude loop that detects BP^2 + LP^2, so that a production tester reads f0 by
-counting. Every leaf cell is drawn in Magic with its matching (common centroids, dummies, p-tap
-rings) and signs off in its own configuration; the channel simulates gm_int, gm_damp, cmfb and
-cint extracted, and bias and amp_loop still from their schematics (extracted, each moves the
-test-mode amplitude out of its window; see `signoff/pending`). A Python model built from block benches at
-each corner predicts f0, Q, THD and dynamic range and compares the bulk-driven pairs with
-gate-driven ones.
+feedback, whose sense holds each node side against VCM in its own pair so that a large swing does
+not move the node's common mode. A cross-coupled pair in the damping transconductor cancels most of
+the input units' drain conductance. A 3-bit trim on pins multiplies every tail current in even
+steps of about 8.7%. f0 at a fixed code rises with temperature (the best code is 6 at ss_cold and 2
+at ff_hot), so a code centres f0 only near the temperature at which it is chosen. Choose it at the
+operating temperature. A test mode turns the channel into an oscillator held at about 40 mV by an
+amplitude loop that detects BP^2 + LP^2, so that a production tester reads f0 by counting. The
+oscillation runs below the normal-mode f0 by the `osc_freq` figure, so the tester compares its
+count with the target less that offset. Every leaf cell is drawn in Magic with its matching (common
+centroids, dummies, p-tap rings) and signs off in its own configuration; the channel simulates
+gm_int, gm_damp, cmfb and cint extracted, and bias and amp_loop still from their schematics
+(extracted, each moves the test-mode amplitude out of its window; see `signoff/pending`). A Python
+model built from block benches at each corner predicts f0, Q, THD and dynamic range and compares
+the bulk-driven pairs with gate-driven ones.
 The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram

@@ -41,7 +41,7 @@ together and the ratios hold over corners.
 The tail unit current follows the trim code in geometric steps of 8.5 to 9.0%: 5.96, 6.48, 7.03,
 7.64, 8.32, 9.06, 9.83 and 10.71 nA for codes 0 to 7 at tt (blk_bias, schematic). TRIM0, TRIM1
 and TRIM2 multiply it by about 1.087, 1.087^2 and 1.087^4; the code that the trim picks is 4 at
-tt, 6 at ss_cold and 1 at ff_hot. Input units run at 1.5 tail units each.
+tt, 6 at ss_cold and 2 at ff_hot. Input units run at 1.5 tail units each.
 
 Quiescent currents at code 4: gm_int tail 6 tail units (about 40 nA), two input units a side;
 gm_damp 3 tail units of L = 8.6 a pair (two pairs), one input unit a side of each pair, and a

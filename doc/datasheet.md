@@ -11,9 +11,13 @@ the channel's dynamic range (section 7). Each integrator node has a common-mode 
 amplifier that senses at the bulk too, each node side against VCM in its own pair, so that a
 large differential swing does not move the common mode. A cross-coupled pair in the damping
 transconductor cancels most of the input units' drain conductance. A 3-bit trim on pins
-multiplies every tail current together in even steps of about 8.7% to centre f0, and a test mode
-turns the channel into an oscillator held at about 40 mV peak by an amplitude loop that detects
-BP^2 + LP^2, so that a production tester reads f0 by counting.
+multiplies every tail current together in even steps of about 8.7% to centre f0. f0 at a fixed
+code rises with temperature (the best code is 6 at ss_cold and 2 at ff_hot), so a code centres
+f0 only near the temperature at which it is chosen. Choose it at the operating temperature. A
+test mode turns the channel into an oscillator held at about 40 mV peak by an amplitude loop that
+detects BP^2 + LP^2, so that a production tester reads f0 by counting. The oscillation runs below
+the normal-mode f0 by the osc_freq figure of section 5, so the tester compares its count with the
+target less that offset.
 
 Every cell is drawn in Magic (section 8). The characteristics below come from a run that
 simulated gm_int, gm_damp, cmfb, the bias cell and the integrating capacitors (cap_mim_m3_1) from
@@ -64,7 +68,7 @@ The channel's pins are those of the top cell `channel`.
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground |
 | IREF | input | bias reference current, 10 nA x T / 300.15 K, sourced from VDD |
-| TRIM0, TRIM1, TRIM2 | input | centre-frequency trim code, CMOS levels (code 4 nominal) |
+| TRIM0, TRIM1, TRIM2 | input | centre-frequency trim code, CMOS levels (code 4 nominal), chosen at the operating temperature, since f0 at a fixed code rises with temperature |
 | TEST | input | high: oscillation test mode; low: bandpass |
 | INP, INN | input | differential input, common mode at VCM +- 30 mV |
 | BPP, BPN | output | bandpass output, differential, 1 pF load a side |
