@@ -33,6 +33,8 @@ def test_sources():
     assert results_table.source("ac", schematic=sch) == "extracted, amp_loop schematic"
     assert results_table.source("ac", schematic=set()) == "extracted"
     assert results_table.source("ac", schematic={"cint", "bias"}) == "extracted, bias and cint schematic"
+    assert results_table.source("blk_bias", schematic={"bias", "amp_loop"}) == "schematic"
+    assert results_table.source("blk_amp_loop", schematic={"bias"}) == "extracted, bias schematic"
 
 
 def test_schematic_cells_from_a_configuration(tmp_path):

@@ -40,7 +40,11 @@ def source(bench, figure="", schematic=None):
     schematic = schematic_cells() if schematic is None else schematic
     cells = BENCH_CELLS.get(bench, {"bias", "gm_int", "gm_damp", "cmfb", "amp_loop", "cint"})
     left = sorted(cells & schematic)
-    return "extracted" if not left else "extracted, " + " and ".join(left) + " schematic"
+    if not left:
+        return "extracted"
+    if len(left) == len(cells):
+        return "schematic"
+    return "extracted, " + " and ".join(left) + " schematic"
 
 
 def rows():

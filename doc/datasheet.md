@@ -19,11 +19,10 @@ detects BP^2 + LP^2, so that a production tester reads f0 by counting. The oscil
 the normal-mode f0 by the osc_freq figure of section 5, so the tester compares its count with the
 target less that offset.
 
-Every cell is drawn in Magic (section 8). The characteristics below come from a run that
-simulated gm_int, gm_damp, cmfb, the bias cell and the integrating capacitors (cap_mim_m3_1) from
-their extracted layouts and the amplitude loop from its schematic (section 9). The channel as
-released simulates the bias cell from its schematic too: extracted, it puts the test-mode
-amplitude at 44.24 mV at ff_hot, above its window.
+Every cell is drawn in Magic (section 8). The characteristics below come from a run of the
+channel as released, which simulates gm_int, gm_damp, cmfb and the integrating capacitors
+(cap_mim_m3_1) from their extracted layouts and the bias cell and the amplitude loop from their
+schematics (section 9).
 
 ## 2. Block diagram
 
@@ -97,57 +96,56 @@ The table below holds every row of the specification and the project's own rows,
 minimum, the typical (tt) and the maximum figure over the corners where the row is run. It is
 written by `tools/datasheet_table.py` from the whole `signoff run signoff/golwen.toml` of the
 `.ci/run` named in section 9. "Extracted" means every cell in the bench was simulated from its
-extracted layout; "extracted, amp_loop schematic" means every cell but the amplitude loop; "model"
-means the channel model of section 7.
+extracted layout, "extracted, amp_loop and bias schematic" every cell but those two, "schematic" a
+bench whose only cell is a schematic, and "model" the channel model of section 7.
 
 <!-- characteristics: begin -->
 | Parameter | Description | Min | Typ (tt) | Max | Limit | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| f0 | centre frequency with the best of the eight trim codes; transistors, core extracted once drawn | 974.6 | 974.6 | 1026 | 940 to 1060 | Hz | met | extracted, amp_loop schematic |
-| q | quality factor of the bandpass at the nominal trim code; transistors | 2.108 | 2.148 | 2.152 | 1.7 to 2.3 | - | met | extracted, amp_loop schematic |
-| q_mismatch | quality factor over a fixed-seed mismatch run, every sample; transistors (20 samples, typ is their mean at tt) | 2.063 | 2.138 | 2.227 | 1.7 to 2.3 | - | met | extracted, amp_loop schematic |
-| noise | output noise 100 Hz to 10 kHz divided by peak passband gain; transistors, core extracted once drawn | 100 | 100 | 100 | <= 150 | uVrms | met | extracted, amp_loop schematic |
-| thd | THD at 60 mV peak differential input at the channel's own f0; transistors | 0.06452 | 0.06519 | 0.06557 | <= 1 | % | met | extracted, amp_loop schematic |
-| osc_settle | test mode from the settled normal state with a 5 mV differential step: time to steady amplitude; transistors | 15.79 | 15.8 | 17.35 | <= 30 | ms | met | extracted, amp_loop schematic |
-| osc_freq | test-mode oscillation frequency against the same circuit's normal-mode f0, absolute; transistors | 2.925 | 2.94 | 3.366 | <= 5 | % | met | extracted, amp_loop schematic |
-| power | normal-mode power, supply plus the reference current, taken from a settled transient; transistors | 351 | 351 | 351 | <= 360 | nW | met | extracted, amp_loop schematic |
-| dr | dynamic range, 1% THD input level over the input-referred noise, at every corner (so at the worst); model | - | - | - | >= 45 | dB | not run | - |
-| dr_stretch | dynamic range at typical; model | - | - | - | >= 52 | dB | not run | - |
-| noise_stretch | output noise 100 Hz to 10 kHz divided by peak passband gain; transistors, core extracted once drawn | 100 | 100 | 100 | <= 110 | uVrms | stretch: met | extracted, amp_loop schematic |
-| model_agreement | model dynamic range against the transistors' own at the same corner, absolute difference | - | - | - | <= 2 | dB | not run | - |
-| function_tt | whole channel in transient, normal mode: gain at 1 kHz over gain at 4 kHz; transistors | 18.39 | 18.39 | 18.39 | >= 15 | dB | met | extracted, amp_loop schematic |
-| function | whole channel in transient, normal mode: gain at 1 kHz over gain at 4 kHz; transistors | 14.52 | 18.39 | 18.39 | >= 12 | dB | met | extracted, amp_loop schematic |
-| cmfb_bp_stability | phase margin of the common-mode loop of the bandpass node; transistors | 76.89 | 80.1 | 83.19 | >= 45 | deg | met | extracted, amp_loop schematic |
-| cmfb_lp_stability | phase margin of the common-mode loop of the lowpass node; transistors | 77.19 | 80.47 | 83.67 | >= 45 | deg | met | extracted, amp_loop schematic |
-| amp_loop_stability | test mode: peak-to-peak spread of the last ten cycle amplitudes over their mean; transistors | 0.08041 | 0.09849 | 0.4342 | <= 5 | % | met | extracted, amp_loop schematic |
-| startup | from a supply ramp: both integrator common modes and the supply current settled; transistors | 3.346 | 3.346 | 5.715 | <= 10 | ms | met | extracted, amp_loop schematic |
-| node_loss | node losses as a share of GQ, from the peak gain (1/gain - 1); the budget of design review R1 | 2.279 | 2.307 | 4.492 | <= 5 | % | met | extracted, amp_loop schematic |
-| f0_mismatch | centre frequency with each sample's own best code over a fixed-seed mismatch run, every sample (60 samples, typ is their mean at tt) | 961.3 | 989.6 | 1039 | 940 to 1060 | Hz | met | extracted, amp_loop schematic |
-| trim_code | the best trim code lies inside the range, never at code 0 or 7 (design review R6) | 2 | 4 | 6 | 1 to 6 | - | met | extracted, amp_loop schematic |
-| osc_amplitude | test-mode amplitude, 40 mV +- 10% from the PTAT reference (design review R5) | 38.04 | 38.04 | 44.24 | 36 to 44 | mV | missed | extracted, amp_loop schematic |
-| osc_amplitude_mismatch | test-mode amplitude over a fixed-seed mismatch run at tt, every sample: the detector blind to BP's and LP's offsets (design review R9, R32) (20 samples, typ is their mean at tt) | 36.82 | 38.22 | 39.6 | 36 to 44 | mV | met | extracted, amp_loop schematic |
-| osc_ripple | test mode at lock: peak-to-peak ripple of the amplitude loop's error current over its mean, the deficit (design review R39) | 0.02414 | 0.02414 | 0.04559 | <= 0.5 | - | met | extracted, amp_loop schematic |
-| osc_ripple_mismatch | the same ratio over the fixed-seed mismatch run of osc_amplitude_mismatch, every sample (design review R39) (20 samples, typ is their mean at tt) | 0.03155 | 0.1479 | 0.313 | <= 0.5 | - | met | extracted, amp_loop schematic |
-| osc_overshoot | test mode approaches its amplitude from below: largest cycle amplitude over the final one, less 1 (design review R4) | 0.2086 | 0.4457 | 1.832 | <= 5 | % | met | extracted, amp_loop schematic |
-| gm_int_flicker | flicker corner of gm_int's differential noise, input units and loads (design review R10) | 70.87 | 83.99 | 98.4 | <= 150 | Hz | met | extracted |
-| gm_damp_flicker | flicker corner of gm_damp's differential noise (design review R10) | 66.78 | 79.1 | 92.81 | <= 150 | Hz | met | extracted |
-| cmfb_block_stability | phase margin of the worse common-mode loop, cmfb alone on stand-in nodes | 68.73 | 74.25 | 77.88 | >= 45 | deg | met | extracted |
-| cmfb_current | supply current of one cmfb, its budget in the plan | 7.96 | 7.96 | 7.96 | <= 8 | nA | met | extracted |
-| bias_current | supply current of the bias cell, IREF included, its budget in the plan | 23.08 | 23.08 | 23.08 | <= 35 | nA | met | extracted |
-| amp_loop_idle | amp_loop's supply current in normal mode: the rectifier unbiased | 0.544 | 0.544 | 0.6351 | <= 1 | nA | met | extracted, amp_loop schematic |
-| model_q | Q from the node equations with the block benches' G, g and C, held to the specification's window; model | - | - | - | 1.7 to 2.3 | - | not run | - |
-| model_thd | THD at 60 mV peak at the model's f0, harmonic balance of the node equations, held to the specification's 1%; model | - | - | - | <= 1 | % | not run | - |
-| trim_step | largest ratio between adjacent trim codes, less 1: half of it with its mismatch, plus the code search's error, stays inside the 6% window (design review R28, R37) | 8.799 | 9.026 | 9.072 | <= 9.5 | % | met | extracted |
-| trim_step_mismatch | largest adjacent trim step over a fixed-seed mismatch run, every sample (60 samples, typ is their mean at tt) | 8.6 | 9.02 | 9.245 | <= 9.5 | % | met | extracted |
-| cm_shift | larger of BP's and LP's common-mode shift in the two transistor runs that bracket the 1% THD level (design review R29) | - | - | - | <= 5 | mV | not run | - |
+| f0 | centre frequency with the best of the eight trim codes; transistors, core extracted once drawn | 983.5 | 983.5 | 1034 | 940 to 1060 | Hz | met | extracted, amp_loop and bias schematic |
+| q | quality factor of the bandpass at the nominal trim code; transistors | 2.118 | 2.169 | 2.169 | 1.7 to 2.3 | - | met | extracted, amp_loop and bias schematic |
+| q_mismatch | quality factor over a fixed-seed mismatch run, every sample; transistors (20 samples, typ is their mean at tt) | 2.065 | 2.156 | 2.234 | 1.7 to 2.3 | - | met | extracted, amp_loop and bias schematic |
+| noise | output noise 100 Hz to 10 kHz divided by peak passband gain; transistors, core extracted once drawn | 99.11 | 99.11 | 99.11 | <= 150 | uVrms | met | extracted, amp_loop and bias schematic |
+| thd | THD at 60 mV peak differential input at the channel's own f0; transistors | 0.06595 | 0.06728 | 0.06746 | <= 1 | % | met | extracted, amp_loop and bias schematic |
+| osc_settle | test mode from the settled normal state with a 5 mV differential step: time to steady amplitude; transistors | 10.12 | 11.22 | 14.04 | <= 30 | ms | met | extracted, amp_loop and bias schematic |
+| osc_freq | test-mode oscillation frequency against the same circuit's normal-mode f0, absolute; transistors | 2.888 | 2.926 | 3.326 | <= 5 | % | met | extracted, amp_loop and bias schematic |
+| power | normal-mode power, supply plus the reference current, taken from a settled transient; transistors | 351 | 351 | 351 | <= 360 | nW | met | extracted, amp_loop and bias schematic |
+| dr | dynamic range, 1% THD input level over the input-referred noise, at every corner (so at the worst); model | 66.51 | 67.27 | 67.82 | >= 45 | dB | met | model |
+| dr_stretch | dynamic range at typical; model | 67.27 | 67.27 | 67.27 | >= 52 | dB | stretch: met | model |
+| noise_stretch | output noise 100 Hz to 10 kHz divided by peak passband gain; transistors, core extracted once drawn | 99.11 | 99.11 | 99.11 | <= 110 | uVrms | stretch: met | extracted, amp_loop and bias schematic |
+| model_agreement | model dynamic range against the transistors' own at the same corner, absolute difference | 0.09865 | 0.4529 | 0.4529 | <= 2 | dB | met | model |
+| function_tt | whole channel in transient, normal mode: gain at 1 kHz over gain at 4 kHz; transistors | 18.42 | 18.42 | 18.42 | >= 15 | dB | met | extracted, amp_loop and bias schematic |
+| function | whole channel in transient, normal mode: gain at 1 kHz over gain at 4 kHz; transistors | 14.32 | 18.42 | 18.42 | >= 12 | dB | met | extracted, amp_loop and bias schematic |
+| cmfb_bp_stability | phase margin of the common-mode loop of the bandpass node; transistors | 76.6 | 79.7 | 82.85 | >= 45 | deg | met | extracted, amp_loop and bias schematic |
+| cmfb_lp_stability | phase margin of the common-mode loop of the lowpass node; transistors | 76.99 | 80.15 | 83.38 | >= 45 | deg | met | extracted, amp_loop and bias schematic |
+| amp_loop_stability | test mode: peak-to-peak spread of the last ten cycle amplitudes over their mean; transistors | 0.1801 | 0.1801 | 0.8356 | <= 5 | % | met | extracted, amp_loop and bias schematic |
+| startup | from a supply ramp: both integrator common modes and the supply current settled; transistors | 3.281 | 3.281 | 6.58 | <= 10 | ms | met | extracted, amp_loop and bias schematic |
+| node_loss | node losses as a share of GQ, from the peak gain (1/gain - 1); the budget of design review R1 | 1.271 | 1.271 | 4.071 | <= 5 | % | met | extracted, amp_loop and bias schematic |
+| f0_mismatch | centre frequency with each sample's own best code over a fixed-seed mismatch run, every sample (60 samples, typ is their mean at tt) | 963.1 | 988.2 | 1038 | 940 to 1060 | Hz | met | extracted, amp_loop and bias schematic |
+| trim_code | the best trim code lies inside the range, never at code 0 or 7 (design review R6) | 2 | 4 | 6 | 1 to 6 | - | met | extracted, amp_loop and bias schematic |
+| osc_amplitude | test-mode amplitude, 40 mV +- 10% from the PTAT reference (design review R5) | 38.51 | 39.25 | 42.11 | 36 to 44 | mV | met | extracted, amp_loop and bias schematic |
+| osc_amplitude_mismatch | test-mode amplitude over a fixed-seed mismatch run at tt, every sample: the detector blind to BP's and LP's offsets (design review R9, R32) (20 samples, typ is their mean at tt) | 37.13 | 39.32 | 40.32 | 36 to 44 | mV | met | extracted, amp_loop and bias schematic |
+| osc_settle_hold | test mode held 400 ms: time after TEST from which every cycle amplitude stays within 5% of the mean of the last ten, the specification's 30 ms | 10.12 | 11.22 | 12.84 | <= 30 | ms | met | extracted, amp_loop and bias schematic |
+| osc_ripple | test mode at lock: peak-to-peak ripple of the amplitude loop's error current over its mean, the deficit (design review R39) | 0.03528 | 0.03528 | 0.08418 | <= 0.5 | - | met | extracted, amp_loop and bias schematic |
+| osc_ripple_mismatch | the same ratio over the fixed-seed mismatch run of osc_amplitude_mismatch, every sample (design review R39) (20 samples, typ is their mean at tt) | 0.0725 | 0.1634 | 0.2643 | <= 0.5 | - | met | extracted, amp_loop and bias schematic |
+| osc_overshoot | test mode approaches its amplitude from below: largest cycle amplitude over the final one, less 1 (design review R4) | 0.3913 | 1.835 | 1.983 | <= 5 | % | met | extracted, amp_loop and bias schematic |
+| gm_int_flicker | flicker corner of gm_int's differential noise, input units and loads (design review R10) | 70.71 | 83.83 | 98.25 | <= 150 | Hz | met | extracted, bias schematic |
+| gm_damp_flicker | flicker corner of gm_damp's differential noise (design review R10) | 66.65 | 78.95 | 92.66 | <= 150 | Hz | met | extracted, bias schematic |
+| cmfb_block_stability | phase margin of the worse common-mode loop, cmfb alone on stand-in nodes | 67.76 | 73.41 | 77.1 | >= 45 | deg | met | extracted, bias schematic |
+| cmfb_current | supply current of one cmfb, its budget in the plan | 7.961 | 7.961 | 7.961 | <= 8 | nA | met | extracted, bias schematic |
+| bias_current | supply current of the bias cell, IREF included, its budget in the plan | 23.01 | 23.01 | 23.01 | <= 35 | nA | met | schematic |
+| amp_loop_idle | amp_loop's supply current in normal mode: the rectifier unbiased | 0.5685 | 0.5685 | 0.6549 | <= 1 | nA | met | schematic |
+| model_q | Q from the node equations with the block benches' G, g and C, held to the specification's window; model | 2.098 | 2.155 | 2.155 | 1.7 to 2.3 | - | met | model |
+| model_thd | THD at 60 mV peak at the model's f0, harmonic balance of the node equations, held to the specification's 1%; model | 0.06551 | 0.06591 | 0.06606 | <= 1 | % | met | model |
+| trim_step | largest ratio between adjacent trim codes, less 1: half of it with its mismatch, plus the code search's error, stays inside the 6% window (design review R28, R37) | 8.798 | 8.991 | 9.042 | <= 9.5 | % | met | schematic |
+| trim_step_mismatch | largest adjacent trim step over a fixed-seed mismatch run, every sample (60 samples, typ is their mean at tt) | 8.675 | 9.036 | 9.35 | <= 9.5 | % | met | schematic |
+| cm_shift | larger of BP's and LP's common-mode shift in the two transistor runs that bracket the 1% THD level (design review R29) | 2.125 | 2.578 | 2.578 | <= 5 | mV | met | model |
 <!-- characteristics: end -->
 
 ## 6. Typical characteristics
 
-The plots below are drawn by `tools/plot_datasheet.py` from the `.ci/run` of commit 4438fb0 (trim
-code 4, core extracted, the other cells schematics), since the model bench of the run named in
-section 9 did not finish; the test mode's start is drawn by `tools/plot_osc.py` from that later
-run (every cell extracted but the amplitude loop).
+The plots below are drawn by `tools/plot_datasheet.py` from the `.ci/run` named in section 9
+(trim code 4), and the test mode's start by `tools/plot_osc.py` from the same run.
 
 The bandpass response at the three corners:
 
@@ -207,40 +205,41 @@ The model's figures at the three corners, from the same run:
 <!-- model: begin -->
 | figure | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 at code 4 | Hz | 994.2 | 844.7 | 1240 |
+| f0 at code 4 | Hz | 982.6 | 835.8 | 1224 |
 | Q | - | 2.16 | 2.15 | 2.1 |
 | peak gain | dB | -0.17 | -0.18 | -0.46 |
 | G1 = G2 | nS | 163.1 | 154.2 | 181.5 |
 | GQ | nS | 76.4 | 72.2 | 84.9 |
 | BP node loss over GQ | % | -0.25 | -0.18 | 1.8 |
 | LP node loss over GQ (C1/C2 scaled) | % | 2.3 | 2.2 | 3.6 |
-| C1 (BP, per side) | pF | 26.89 | 29.85 | 24.11 |
-| C2 (LP, per side) | pF | 25.47 | 28.43 | 22.69 |
+| C1 (BP, per side) | pF | 27.2 | 30.15 | 24.42 |
+| C2 (LP, per side) | pF | 25.78 | 28.74 | 23 |
 | gm_int linear range V_L (tanh fit) | mV | 319 | 321 | 294 |
 | gm_int kb = 2 U_T / V_L | - | 0.162 | 0.147 | 0.201 |
-| THD at 60 mV, model | % | 0.066 | 0.0661 | 0.0656 |
+| THD at 60 mV, model | % | 0.0659 | 0.0661 | 0.0655 |
 | THD at 60 mV, transistors | % | 0.0673 | 0.0675 | 0.066 |
-| 1% THD level, model | mV peak | 321.3 | 314.8 | 332.1 |
-| 1% THD level, transistors | mV peak | 307.2 | 315.4 | 316.3 |
-| THD exponent at the level, transistors | - | 2.38 | 2.37 | 2.03 |
-| input-referred noise, model | uVrms | 98.96 | 90.97 | 111.6 |
-| input-referred noise, transistors | uVrms | 99.62 | 92.1 | 111.6 |
-| dynamic range, model | dB | 67.22 | 67.77 | 66.46 |
-| dynamic range, transistors | dB | 66.77 | 67.68 | 66.04 |
-| model against transistors | dB | 0.45 | 0.093 | 0.43 |
+| 1% THD level, model | mV peak | 321.3 | 314.8 | 332 |
+| 1% THD level, transistors | mV peak | 307.1 | 315.3 | 316.3 |
+| THD exponent at the level, transistors | - | 2.38 | 2.37 | 2.02 |
+| input-referred noise, model | uVrms | 98.42 | 90.53 | 110.9 |
+| input-referred noise, transistors | uVrms | 99.11 | 91.69 | 110.9 |
+| dynamic range, model | dB | 67.27 | 67.82 | 66.51 |
+| dynamic range, transistors | dB | 66.81 | 67.72 | 66.09 |
+| model against transistors | dB | 0.45 | 0.099 | 0.42 |
 | gate-driven pair V_L (tanh fit) | mV | 98.5 | 98.5 | 99.8 |
 | gate-driven gm_int current over bulk-driven | - | 0.321 | 0.321 | 0.321 |
-| THD at 60 mV, gate-driven | % | 0.448 | 0.448 | 0.443 |
-| 1% THD level, gate-driven | mV peak | 118.1 | 118.3 | 119.1 |
-| input-referred noise, gate-driven | uVrms | 49.64 | 45.2 | 55.43 |
-| dynamic range, gate-driven | dB | 64.52 | 65.35 | 63.63 |
+| THD at 60 mV, gate-driven | % | 0.447 | 0.447 | 0.442 |
+| 1% THD level, gate-driven | mV peak | 118.2 | 118.4 | 119.2 |
+| input-referred noise, gate-driven | uVrms | 49.38 | 44.99 | 55.11 |
+| dynamic range, gate-driven | dB | 64.57 | 65.4 | 63.69 |
 <!-- model: end -->
 
-The model's 1% level lies 0 to 5% above the transistors'. The block decks hold each output's common
-mode at VCM. Before the CMFB's sense was made odd in the swing, the channel's common modes rose by
-about 20 mV near the 1% level with a ripple at 2 f0, which the model did not see, and its level
-lay 18 to 21% above the transistors'. The common modes now move by at most 2.8 mV up to 350 mV
-(the `cm_shift` row and "Golwen: recorded sweeps"), so the decks' assumption holds.
+The model's 1% level lies within 5% of the transistors' (0.2% below to 5.0% above). The block decks
+hold each output's common mode at VCM. Before the CMFB's sense was made odd in the swing, the
+channel's common modes rose by about 20 mV near the 1% level with a ripple at 2 f0, which the model
+did not see, and its level lay 18 to 21% above the transistors'. The common modes now move by at
+most 2.8 mV up to 350 mV (the `cm_shift` row and "Golwen: recorded sweeps"), so the decks'
+assumption holds.
 
 The gate-driven pairs reach 1% THD at about a third of the bulk-driven level, and their noise is
 about half, so the channel would lose 2.4 to 2.8 dB of dynamic range. Note that such a channel cannot
@@ -270,8 +269,8 @@ areas are the cells' bounding boxes; the channel's is their sum, without the wir
 | cmfb | 2 | 6903 |
 | bias | 1 | 57709 |
 | cint | 2 | 36532 |
-| amp_loop | 1 | 156952 |
-| channel | | 326368 |
+| amp_loop | 1 | 152359 |
+| channel | | 321775 |
 
 The amplitude loop is a first layout, not compacted: most of its area is routing channels and
 its capacitor stack.
@@ -286,26 +285,27 @@ its capacitor stack.
 ## 9. Verification and open items
 
 Every figure in sections 5 to 7 comes from the whole `signoff run signoff/golwen.toml` of one
-`.ci/run` on a clean clone with an empty HOME, of commit 2522b70 (25 December 2026), with the
-bias cell extracted in the channel. That run failed: `osc_amplitude` read 44.24 mV at ff_hot
-(limit 44 mV), and the model bench did not finish within its time-out at two corners, so the
-model's rows are not measured there and the model plots of earlier runs were left as they were.
-Mismatch runs use signoff's fixed seeds (signoff's default draw), 20 samples a row. The drawn
-cells' own configurations in the same run (`signoff/gm_int.toml` and the others) each ended
-SIGNOFF PASS with zero DRC errors, an LVS match and their rows met at tt, ss_cold and ff_hot. No
-whole run has been made of the channel as released (bias on its schematic). Two items stand open
-in `signoff/pending`:
+`.ci/run` on a clean clone with an empty HOME, of commit ddd3723 (26 December 2026), with the
+channel as released: gm_int, gm_damp, cmfb and cint extracted, the bias cell and the amplitude
+loop on their schematics. Every row was met, both planted circuit faults were caught, and the
+configuration ended SIGNOFF PASS. Mismatch runs use signoff's fixed seeds (signoff's default
+draw), 20 samples a row. The drawn cells' own configurations in the same run
+(`signoff/gm_int.toml` and the others) each ended SIGNOFF PASS with zero DRC errors, an LVS match
+and their rows met at tt, ss_cold and ff_hot. Two items stand open in `signoff/pending`:
 
 - The amplitude loop is drawn but the channel simulates its schematic: extracted in the channel,
-  the test-mode amplitude read 47.4 mV at ff_hot (limit 44 mV), because the drawn high-pass
+  the test-mode amplitude read 46.1 mV at ff_hot (limit 44 mV), because the drawn high-pass
   nodes' wiring lowers the high-pass ratio.
 - The bias cell is drawn but the channel simulates its schematic: its extracted VBG is 15.7 mV
-  low (its replica must be drawn with two fingers), which takes the amplitude to 44.24 mV at
-  ff_hot.
+  low (its replica must be drawn with two fingers), which took the amplitude to 44.24 mV at ff_hot
+  with the earlier amplitude loop (run of commit 2522b70).
 
-The crossing corners of "Golwen: recorded sweeps" show two test-mode amplitudes outside 36 to
-44 mV on the sources of commit 2522b70 (44.4 mV at ff, 1.62 V, 70 C and 35.7 mV at ss, 1.98 V,
-0 C); no row of the specification is set at those corners.
+At the crossing corners of "Golwen: recorded sweeps" the test mode of this release was run at
+70 C, with tt, ss and ff devices at 1.62 and 1.98 V. It settles 9.3 to 19.6 ms after TEST in a
+400 ms hold and meets every row of its benches there, but at ss, 1.62 V, 70 C the held amplitude
+reaches 44.4 mV, above the project's 36 to 44 mV window (43.9 mV at the end of the 41 ms record).
+The cold crossings were last run with the earlier amplitude loop (commit 2522b70), where ss,
+1.98 V, 0 C read 35.7 mV. No row of the specification is set at the crossing corners.
 
 The longer sweeps (THD against amplitude on transistors, Q against input common mode, the
 crossing corners, the test mode over mismatch) are make targets recorded in "Golwen: recorded

@@ -193,7 +193,9 @@ at tt (0.086 simulated). The amplitude is then above the integral lock point by
 
 ## Results
 
-All runs on the schematic of bias and amp_loop, the other cells extracted, code 4.
+All runs on the schematic of bias and amp_loop, the other cells extracted, code 4, made on 26
+December 2026 on the sources of commit a104493 (the channel rows also in the `.ci/run` of commit
+ddd3723, with the same figures).
 
 Channel `osc` (`signoff sim signoff/golwen.toml osc --corner C --samples 0`; tt from the
 mismatch run below):

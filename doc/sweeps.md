@@ -79,6 +79,33 @@ differently), and the extracted bias cell's lower VBG widens that spread. The st
 1.62 V, 70 C takes 28.7 ms against the 30 ms limit. The trim reaches the window at every
 crossing (best codes 2 to 6, f0 979 to 1030 Hz), and node losses stay under 5% (at most 4.40%).
 
+## Test mode held at the hot crossings (design review R42)
+
+`make hot-crossings`: the `osc_hold`, `osc`, `blk_amp_loop`, `cmfb` and `startup` benches at 70 C
+with tt, ss and ff devices at 1.62 V and at 1.98 V (ff at 1.98 V is the ff_hot corner), code 4,
+gm_int, gm_damp, cmfb and cint extracted, bias and amp_loop on their schematics, no mismatch (run
+of 26 December 2026 on the sources of commit a104493). Resistors and capacitors are typical with
+tt devices, high with ss and low with ff. The hold columns come from `osc_hold` (400 ms after
+TEST, settling against the mean of the last ten cycles, CMG's move from 45 to 400 ms), the others
+from the 41 ms `osc` record.
+
+| corner | hold settle (ms) | amp at 400 ms (mV) | CMG move (mV) | osc amp (mV) | fdev (%) | overshoot (%) | ripple ratio | idle (nA) | BP CM margin (deg) | startup (ms) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.62 V, 70 C | 11.3 | 43.28 | -0.25 | 43.13 | 3.15 | 0.31 | 0.082 | 0.59 | 79.0 | 5.22 |
+| tt, 1.98 V, 70 C | 11.3 | 42.81 | -0.25 | 42.25 | 3.24 | 0.50 | 0.098 | 0.65 | 78.7 | 4.81 |
+| ss, 1.62 V, 70 C, caps high | 19.6 | 44.36 | -0.21 | 43.89 | 3.10 | 0.50 | 0.109 | 0.59 | 81.0 | 5.36 |
+| ss, 1.98 V, 70 C, caps high | 13.2 | 43.74 | -0.21 | 42.81 | 3.17 | 0.62 | 0.109 | 0.64 | 80.7 | 5.13 |
+| ff, 1.62 V, 70 C, caps low | 9.3 | 42.59 | -0.31 | 42.72 | 3.22 | 0.12 | 0.055 | 0.60 | 76.8 | 4.92 |
+| ff_hot (ff, 1.98 V, 70 C, caps low) | 10.1 | 42.33 | -0.31 | 42.11 | 3.33 | 0.39 | 0.084 | 0.65 | 76.6 | 4.51 |
+
+The amplitude settles within 9.3 to 19.6 ms at every hot crossing (limit 30 ms), and every row of
+the benches run is met there. At ss, 1.62 V, 70 C the amplitude dips to 42.2 mV at 20 ms, so the
+5% band is entered only at 19.6 ms, and the integral then lifts it to 44.4 to 44.6 mV between 60
+and 200 ms: the held amplitude lies above the project's 36 to 44 mV window for most of the test
+there (43.89 mV at the end of the 41 ms record, inside it). The hold node moves by at most 0.31
+mV over the 355 ms (8.8 mV at ff_hot with the single memory switch). At ff_hot with code 2, the
+code the trim picks there, `osc_hold` settles in 9.7 ms at 42.9 mV.
+
 ## Test-mode amplitude over mismatch (design review R9)
 
 `make osc-mismatch`: the `osc` bench at tt over 10 fixed-seed mismatch samples. The same run is
