@@ -108,7 +108,7 @@ m("n", "MRToff", 0.42, 1, "VRBT", "TESTB", "VSS", "VSS", "MRT off in normal mode
 # lower threshold and stay nearly flat from 0 to 70 C, which steepens the amplitude's rise.
 for j in range(1, P["N_ST"] + 1):
     stack("n", f"MST{j}", 1, 8, 2, "SQ", "VSS", P["TAILG"], "VSS",
-          f"squarer tail, {P['N_ST']} stacks: 3 x IAMP, 14 nA" if j == 1 else "")
+          f"squarer tail, {P['N_ST']} stacks: 3.3 x IAMP, 15 nA" if j == 1 else "")
 for side in ("BP", "BN", "LP", "LN"):
     m("n", f"MQ{side}", P["W_Q"], P["L_Q"], "DS", f"H{side}", "SQ", "VSS",
       "squarer unit" if side == "BP" else "squarer unit")

@@ -188,8 +188,8 @@ then print `lock N/A` without it.
   this page's results table from that run.
 - `make layout`, `make png`: the six layouts, and their pictures for this page.
 
-A whole `.ci/run` took 3152 s (53 minutes) on this machine's 8 cores for commit ddd3723, against
-an aim of 30 minutes. The 539 tail units
+A whole `.ci/run` took 3152 s (53 minutes) on this machine's 8 cores for commit ddd3723 and 3605 s
+for commit e2a5cc9, against an aim of 30 minutes. The 539 tail units
 of the trim master slow every channel bench, extracted most of all, and the mismatch rows run 20
 samples each.
 

@@ -165,11 +165,12 @@ unless a line says otherwise.
 - A20. With the hold mended, scratch runs whose stores came from just below the balance point read
   35.0 / 37.9 / 43.6 mV at ss_cold / tt / ff_hot: the 36 to 44 mV window allows 1.22 from ss_cold
   to ff_hot, and the amplitude spanned 1.25, about as U_T does. Cause: the squarer tail (two W = 8
-  L = 16 in series on the W = 1 L = 8 IAMP diode) ran at 3.2 times the diode's W/L ratio, not 2,
-  and stayed nearly flat over temperature (14.9 / 14.7 / 15.3 nA while IAMP went 4.16 / 4.60 / 5.28
-  nA), so at ss_cold the squarers' signal grew against the reference. Fix: six stacks of two units
-  of the IAMP diode's size (I_T = 3 IAMP), 36.9 / 37.7 / 41.2 mV, and the reference's W 2.15 to
-  2.25 to recentre: 38.5 / 39.3 / 42.1 mV in `osc`, 37.1 to 40.3 mV over 20 samples at tt.
+  L = 16 in series on the W = 1 L = 8 IAMP diode) ran at 3.2 times the diode's current, not the 2
+  times of their W/L ratio, and stayed nearly flat over temperature (14.9 / 14.7 / 15.3 nA while
+  IAMP went 4.16 / 4.60 / 5.28 nA), so at ss_cold the squarers' signal grew against the reference.
+  Fix: six stacks of two units of the IAMP diode's size (I_T = 3.2 to 3.4 IAMP), 36.9 / 37.7 / 41.2
+  mV, and the reference's W 2.15 to 2.25 to recentre: 38.5 / 39.3 / 42.1 mV in `osc`, 37.1 to 40.3
+  mV over 20 samples at tt.
 
 ## Bias, cint and CMFB
 

@@ -154,7 +154,7 @@ brings it the rest of the way.
 | MCS, MCP | pfet W = 0.42 L = 0.5, one each per input | about 30 kohm on at VCM, a pole near 5 MHz with 0.9 pF |
 | MNBK | 2 x nfet W = 2 L = 20 on VAR | half of MAR's W/L, 0.07 nA by hand; the cell's normal-mode current rose by 0.16 to 0.18 nA with it (not traced) |
 | MRT | 2 x nfet W = 0.5 L = 20 | about 1 Gohm at 0.15 nA in MRBT; nfet W = 0.42 L = 20 stopped the op at ss_cold |
-| MST | 6 stacks of 2 x nfet W = 1 L = 8 | I_T = 3 IAMP, 14 nA at tt; units of MNA's size, so that I_T follows IAMP over temperature |
+| MST | 6 stacks of 2 x nfet W = 1 L = 8 | I_T = 3.2 to 3.4 IAMP over the corners, 15 nA at tt; units of MNA's size, so that I_T follows IAMP over temperature |
 | MPS, MPSC | 2 x pfet W = 20 L = 20 each | the bias mirror; its mismatch is stored with the rest |
 | MNPR | 10 x nfet W = 2.25 L = 17.5 | I_ref about 0.7 nA: sets the amplitude |
 | MCM, MCC | pfet W = 1 L = 8, 5 units each | memory at 0.5 nA (MNMB) with its cascode |
