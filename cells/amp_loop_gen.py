@@ -125,7 +125,7 @@ m("p", "MCC", 1, 8, "P", "VPB", "CMD", "VDD", "memory cascode: MCM's drain stays
 # so that no junction or channel on CMG is biased. In normal mode CMG is held low through MCS2,
 # so that every store settles from below, with MCM on hard.
 m("p", "MCS1", 0.42, 0.5, "CMM", "AZB", "P", "CMB", "memory switch, P side, closed during AZ")
-m("p", "MCS2", 0.42, 0.5, "CMG", "PL", "CMM", "CMB", "memory switch, CMG side, open in hold")
+m("p", "MCS2", 0.42, 0.5, "CMG", "PL", "CMM", "CMB", "memory switch, CMG side, open in hold; minimum size: least charge onto CMG")
 m("p", "MCG", 0.42, 0.5, "CMM", "PLB", "CMB", "CMB", "CMM onto the guard in hold")
 m("n", "MCR", 0.42, 1, "CMM", "TESTB", "VSS", "VSS", "CMM and CMG low in normal mode")
 m("n", "MGI", P["W_GI"], 16, "GD", "CMG", "GT", "VSS", "guard buffer input: offset sigma 0.8 mV at ff_hot")

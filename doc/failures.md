@@ -145,23 +145,24 @@ unless a line says otherwise.
   ss, 1.62 V, 70 C takes 28.7 ms (limit 30). Cause: the amplitude's temperature slope (detector
   in U_T, reference and tail stacks of different segment counts) and the extracted bias cell's
   VBG 15.7 mV lower. Not fixed; recorded in "Golwen: recorded sweeps".
-- A18. Test mode held 400 ms at ff_hot (`osc_hold`, row `osc_settle_hold`, code 4): the amplitude
-  crept from 43.0 mV at 30 ms to 49.0 mV at 400 ms and settled only 194 ms after TEST against the
-  record's end (limit 30 ms); the 41 ms `osc` record read it as settled in 11 ms. Cause: the memory
-  switch MCS had its source on P and its well on the hold node CMG, and after the store P sat 35 mV
-  above CMG at ff_hot, so its source junction fed CMG: +8.8 mV from 45 to 400 ms (+2.5 and +1.3 mV
-  at tt and ss_cold, which still settled in 15.7 and 14.5 ms). Fix: a T-switch (MCS1 from P, MCS2
-  onto CMG) whose middle node and wells follow CMG in hold through a unity-gain guard buffer on a
-  0.5 nA test-mode tail: CMG moves -0.07 / -0.05 / -0.31 mV over the same span at tt / ss_cold /
-  ff_hot, the buffer's offset being -0.5 to -0.8 mV.
-- A19. With the hold mended, the stored current at ss_cold depended on where the store began. CMG
-  floated in normal mode, and the 1.45 ms store window ended before it settled: scratch runs of
-  `osc_hold` stored 0.8270 V when CMG came from below and 0.8332 V when it came from above (the
-  single switch's CMG rested at 1.14 V), for 34.9 and 38.1 mV of amplitude. With the single switch
-  the store had ended 10 mV high at ss_cold, which had lifted the amplitude there by about 4.5 mV.
-  Fix: CMG held low in normal mode (MCR on the middle node, MCS2 closed), so every store settles
-  from below with MCM on hard; CMH 5 to 2.3 pF and CD's side 22 to 26 um, so that the stored CMG
-  lies within 0.03 mV (ss_cold) and 0.17 mV (ff_hot) of what a window three times as long stores.
+- A18. Test mode held 400 ms at ff_hot (`osc_hold`, row `osc_settle_hold`, code 4, on the sources
+  of commit d715cec): the amplitude crept from 43.0 mV at 30 ms to 49.0 mV at 400 ms and settled
+  only 194 ms after TEST against the record's end (limit 30 ms); the 41 ms `osc` record read it as
+  settled in 11 ms. Cause: the memory switch MCS had its source on P and its well on the hold node
+  CMG, and after the store P sat 35 mV above CMG at ff_hot, so its source junction fed CMG: +8.8 mV
+  from 45 to 400 ms (+2.5 and +1.3 mV at tt and ss_cold, which still settled in 15.7 and 14.5 ms).
+  Fix: a T-switch (MCS1 from P, MCS2 onto CMG) whose middle node and wells follow CMG in hold
+  through a unity-gain guard buffer on a 0.5 nA test-mode tail: CMG moves -0.07 / -0.05 / -0.31 mV
+  over the same span at tt / ss_cold / ff_hot, the buffer's offset being -0.5 to -0.8 mV.
+- A19. With the hold mended (scratch runs on sources between d715cec and a104493), the stored
+  current at ss_cold depended on where the store began. CMG floated in normal mode, and the 1.45 ms
+  store window ended before it settled: scratch runs of `osc_hold` stored 0.8270 V when CMG came
+  from below and 0.8332 V when it came from above (the single switch's CMG rested at 1.14 V), for
+  34.9 and 38.1 mV of amplitude. With the single switch the store had ended 10 mV high at ss_cold,
+  which had lifted the amplitude there by about 4.5 mV. Fix: CMG held low in normal mode (MCR on
+  the middle node, MCS2 closed), so every store settles from below with MCM on hard; CMH 5 to 2.3
+  pF and CD's side 22 to 26 um, so that the stored CMG lies within 0.03 mV (ss_cold) and 0.17 mV
+  (ff_hot) of what a window three times as long stores.
 - A20. With the hold mended, scratch runs whose stores came from just below the balance point read
   35.0 / 37.9 / 43.6 mV at ss_cold / tt / ff_hot: the 36 to 44 mV window allows 1.22 from ss_cold
   to ff_hot, and the amplitude spanned 1.25, about as U_T does. Cause: the squarer tail (two W = 8
